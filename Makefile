@@ -1,0 +1,43 @@
+# MagazineSRAM: the commands a user types. Run from the project's root.
+#   make array CORNER=tt VDD=1.0            checkerboard and inverse through the transistor macro
+#   make margins CORNER=ss VDD=0.9 TEMP=0   write margin and hold SNM, fixed-seed mismatch run
+#   make test                               pytest, then the whole sign-off run
+#   make generate                           rewrite the generated netlists and decks
+# CORNER is a process: tt ss ff sf fs. VDD is 0.9 to 1.1 V.
+SHELL := /bin/bash
+PYTHON ?= python3
+CORNER ?= tt
+VDD ?= 1.0
+TEMP ?= 27
+SAMPLES ?= 50
+CONFIG := signoff/sram.toml
+
+.PHONY: array margins test pytest signoff generate layout screen check-args
+
+generate:
+	$(PYTHON) cells/gen_array.py
+	$(PYTHON) analysis/checkerboard.py
+
+check-args:
+	@$(PYTHON) analysis/run_array.py --check --process "$(CORNER)" --vdd "$(VDD)"
+
+array: check-args
+	$(PYTHON) analysis/run_array.py --process "$(CORNER)" --vdd "$(VDD)"
+
+margins:
+	$(PYTHON) analysis/run_margins.py --process "$(CORNER)" --vdd "$(VDD)" --temp "$(TEMP)" --samples "$(SAMPLES)"
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "Pending items (signoff/pending):"; sed 's/^/  /' signoff/pending
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+layout:
+	@echo "make layout: not built yet (the drawn and extracted array is a later issue; see signoff/pending)"; exit 1
+
+screen:
+	@echo "make screen: not built yet (the March C- controller and model are a later issue; see signoff/pending)"; exit 1

@@ -1,0 +1,99 @@
+* sram_colctrl: footer lines G1 and write enables WEN of the 16 columns.
+* G1[c] is low only while writing and c mod 2 = A0 (bit b of word A0 sits in column 2b + A0),
+* and stays low until the replica write word line is sensed low (WLOFF): X = GEN | ~WLOFF.
+* WEN[c] = ~G1[c], from the G1 line itself, so G1 and WEN of a column rise and end together
+* (R2). G1R is the replica G1 line: the same chain as a real column (NAND, predriver loaded by
+* eight column drivers, column driver), always selected, so that sram_timing's G1LOW tracks a
+* real G1 falling under 16 footers.
+* Chain, sized by logical effort (about 5 per stage): X NAND2 -> select NAND2 -> predriver
+* (drives 8 column drivers, about 70 fF) -> column driver (G1: 16 footer gates of 1.2 um lvt
+* and 15 fF of wire, about 45 fF).
+* Ports: A0 GEN WLOFF G1_0..G1_15 WEN0..WEN15 G1R VDD VSS
+.subckt sram_colctrl A0 GEN WLOFF
++ G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G1_8 G1_9 G1_10 G1_11 G1_12 G1_13 G1_14 G1_15
++ WEN0 WEN1 WEN2 WEN3 WEN4 WEN5 WEN6 WEN7 WEN8 WEN9 WEN10 WEN11 WEN12 WEN13 WEN14 WEN15
++ G1R VDD VSS
+Xi0 GEN GENB VDD VSS col_inv
+Xx0 GENB WLOFF X VDD VSS col_nand2
+Xs0 A0 A0B VDD VSS col_inv
+Xs1 A0B A0T VDD VSS col_inv
+* even columns selected when A0 = 0, odd when A0 = 1; PE, PO high = G1 low
+Xne X A0B SEBE VDD VSS col_nand2
+Xno X A0T SEBO VDD VSS col_nand2
+Xpe SEBE PE VDD VSS col_pre
+Xpo SEBO PO VDD VSS col_pre
+Xg0 PE G1_0 VDD VSS col_drv
+Xe0 G1_0 WEN0 VDD VSS col_inv
+Xg1 PO G1_1 VDD VSS col_drv
+Xe1 G1_1 WEN1 VDD VSS col_inv
+Xg2 PE G1_2 VDD VSS col_drv
+Xe2 G1_2 WEN2 VDD VSS col_inv
+Xg3 PO G1_3 VDD VSS col_drv
+Xe3 G1_3 WEN3 VDD VSS col_inv
+Xg4 PE G1_4 VDD VSS col_drv
+Xe4 G1_4 WEN4 VDD VSS col_inv
+Xg5 PO G1_5 VDD VSS col_drv
+Xe5 G1_5 WEN5 VDD VSS col_inv
+Xg6 PE G1_6 VDD VSS col_drv
+Xe6 G1_6 WEN6 VDD VSS col_inv
+Xg7 PO G1_7 VDD VSS col_drv
+Xe7 G1_7 WEN7 VDD VSS col_inv
+Xg8 PE G1_8 VDD VSS col_drv
+Xe8 G1_8 WEN8 VDD VSS col_inv
+Xg9 PO G1_9 VDD VSS col_drv
+Xe9 G1_9 WEN9 VDD VSS col_inv
+Xg10 PE G1_10 VDD VSS col_drv
+Xe10 G1_10 WEN10 VDD VSS col_inv
+Xg11 PO G1_11 VDD VSS col_drv
+Xe11 G1_11 WEN11 VDD VSS col_inv
+Xg12 PE G1_12 VDD VSS col_drv
+Xe12 G1_12 WEN12 VDD VSS col_inv
+Xg13 PO G1_13 VDD VSS col_drv
+Xe13 G1_13 WEN13 VDD VSS col_inv
+Xg14 PE G1_14 VDD VSS col_drv
+Xe14 G1_14 WEN14 VDD VSS col_inv
+Xg15 PO G1_15 VDD VSS col_drv
+Xe15 G1_15 WEN15 VDD VSS col_inv
+* replica: NAND with its select input at VDD, a predriver loaded like a real one (its own
+* column driver and seven dummy drivers whose outputs go nowhere), then a column driver
+Xnr X VDD SEBR VDD VSS col_nand2
+Xpr SEBR PR VDD VSS col_pre
+Xgr PR G1R VDD VSS col_drv
+Xgd0 PR NC0 VDD VSS col_drv
+Xgd1 PR NC1 VDD VSS col_drv
+Xgd2 PR NC2 VDD VSS col_drv
+Xgd3 PR NC3 VDD VSS col_drv
+Xgd4 PR NC4 VDD VSS col_drv
+Xgd5 PR NC5 VDD VSS col_drv
+Xgd6 PR NC6 VDD VSS col_drv
+Xer G1R NCE VDD VSS col_inv
+.ends sram_colctrl
+
+* column driver: G1 falls in about 0.3 ns at tt under 45 fF
+.subckt col_drv A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends col_drv
+* predriver: drives 8 column drivers (48 um of gate)
+.subckt col_pre A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends col_pre
+* Device choice for all gates below: nfet_01v8_lvt at L = 0.15 and pfet_01v8_lvt at L = 0.35
+* (its shortest modelled length). At 0.9 V, 0 C a standard pfet gives 3.9 uA/um (ss_cold)
+* and 2.9 (sf_cold), the lvt pfet 16 and 14; the standard nfet 19, the lvt nfet 46. With
+* standard devices a 2 ns clock pulse did not set ACT at ss_cold and a write took 70 ns
+* (docs/failures.md). The cost is idle leakage: an off lvt pfet leaks about 170 nA/um at
+* ff_hot (standby row, reported).
+* small gates: nfet 0.42 um, pfet 0.84 um
+.subckt col_inv A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends col_inv
+* NAND2 driving a predriver (9 um of gate): 1.5 um devices, the stacked nfets equal to the pfets
+.subckt col_nand2 A B Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNA Y A N1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends col_nand2

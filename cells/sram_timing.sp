@@ -1,0 +1,130 @@
+* sram_timing: replica timing of MagazineSRAM. Every internal edge of an access is ended by a
+* replica that tracks the path it stands for, not by a delay chain (R4):
+*   RDONE  replica read column tripped: one stack storing 0 on a bitline loaded as 16 cells,
+*          with the readpath's own precharge, keeper and sense (sram_rdcol), and extra
+*          capacitance so that it trips later than a slow real cell (second review, case 2)
+*   WDONE  replica write cell flipped: a copy of the bitcell with its nodes brought out,
+*          footer-cut on G1R and written from 0 to 1 by WWLR each write (it tracks VWL, so
+*          screen mode too, R11); reset to 0 between writes
+*   G1LOW  replica G1 line (16 footers) sensed low
+*   RLOFF, WLOFF  replica read and write word lines sensed low
+*   WDOG   watchdog: ACT held high far longer than any replica-timed access (a replica that
+*          never fires); the benches count every WDOG pulse as an error
+* The replica word lines RWLR, WWLR (driven by sram_rowdec like a row) are loaded by a dummy
+* row of 16 bitcells; G1R (driven by sram_colctrl like a column) by the 15 cells of the
+* replica read column and the replica write cell.
+* Ports: RWLR WWLR G1R PCHB GEN ACT RDONE WDONE G1LOW RLOFF WLOFF WDOG VDD VSS
+.subckt sram_timing RWLR WWLR G1R PCHB GEN ACT RDONE WDONE G1LOW RLOFF WLOFF WDOG VDD VSS
+* ---- dummy row: a row's load on both replica word lines ----
+Xdr0 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr1 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr2 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr3 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr4 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr5 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr6 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr7 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr8 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr9 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr10 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr11 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr12 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr13 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr14 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+Xdr15 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+* ---- replica read column ----
+* the replica stack: MRA and MRB as in the cell, MRB's gate at VDD (a stored 0)
+XRA RBLR RWLR RX VSS sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XRB RX VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* 15 more cells on the replica bitline, word lines off; their footers load G1R
+Xdc0 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc1 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc2 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc3 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc4 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc5 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc6 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc7 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc8 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc9 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc10 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc11 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc12 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc13 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+Xdc14 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
+* slow-down: the replica bitline carries about 1.8 times a real bitline's capacitance
+* (16 drains, 10 fF of wire and the sense): a MOS capacitor of about 25 fF, so RDONE comes
+* after a -3 sigma cell's bitline has fallen as far (second review, case 2)
+XCR VSS RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the replica bitline's own wire, estimated as a real RBL's (10 fF)
+CRW RBLR VSS 10f
+Xsn RBLR PCHB SOR VDD VSS sram_rdcol
+Xrb1 SOR RDONEB VDD VSS tim_inv
+Xrb2 RDONEB RDONE VDD VSS tim_inv
+* ---- replica write cell: the bitcell's devices with Q and QB brought out ----
+XWPL WQ  WQB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWNL WQ  WQB WF  VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XWNF WF  G1R VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XWPR WQB WQ  VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XWNR WQB WQ  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWNA VDD WWLR WQ VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWRA RDUM VSS WX VSS sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XWRB WX WQB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* reset to Q = 0 while no write runs (GEN = 0). It must overcome MPL (gate WQB = 0) at the
+* fast-pfet, slow-nfet corner: a minimum standard nfet never reset the replica at fs_cold, so
+* WDONE stayed high and the macro stopped; lvt 1.0 um. Its drain adds to WQ's load, which
+* makes the replica slower than a real cell, the safe side.
+Xgi GEN GENB VDD VSS tim_inv
+XWR WQ GENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* WDONE once WQB is low: a low-trip inverter (strong nfet, weak pfet), so the write pulse
+* lasts until the replica's QB is well down; minimum devices, so it loads WQB about as much
+* as a cell's own read buffer (a wide detector slowed the replica to 21 ns at fs_cold)
+Xwd1 WQB WDONE VDD VSS tim_lowtrip_s
+* ---- detectors of the replica lines (low trip: the line must be well down) ----
+* (one inverter each: its output rises once the line is below about a third of VDD)
+Xg1 G1R G1LOW VDD VSS tim_lowtrip
+Xr1 RWLR RLOFF VDD VSS tim_lowtrip
+Xw1 WWLR WLOFF VDD VSS tim_lowtrip
+* ---- watchdog ----
+* WDN charges through a long-channel pfet while ACT = 1 and is cleared at once when ACT = 0;
+* WDOG = ACT & (WDN past the inverter's trip). About 40 ns at tt: several times the longest
+* replica-timed access at every corner.
+Xai ACT ACTB VDD VSS tim_inv
+XWDP WDN ACTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWDN WDN ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWDC VSS WDN VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xwg1 WDN WDB VDD VSS tim_inv
+Xwg1b WDB WD1 VDD VSS tim_inv
+Xwg2 WD1 ACT WDOGB VDD VSS tim_nand2
+Xwg3 WDOGB WDOG VDD VSS tim_inv
+.ends sram_timing
+
+* Device choice for all gates below: nfet_01v8_lvt at L = 0.15 and pfet_01v8_lvt at L = 0.35
+* (its shortest modelled length). At 0.9 V, 0 C a standard pfet gives 3.9 uA/um (ss_cold)
+* and 2.9 (sf_cold), the lvt pfet 16 and 14; the standard nfet 19, the lvt nfet 46. With
+* standard devices a 2 ns clock pulse did not set ACT at ss_cold and a write took 70 ns
+* (docs/failures.md). The cost is idle leakage: an off lvt pfet leaks about 170 nA/um at
+* ff_hot (standby row, reported).
+* minimum inverter: nfet 0.42 um, pfet 0.84 um
+.subckt tim_inv A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tim_inv
+* low-trip inverter: the nfet 3 times wider than the pfet, so the output rises only once the
+* input is below about a third of VDD; pfet 0.84 um to drive a few gates
+.subckt tim_lowtrip A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=6.62 ps=6.62
+.ends tim_lowtrip
+* NAND2: stacked nfets 0.84 um
+.subckt tim_nand2 A B Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA Y A N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends tim_nand2
+* small low-trip inverter for the replica cell's QB: nfet 3 times the pfet, minimum pfet
+.subckt tim_lowtrip_s A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends tim_lowtrip_s

@@ -1,0 +1,110 @@
+"""Tests of the checkerboard stimulus and read-back check (analysis/checkerboard.py) and of
+the argument checks of `make array` (analysis/run_array.py). No simulation is run: the
+read-back check is fed waveforms written here whose answer is known."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "analysis"))
+import checkerboard as cb  # noqa: E402
+import run_array  # noqa: E402
+
+
+def test_word_values_are_the_physical_checkerboard():
+    # cell (r, c) stores (r + c) mod 2; bit b of word A0 sits in column 2b + A0
+    for addr in range(32):
+        row, a0 = addr >> 1, addr & 1
+        want = sum((((row + 2 * b + a0) % 2) << b) for b in range(8))
+        assert cb.word_value(addr, False) == want
+        assert cb.word_value(addr, True) == want ^ 0xFF
+
+
+def test_read_order_alternates_values():
+    vals = [cb.word_value(a, False) for a in cb.ORDER]
+    assert sorted(cb.ORDER) == list(range(32))
+    assert all(vals[i] != vals[i + 1] for i in range(31))
+
+
+def test_every_write_is_followed_by_a_read_of_that_word_then_an_idle_edge():
+    cyc, _ = cb.schedule("array")
+    for i, c in enumerate(cyc):
+        if c["op"] == "write":
+            assert cyc[i + 1]["op"] == "read" and cyc[i + 1]["addr"] == c["addr"]
+            assert cyc[i + 2]["op"] == "idle" and cyc[i + 2]["we"] == 1
+            assert cyc[i + 2]["addr"] != c["addr"]
+    readback = [c for c in cyc if c["op"] == "read" and c.get("readback")]
+    assert len(readback) * 8 == 512
+
+
+def _waveform(kind, vdd=1.0, corrupt=None, stop=None, wdog_at=None):
+    """Ideal Q waveform: each read's value appears 5 ns after its edge."""
+    cyc, t_end = cb.schedule(kind)
+    rows, q = [], 0
+    t = 0.0
+    events = []
+    for c in cyc:
+        if c["op"] == "read":
+            val = c["data"]
+            if corrupt and corrupt == (c["t"], c["addr"]):
+                val ^= 0x01
+            events.append((c["t"] + 5e-9, val))
+    step = 1e-9
+    k = 0
+    while t <= t_end and (stop is None or t <= stop):
+        while k < len(events) and events[k][0] <= t:
+            q = events[k][1]
+            k += 1
+        wd = vdd if (wdog_at and wdog_at <= t < wdog_at + 5e-9) else 0.0
+        rows.append([t, 0.0] + [vdd if (q >> b) & 1 else 0.0 for b in range(8)] + [wd, vdd])
+        t += step
+    return rows
+
+
+def test_clean_waveform_has_no_error():
+    figs, _ = cb.check("array", _waveform("array"), 1.0)
+    assert figs["errors"] == 0 and figs["bits_checked"] == 512 and figs["wdog_pulses"] == 0
+
+
+def test_one_wrong_bit_is_one_error():
+    cyc, _ = cb.schedule("array")
+    rd = [c for c in cyc if c["op"] == "read" and c.get("readback")][5]
+    figs, _ = cb.check("array", _waveform("array", corrupt=(rd["t"], rd["addr"])), 1.0)
+    assert figs["errors"] == 1
+
+
+def test_bits_never_read_count_as_errors():
+    cyc, t_end = cb.schedule("array")
+    figs, _ = cb.check("array", _waveform("array", stop=t_end / 2), 1.0)
+    assert figs["bits_checked"] < 512
+    assert figs["errors"] >= 512 - figs["bits_checked"]
+
+
+def test_a_watchdog_pulse_is_an_error():
+    figs, _ = cb.check("array", _waveform("array", wdog_at=500e-9), 1.0)
+    assert figs["wdog_pulses"] == 1 and figs["errors"] == 1
+
+
+def test_generated_decks_are_current():
+    for kind in ("array", "screen", "retention"):
+        assert (ROOT / "benches" / f"{kind}.sp").read_text() == cb.deck(kind)
+
+
+@pytest.mark.parametrize("proc,vdd", [("xx", "1.0"), ("nokit", "1.0"), ("tt", "1.3"),
+                                      ("tt", "0.8"), ("tt", "abc")])
+def test_make_array_refuses_bad_arguments(proc, vdd):
+    with pytest.raises(ValueError) as e:
+        run_array.check_args(proc, vdd)
+    assert "allowed" in str(e.value)
+
+
+def test_make_array_maps_process_to_corner():
+    assert run_array.check_args("ss", "0.9") == ("ss_cold", 0.9)
+    assert run_array.check_args("tt", "1.0") == ("tt", 1.0)
+
+
+def test_generated_array_is_current():
+    sys.path.insert(0, str(ROOT / "cells"))
+    import gen_array
+    assert (ROOT / "cells" / "sram_array.sp").read_text() == gen_array.netlist()
