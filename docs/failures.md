@@ -167,3 +167,16 @@ written again.
   (first 1000 ns of the array deck at tt: 199 s against 349 s); a looser reltol (3e-3)
   saved another 20% of time points and was not taken.
 - Run: scratch decks `cb_*.sp` (the first 1000 ns of the array deck) at tt.
+
+### 18. The idle macro draws 17.9 uA at ff_hot
+- Symptom: standby bench (EN = 0, clock running) 17.9 uA at ff_hot, against the
+  architecture's 1.5 uA target; the array alone draws 0.80 uA there (leak bench).
+- Cause: the lvt pfets of the logic (failure 16): an off pfet_01v8_lvt at L = 0.35 leaks
+  172 nA/um at ff_hot; the outputs that must rise fast (ACT, PCHB, RDEN, GEN, WREN, STROBE,
+  WEN) are exactly those held low in idle.
+- Fix: open. pfet_01v8_lvt at L = 0.5 leaks 26 nA/um (8.8 uA/um on at ss_cold), at L = 1.0
+  2.4 nA/um; a standard pfet at L = 0.15 leaks 5.0 nA/um (3.9 uA/um on). Stacking or gating
+  the periphery's idle-low outputs is the next issue's work; the read access at ss_cold
+  (11.6 ns) leaves little room for slower pull-ups.
+- Run: `signoff sim signoff/sram.toml standby --corner ff_hot`; device currents from scratch
+  deck `ioffp.sp`.
