@@ -38,7 +38,48 @@ keeper and sense), `sram_readpath`, `sram_wbldrv`, `sram_timing`, `sram_ctrl`.
 Figures from the runs named; "CI" is the last whole `signoff run signoff/sram.toml` of
 `.ci/run`. A row that is not met stands in `signoff/pending` with its figure and cause.
 
-RESULTS_TABLE
+Figures of the schematic macro (every block as kit transistors), from `signoff sim
+signoff/sram.toml BENCH` runs of 2026-12-23 and 24 on this commit's design; the CI run's own
+figures are in its log (`build/signoff/sram/`).
+
+| row (limit) | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
+|---|---|---|---|---|---|---|
+| checkerboard errors, bits checked (0; 512) | 0; 512 | 0; 512 | 0; 512 | 0; 512 | 0; 512 | met (array bench) |
+| read access, ns (12) | 4.50 | 11.60 | 2.83 | 9.36 | 8.08 | met (read bench) |
+| write margin, mean - 3 sigma, mV (100; cold corners) | | 32.9 | | see note | see note | missed (wm bench, 50 samples) |
+| excursion of unselected cells, % of VDD (25) | 7.8 | 10.7 | 6.8 | 7.8 | 13.4 | met (disturb bench) |
+| array hold leakage, uA (1.5 at every corner) | 0.0094 | 0.0012 | 0.80 | 0.0017 | 0.013 | met (leak bench) |
+| hold leakage at tt, stretch (0.15 uA) | 0.0094 | | | | | met (leak bench) |
+| active power, uW (40, tt) | 24.4 | | | | | met (power bench) |
+| screen mode: checkerboard errors, bits (0) | 0; 512 | | | | | met (screen bench) |
+| screen-mode margin drop (80 mV) | not built yet | | | | | pending |
+| standby, all supplies, project stretch (1.5 uA) | | | 17.9 | | | missed (standby bench) |
+| retention at 0.7 V, stretch: errors, bits | 0; 256 | | | | | met (retention bench) |
+
+The array bench's own worst clock-to-Q (over every read of the checkerboard, 1 ns maximum
+time step) is 4.59 ns at tt, 12.41 ns at ss_cold, 2.87 at ff_hot, 10.16 at sf_cold and 8.92
+at fs_cold: at ss_cold it is above the read bench's 11.60 ns and above 12 ns, on reads of
+0x00 after 0xFF; this is open (signoff/pending, read_access_array_bench).
+
+Note on the write margin: fs_cold samples ranged 50.4 to 93.8 mV (sigma 10.3); the bench's
+write pulse is 10 ns, shorter than the macro's at the cold corners.
+
+Read path per stage (read bench, ns; R13), and the strobe margin (RDONE after the slowest
+real column's sense output):
+
+| corner | CLK to ACT | ACT to RDEN | RDEN to RWL | RWL to RDONE | RDONE to STROBE | STROBE to Q | access | strobe margin |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.70 | 0.42 | 1.01 | 1.35 | 0.42 | 0.63 | 4.50 | 0.75 |
+| ss_cold | 1.47 | 0.72 | 3.52 | 3.82 | 0.87 | 1.23 | 11.60 | 2.18 |
+| ff_hot | 0.48 | 0.28 | 0.60 | 0.79 | 0.30 | 0.42 | 2.83 | 0.42 |
+| sf_cold | 0.95 | 0.60 | 3.50 | 2.84 | 0.58 | 0.93 | 9.36 | 1.54 |
+| fs_cold | 1.36 | 0.62 | 1.59 | 2.73 | 0.77 | 1.07 | 8.08 | 1.26 |
+
+Wall time of each bench, one run on this machine with others running beside it (R14):
+array 29 min at tt, 27 min at ss_cold and about 33 min at ff_hot, sf_cold and fs_cold (three at once); screen 35 min; retention about 10 min; read about 4 min a corner; disturb about 2 min a
+corner; leak under 1 min a corner; power about 6 min (tt); standby about 10 min; wm about
+4 s a sample (50 samples at each of three corners). The array, screen and retention decks
+simulate 8.3 us, 8.4 us and 4.3 us of the whole macro.
 
 ## Set-up and use
 
