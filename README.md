@@ -40,7 +40,9 @@ Figures from the runs named; "CI" is the last whole `signoff run signoff/sram.to
 
 Figures of the schematic macro (every block as kit transistors), from `signoff sim
 signoff/sram.toml BENCH` runs of 2026-12-23 and 24 on this commit's design; the CI run's own
-figures are in its log (`build/signoff/sram/`).
+figures are in its log (`build/signoff/sram/`). The whole `.ci/run` on a clean clone of this
+design (2026-12-24, 8 cores) took 45 minutes and ended SIGNOFF OPEN; every figure of its
+table equals the one below.
 
 | row (limit) | tt | ss_cold | ff_hot | sf_cold | fs_cold | state |
 |---|---|---|---|---|---|---|
