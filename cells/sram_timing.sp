@@ -52,7 +52,7 @@ Xdc11 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
 Xdc12 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
 Xdc13 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
 Xdc14 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
-* slow-down: the replica bitline carries about 1.8 times a real bitline's capacitance
+* slow-down: the replica bitline carries, by estimate, about 1.8 times a real bitline's capacitance
 * (16 drains, 10 fF of wire and the sense): a MOS capacitor of about 25 fF, so RDONE comes
 * after a -3 sigma cell's bitline has fallen as far (second review, case 2)
 XCR VSS RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -87,8 +87,9 @@ Xr1 RWLR RLOFF VDD VSS tim_lowtrip
 Xw1 WWLR WLOFF VDD VSS tim_lowtrip
 * ---- watchdog ----
 * WDN charges through a long-channel pfet while ACT = 1 and is cleared at once when ACT = 0;
-* WDOG = ACT & (WDN past the inverter's trip). About 40 ns at tt: several times the longest
-* replica-timed access at every corner.
+* WDOG = ACT & (WDN past the inverter's trip). Sized by hand estimate to outlast the longest
+* replica-timed access; its delay at each corner is not yet measured (signoff/pending,
+* watchdog_timing). No watchdog pulse occurred in the array, screen or read benches.
 Xai ACT ACTB VDD VSS tim_inv
 XWDP WDN ACTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWDN WDN ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
