@@ -28,6 +28,7 @@ Figures that ``post`` prints:
                 50%) over every read whose output changes
   wdog_pulses   accesses ended by the watchdog rather than by a replica (counted as errors)
 """
+import bisect
 import os
 import sys
 from pathlib import Path
@@ -190,7 +191,6 @@ def check(kind, rows, vdd):
     errors, bits_checked, reads = 0, 0, []
     access = []
     prev_val = None
-    import bisect
     for c in cyc:
         if c["op"] != "read":
             continue
@@ -215,7 +215,7 @@ def check(kind, rows, vdd):
             j0 = bisect.bisect_left(t, te)
             worst = None
             for b in range(8):
-                xs = [x for x in _crossings(t[j0:i + 1], q[b][j0:i + 1], th)]
+                xs = _crossings(t[j0:i + 1], q[b][j0:i + 1], th)
                 if xs:
                     worst = max(worst or 0, xs[-1] - (te + T_EDGE / 2))
             acc = worst
@@ -226,7 +226,8 @@ def check(kind, rows, vdd):
     n_patterns = 1 if kind == "retention" else 2
     missing = 256 * n_patterns - bits_checked
     errors += missing
-    pulses = sum(1 for x in _crossings(t, wd, th) if True) // 2 + (1 if wd and wd[-1] > th else 0)
+    # a watchdog pulse is a rising crossing of WDOG (one still high at the end counts too)
+    pulses = sum(1 for i in range(len(wd) - 1) if wd[i] <= th < wd[i + 1])
     errors += pulses
     return dict(errors=errors, bits_checked=bits_checked,
                 access_ns=(max(access) * 1e9 if access else None),

@@ -79,7 +79,7 @@ real column's sense output):
 
 Wall time of each bench, one run on this machine with others running beside it (R14):
 array 29 min at tt, 27 min at ss_cold and about 33 min at ff_hot, sf_cold and fs_cold (three at once); screen 35 min; retention about 10 min; read about 4 min a corner; disturb about 2 min a
-corner; leak under 1 min a corner; power about 6 min (tt); standby about 10 min; wm about
+corner; leak under 1 min a corner; power about 6 min (tt); standby under 5 min at ff_hot; wm about
 4 s a sample (50 samples at each of three corners). The array, screen and retention decks
 simulate 8.3 us, 8.4 us and 4.3 us of the whole macro.
 
