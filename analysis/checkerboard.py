@@ -1,32 +1,9 @@
 #!/usr/bin/env python3
-"""Checkerboard stimulus and read-back check of MagazineSRAM's whole-macro benches.
+"""Checkerboard stimulus and read-back check of the whole-macro benches.
 
-One schedule serves three decks, which this script writes (each says in its first lines that
-it is generated, and by what):
-  benches/array.sp      checkerboard, then its inverse, through the transistor macro
-  benches/screen.sp     the same with SCREEN = 1 (entered by two idle edges)
-  benches/retention.sp  checkerboard written at VDD, held at 0.7 V, read back at VDD
-and the same schedule checks what a run of them wrote (``post`` below, run by signoff after
-each run as ``python3 analysis/checkerboard.py post``).
-
-Order of one pattern (the architecture's array bench, review findings R1 and R3, and the
-second review's case 1):
-  for each word, in an order that makes consecutive reads alternate 0x00 and 0xFF:
-      write the word, read it at once (R1), then one idle edge with EN = 0, WE = 1 and other
-      A and D on the pins (R3);
-  then read every word back.
-The physical checkerboard (cell (r, c) stores (r + c) mod 2) makes every word all 0 or all 1,
-since bit b of word A0 sits in column 2b + A0. The clock is high for 2 ns only, and A, D and
-WE change 1 ns after it falls, while the self-timed access is still running (second review,
-case 1): the input latches must hold until the sequencer ends the access.
-
-Figures that ``post`` prints:
-  errors        bits read wrong in any read (read-after-write or read-back), plus every bit
-                of the read-back passes that was never read, plus every watchdog pulse
-  bits_checked  bits compared in the read-back passes (two patterns of 256)
-  access_ns     the worst clock-to-Q time (rising CLK at 50% to the final crossing of Q at
-                50%) over every read whose output changes
-  wdog_pulses   accesses ended by the watchdog rather than by a replica (counted as errors)
+Writes benches/array.sp, benches/screen.sp and benches/retention.sp from one schedule, and
+checks what a run of one of them wrote (`python3 analysis/checkerboard.py post KIND`, run
+by signoff after the deck).
 """
 import bisect
 import os
@@ -34,13 +11,35 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-T_ACC = 40e-9      # one access cycle: the architecture's largest cycle at ss_cold
-T_IDLE = 10e-9     # one idle cycle
-T_HIGH = 2e-9      # CLK high time
-T_CHANGE = 3e-9    # inputs change this long after the rising edge (1 ns after CLK falls)
-T_EDGE = 0.1e-9    # rise and fall time of every pin
+
+# Cycle lengths by supply class. The 0.9 V corners need the long write cycle (write pulse
+# up to 20 ns, then G1 and precharge); at 1.0 V and above every access ends within half.
+SLOW_VDD = 0.95
+CYCLES_SLOW = dict(write=50e-9, read=25e-9, idle=10e-9)
+CYCLES_FAST = dict(write=20e-9, read=12e-9, idle=8e-9)
+PARAM = dict(write="tw", read="tr", idle="ti")
+
+T_HIGH = 1.5e-9    # CLK high time: the macro's stated minimum
+T_EDGE = 0.1e-9    # edge of the ideal levels at the pin drivers' inputs
+T_CHANGE = T_HIGH + T_EDGE + 1e-9   # A, D, WE, EN change 1 ns after CLK falls
 T_START = 20e-9    # two idle edges at 5 and 15 ns bring the macro to idle first
+T_SAMPLE = 1e-9    # a read is judged this long before the next edge
 ORDER = [a ^ ((a >> 1) & 1) for a in range(32)]   # 0 1 3 2 4 5 7 6 ...: values alternate
+
+# Retention: supplies ramp from VDD to 0.7 V in 100 ns, stay 1 us, ramp back in 100 ns,
+# then 200 ns to settle before the read-back
+HOLD_V = 0.7
+HOLD_RAMP, HOLD_FLAT, HOLD_SETTLE = 100e-9, 1e-6, 200e-9
+HOLD_TOTAL = 2 * HOLD_RAMP + HOLD_FLAT + HOLD_SETTLE
+
+TITLES = {"array": "MagazineSRAM array: checkerboard and inverse through the transistor macro",
+          "screen": "MagazineSRAM screen: checkerboard and inverse in screen mode",
+          "retention": "MagazineSRAM retention: checkerboard held at 0.7 V, read back at VDD"}
+PINS = [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(8)] + ["en", "we"]
+
+
+def cycle_lengths(vdd):
+    return CYCLES_SLOW if vdd < SLOW_VDD else CYCLES_FAST
 
 
 def word_value(addr, inverse):
@@ -52,47 +51,67 @@ def word_value(addr, inverse):
     return 0xFF if bit else 0x00
 
 
+class When:
+    """A time as a fixed part plus counts of write, read and idle cycles."""
+
+    def __init__(self, fixed=0.0, counts=None):
+        self.fixed = fixed
+        self.counts = dict(write=0, read=0, idle=0)
+        self.counts.update(counts or {})
+
+    def plus(self, dt=0.0, op=None):
+        counts = dict(self.counts)
+        if op:
+            counts[op] += 1
+        return When(self.fixed + dt, counts)
+
+    def seconds(self, lengths):
+        return self.fixed + sum(n * lengths[op] for op, n in self.counts.items())
+
+    def spice(self):
+        terms = [f"{self.fixed * 1e9:.3f}e-9"]
+        terms += [f"{n}*{PARAM[op]}" for op, n in self.counts.items() if n]
+        return "{" + "+".join(terms) + "}"
+
+
 def schedule(kind="array"):
-    """List of cycles: dict(t, kind, addr, data, en, we, check, readback, hold)."""
-    cyc = []
-    t = T_START
+    """Cycles of a deck: dicts with start (When), op, addr, data, we and readback."""
+    cycles = []
+    t = When(T_START)
+
+    def add(op, addr, data, we, readback=False):
+        nonlocal t
+        cycles.append(dict(start=t, op=op, addr=addr, data=data, we=we, readback=readback))
+        t = t.plus(HOLD_TOTAL) if op == "hold" else t.plus(op=op)
+
+    # enter screen mode by two idle edges
     if kind == "screen":
-        # SCREEN is taken only at idle edges, and needs two of them before an access
         for _ in range(2):
-            cyc.append(dict(t=t, op="idle", addr=0b10101, data=0x5A, we=1))
-            t += T_IDLE
+            add("idle", 0b10101, 0x5A, 1)
+
     patterns = [False] if kind == "retention" else [False, True]
     for inverse in patterns:
+        # write each word, read it at once (R1), then an idle edge with junk on the pins (R3)
         for addr in ORDER:
             val = word_value(addr, inverse)
-            cyc.append(dict(t=t, op="write", addr=addr, data=val, we=1))
-            t += T_ACC
+            add("write", addr, val, 1)
             if kind != "retention":
-                cyc.append(dict(t=t, op="read", addr=addr, data=val, we=0, readback=False))
-                t += T_ACC
-                cyc.append(dict(t=t, op="idle", addr=(~addr) & 31, data=(~val) & 0xFF, we=1))
-                t += T_IDLE
+                add("read", addr, val, 0)
+                add("idle", (~addr) & 31, (~val) & 0xFF, 1)
         if kind == "retention":
-            cyc.append(dict(t=t, op="hold", addr=0, data=0, we=0))
-            t += HOLD_TOTAL
+            add("hold", 0, 0, 0)
+        # read every word back
         for addr in ORDER:
-            val = word_value(addr, inverse)
-            cyc.append(dict(t=t, op="read", addr=addr, data=val, we=0, readback=True))
-            t += T_ACC
-    return cyc, t
-
-
-# retention: supplies ramp from VDD to 0.7 V in 100 ns, stay 1 us, ramp back in 100 ns,
-# then 200 ns to settle before the read-back
-HOLD_V = 0.7
-HOLD_RAMP, HOLD_FLAT, HOLD_SETTLE = 100e-9, 1e-6, 200e-9
-HOLD_TOTAL = 2 * HOLD_RAMP + HOLD_FLAT + HOLD_SETTLE
+            add("read", addr, word_value(addr, inverse), 0, readback=True)
+    return cycles, t
 
 
 def _pwl(points):
-    """points: list of (t, expr) with expr a string in {} or a number; merge equal runs."""
-    out = [f"{t * 1e9:.3f}n {v}" for t, v in points]
-    # ten points a line, continued with '+', so no line grows long
+    """points: (When or seconds, level); ten points a line."""
+    out = []
+    for when, level in points:
+        w = when if isinstance(when, When) else When(when)
+        out.append(f"{w.spice()} {level}")
     return "\n+ ".join(" ".join(out[i:i + 10]) for i in range(0, len(out), 10))
 
 
@@ -100,177 +119,229 @@ def _level(bit):
     return "{vdd}" if bit else "0"
 
 
+def _pin_values(cycle):
+    values = {f"a{i}": (cycle["addr"] >> i) & 1 for i in range(5)}
+    values.update({f"d{i}": (cycle["data"] >> i) & 1 for i in range(8)})
+    values["en"] = 0 if cycle["op"] in ("idle", "hold") else 1
+    values["we"] = cycle["we"]
+    return values
+
+
 def deck(kind="array"):
-    cyc, t_end = schedule(kind)
-    vh = "{vdd}"
-    # pins that change at T_CHANGE after each cycle's edge (the value for that cycle)
-    pins = {f"a{i}": [] for i in range(5)}
-    pins.update({f"d{i}": [] for i in range(8)})
-    pins.update({"en": [], "we": []})
-    clk = []
-    # first value before the first edge
-    first = cyc[0]
+    cycles, t_end = schedule(kind)
+    high = "{vdd}"
 
-    def values(c):
-        v = {f"a{i}": (c["addr"] >> i) & 1 for i in range(5)}
-        v.update({f"d{i}": (c["data"] >> i) & 1 for i in range(8)})
-        v["en"] = 0 if c["op"] in ("idle", "hold") else 1
-        v["we"] = c["we"]
-        return v
+    # clock and pin levels
+    clock = [(0.0, "0")]
+    for edge in (5e-9, 15e-9):
+        clock += [(edge, "0"), (edge + T_EDGE, high), (edge + T_HIGH, high),
+                  (edge + T_HIGH + T_EDGE, "0")]
+    previous = _pin_values(cycles[0])
+    pins = {p: [(0.0, _level(previous[p]))] for p in PINS}
+    for k, cycle in enumerate(cycles):
+        start = cycle["start"]
+        if cycle["op"] != "hold":
+            clock += [(start, "0"), (start.plus(T_EDGE), high), (start.plus(T_HIGH), high),
+                      (start.plus(T_HIGH + T_EDGE), "0")]
+        following = _pin_values(cycles[k + 1] if k + 1 < len(cycles) else cycle)
+        for p in PINS:
+            if following[p] != previous[p]:
+                change = start.plus(T_CHANGE)
+                pins[p] += [(change, _level(previous[p])),
+                            (change.plus(T_EDGE), _level(following[p]))]
+        previous = following
 
-    # two idle edges at 5 ns and 15 ns with EN = 0 bring the sequencer to idle
-    init = values(first)
-    for p in pins:
-        pins[p].append((0.0, _level(init[p])))
-    for te in (5e-9, 15e-9):
-        clk += [(te, "0"), (te + T_EDGE, vh), (te + T_HIGH, vh), (te + T_HIGH + T_EDGE, "0")]
-    prev = init
-    for k, c in enumerate(cyc):
-        te = c["t"]
-        if c["op"] != "hold":
-            clk += [(te, "0"), (te + T_EDGE, vh), (te + T_HIGH, vh), (te + T_HIGH + T_EDGE, "0")]
-        nxt = values(cyc[k + 1]) if k + 1 < len(cyc) else values(c)
-        tc = te + T_CHANGE
-        for p in pins:
-            if nxt[p] != prev[p]:
-                pins[p] += [(tc, _level(prev[p])), (tc + T_EDGE, _level(nxt[p]))]
-        prev = nxt
-    title = {"array": "MagazineSRAM array: checkerboard and inverse through the transistor macro",
-             "screen": "MagazineSRAM screen: checkerboard and inverse in screen mode",
-             "retention": "MagazineSRAM retention: checkerboard held at 0.7 V, read back at VDD"}[kind]
-    L = [title,
-         f"* GENERATED by analysis/checkerboard.py ({kind}); edit that script, not this file.",
-         "* The schedule, and what the post step checks, are described in that script.",
-         ".include \"$ROOT/macro/sram_macro.sp\""]
+    lines = [TITLES[kind],
+             f"* GENERATED by analysis/checkerboard.py ({kind}); edit that script, not this file.",
+             '.include "$ROOT/macro/sram_macro.sp"',
+             '.include "$ROOT/benches/pins.sp"',
+             "",
+             "* cycle lengths by supply",
+             f".param tw = {{vdd < {SLOW_VDD} ? {CYCLES_SLOW['write'] * 1e9:g}n : "
+             f"{CYCLES_FAST['write'] * 1e9:g}n}}",
+             f".param tr = {{vdd < {SLOW_VDD} ? {CYCLES_SLOW['read'] * 1e9:g}n : "
+             f"{CYCLES_FAST['read'] * 1e9:g}n}}",
+             f".param ti = {{vdd < {SLOW_VDD} ? {CYCLES_SLOW['idle'] * 1e9:g}n : "
+             f"{CYCLES_FAST['idle'] * 1e9:g}n}}",
+             "",
+             "* supplies"]
     if kind == "retention":
-        hold = [c for c in cyc if c["op"] == "hold"][0]["t"]
-        t1, t2 = hold + HOLD_RAMP, hold + HOLD_RAMP + HOLD_FLAT
-        t3 = t2 + HOLD_RAMP
-        for name, node, extra in (("VDD", "vdd", ""), ("VDDB", "vddb", "+vboost"),
-                                  ("VDDS", "vdds", "+vscreen")):
-            hi, lo = f"{{vdd{extra}}}", f"{{{HOLD_V}{extra}}}"
-            pts = [(0, hi), (hold, hi), (t1, lo), (t2, lo), (t3, hi)]
-            L.append(f"{name} {node} 0 pwl({_pwl(pts)})")
+        hold = next(c for c in cycles if c["op"] == "hold")["start"]
+        low_start = hold.plus(HOLD_RAMP)
+        low_end = low_start.plus(HOLD_FLAT)
+        back = low_end.plus(HOLD_RAMP)
+        for name, node, extra in (("VDD", "vdd", ""), ("VDDB", "vddb_src", "+vboost"),
+                                  ("VDDS", "vdds_src", "+vscreen")):
+            nominal, low = f"{{vdd{extra}}}", f"{{{HOLD_V}{extra}}}"
+            points = [(0.0, nominal), (hold, nominal), (low_start, low), (low_end, low),
+                      (back, nominal)]
+            lines.append(f"{name} {node} 0 pwl({_pwl(points)})")
     else:
-        L += ["VDD vdd 0 {vdd}", "VDDB vddb 0 {vdd+vboost}", "VDDS vdds 0 {vdd+vscreen}"]
-    L.append(f"VCLK clk 0 pwl({_pwl([(0, '0')] + clk)})")
-    for p, pts in pins.items():
-        L.append(f"V{p.upper()} {p} 0 pwl({_pwl(pts)})")
-    scr = "{vdd}" if kind == "screen" else "0"
-    L.append(f"VSCR scr 0 {scr}")
-    L.append("X1 vdd 0 vddb vdds clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr "
-             "q0 q1 q2 q3 q4 q5 q6 q7 sram_macro")
-    for b in range(8):
-        L.append(f"CQ{b} q{b} 0 10f")
-    L += [f".tran 1n {t_end * 1e9:.1f}n 0 1n",
-          ".control",
-          "save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(x1.wdog) v(vdd)",
-          "run",
-          "wrdata checkerboard_q.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) "
-          "v(x1.wdog) v(vdd)",
-          ".endc", ".end"]
-    return "\n".join(L) + "\n"
+        lines += ["VDD vdd 0 {vdd}", "VDDB vddb_src 0 {vdd+vboost}",
+                  "VDDS vdds_src 0 {vdd+vscreen}"]
+    lines += ["XFB vddb_src vddb supply_feed", "XFS vdds_src vdds supply_feed", "",
+              "* ideal levels into the pin drivers"]
+    lines.append(f"VCLK clk_in 0 pwl({_pwl(clock)})")
+    for p, points in pins.items():
+        lines.append(f"V{p.upper()} {p}_in 0 pwl({_pwl(points)})")
+    lines.append(f"VSCR scr_in 0 {'{vdd}' if kind == 'screen' else '0'}")
+    lines += ["", "* pin drivers"]
+    for p in ["clk"] + PINS + ["scr"]:
+        lines.append(f"XD{p.upper()} {p}_in {p} vdd 0 pin_drv")
+    lines += ["",
+              "X1 vdd 0 vddb vdds clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr",
+              "+ q0 q1 q2 q3 q4 q5 q6 q7 sram_macro"]
+    lines += [f"CQ{b} q{b} 0 10f" for b in range(8)]
+    vectors = ("v(clk) " + " ".join(f"v(q{b})" for b in range(8)) + " v(x1.wdog) v(vdd) "
+               + " ".join(f"v(x1.wwl{r})" for r in range(16)))
+    lines += ["", f".tran 1n {t_end.spice()} 0 1n", ".control", f"save {vectors}", "run",
+              f"wrdata checkerboard_q.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def _crossings(t, v, th):
+def _crossings(t, v, threshold, with_sense=False):
     out = []
     for i in range(len(t) - 1):
-        if (v[i] - th) * (v[i + 1] - th) < 0 or (v[i] != v[i + 1] and v[i + 1] == th):
-            out.append(t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+        if (v[i] - threshold) * (v[i + 1] - threshold) < 0 or \
+                (v[i] != v[i + 1] and v[i + 1] == threshold):
+            x = t[i] + (threshold - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+            out.append((x, v[i + 1] > v[i]) if with_sense else x)
     return out
 
 
-def check(kind, rows, vdd):
-    """rows: list of [t, clk, q0..q7, wdog, vdd]. Returns the figures and a per-read list."""
-    cyc, t_end = schedule(kind)
+def _pulses(t, v, threshold):
+    """Widths of the pulses above threshold that start and end inside the run."""
+    widths, rise = [], None
+    for i in range(len(t) - 1):
+        if v[i] < threshold <= v[i + 1]:
+            rise = t[i] + (threshold - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        elif v[i] >= threshold > v[i + 1] and rise is not None:
+            fall = t[i] + (threshold - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+            widths.append(fall - rise)
+            rise = None
+    return widths
+
+
+def check(kind, rows, vdd, vwl=None):
+    """rows: [t, clk, q0..q7, wdog, vdd, wwl0..wwl15]. Returns the figures and the reads.
+
+    vwl is the word lines' rail; the WWL pulse is taken at half of it.
+    """
+    cycles, _ = schedule(kind)
+    lengths = cycle_lengths(vdd)
     t = [r[0] for r in rows]
+    clk = [r[1] for r in rows]
     q = [[r[2 + b] for r in rows] for b in range(8)]
-    wd = [r[10] for r in rows]
-    th = vdd / 2
+    wdog = [r[10] for r in rows]
+    half = vdd / 2
     last_t = t[-1] if t else 0.0
-    errors, bits_checked, reads = 0, 0, []
-    access = []
-    prev_val = None
-    for c in cyc:
-        if c["op"] != "read":
+    errors, bits_checked, reads, access = 0, 0, [], []
+    previous = None
+    for cycle in cycles:
+        if cycle["op"] != "read":
             continue
-        te = c["t"]
-        t_sample = te + T_ACC - 1e-9
-        if t_sample > last_t:
-            # never read (run ended early): every bit counts as an error
+        start = cycle["start"].seconds(lengths)
+        sample = start + lengths["read"] - T_SAMPLE
+        if sample > last_t:
+            # never read: every bit counts as an error
             errors += 8
-            reads.append((te, c["addr"], None, c["data"], None))
+            reads.append((start, cycle["addr"], None, cycle["data"], None))
             continue
-        i = bisect.bisect_left(t, t_sample)
-        got = 0
-        for b in range(8):
-            if q[b][i] > th:
-                got |= 1 << b
-        wrong = bin(got ^ c["data"]).count("1")
-        errors += wrong
-        if c.get("readback"):
+        i = bisect.bisect_left(t, sample)
+        got = sum(1 << b for b in range(8) if q[b][i] > half)
+        errors += bin(got ^ cycle["data"]).count("1")
+        if cycle["readback"]:
             bits_checked += 8
-        acc = None
-        if prev_val is not None and prev_val != c["data"]:
-            j0 = bisect.bisect_left(t, te)
-            worst = None
-            for b in range(8):
-                xs = _crossings(t[j0:i + 1], q[b][j0:i + 1], th)
-                if xs:
-                    worst = max(worst or 0, xs[-1] - (te + T_EDGE / 2))
-            acc = worst
-            if acc is not None:
-                access.append(acc)
-        prev_val = got
-        reads.append((te, c["addr"], got, c["data"], acc))
-    n_patterns = 1 if kind == "retention" else 2
-    missing = 256 * n_patterns - bits_checked
-    errors += missing
-    # a watchdog pulse is a rising crossing of WDOG (one still high at the end counts too)
-    pulses = sum(1 for i in range(len(wd) - 1) if wd[i] <= th < wd[i + 1])
+
+        # time a read whose output changes, from CLK at the macro's pin
+        delay = None
+        if previous is not None and previous != cycle["data"]:
+            j = bisect.bisect_left(t, start - T_EDGE)
+            edges = [x for x, rising in _crossings(t[j:i + 1], clk[j:i + 1], half, True)
+                     if rising]
+            last = [xs[-1] for b in range(8)
+                    for xs in [_crossings(t[j:i + 1], q[b][j:i + 1], half)] if xs]
+            if edges and last:
+                delay = max(last) - edges[0]
+                access.append(delay)
+        previous = got
+        reads.append((start, cycle["addr"], got, cycle["data"], delay))
+
+    patterns = 1 if kind == "retention" else 2
+    errors += 256 * patterns - bits_checked
+
+    # count watchdog pulses as errors
+    pulses = sum(1 for i in range(len(wdog) - 1) if wdog[i] <= half < wdog[i + 1])
     errors += pulses
+
+    # shortest write word-line pulse
+    widths = []
+    if rows and len(rows[0]) >= 28 and vwl:
+        for r in range(16):
+            widths += _pulses(t, [row[12 + r] for row in rows], vwl / 2)
     return dict(errors=errors, bits_checked=bits_checked,
                 access_ns=(max(access) * 1e9 if access else None),
-                wdog_pulses=pulses), reads
+                wdog_pulses=pulses,
+                wwl_pulse_min_ns=(min(widths) * 1e9 if widths else None),
+                writes_seen=len(widths)), reads
 
 
-def post(kind):
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    f = run / "checkerboard_q.txt"
-    if not f.exists():
-        print(f"checkerboard post: {f} is missing (the run did not finish)", file=sys.stderr)
-        return 1
+def read_rows(path):
+    """Rows of a wrdata file: time, then each vector's value. Raises ValueError if garbled."""
     rows = []
-    for line in f.read_text().split("\n"):
+    for line in path.read_text().split("\n"):
         parts = line.split()
         if not parts:
             continue
-        try:
-            vals = [float(x) for x in parts]
-        except ValueError:
-            print(f"checkerboard post: unparsed line: {line[:80]}", file=sys.stderr)
+        values = [float(x) for x in parts]
+        rows.append([values[0]] + values[1::2])
+    if not rows:
+        raise ValueError(f"{path} holds no data")
+    return rows
+
+
+def post(kind):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / "checkerboard_q.txt"
+    if not path.exists():
+        print(f"checkerboard post: {path} is missing (the run did not finish)", file=sys.stderr)
+        return 1
+    try:
+        rows = read_rows(path)
+    except ValueError as exc:
+        print(f"checkerboard post: unparsed data: {exc}", file=sys.stderr)
+        return 1
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else rows[0][11]
+    name = "vscreen" if kind == "screen" else "vboost"
+    extra = os.environ.get(f"SIGNOFF_{name.upper()}", os.environ.get(f"SIGNOFF_{name}"))
+    if extra is None:
+        print(f"checkerboard post: SIGNOFF_{name.upper()} is not set", file=sys.stderr)
+        return 1
+    extra = float(extra)
+    figures, reads = check(kind, rows, vdd, vwl=vdd + extra)
+
+    print(f"checkerboard {kind}: {len(reads)} reads, {len(rows)} time points")
+    for start, addr, got, want, delay in reads:
+        shown = "none" if got is None else f"0x{got:02X}"
+        timing = "" if delay is None else f" access {delay * 1e9:.2f} ns"
+        print(f"read at {start * 1e9:8.1f} ns word {addr:2d}: got {shown} want 0x{want:02X}{timing}")
+    for name in ("errors", "bits_checked", "wdog_pulses"):
+        print(f"{name} = {figures[name]}")
+    if figures["access_ns"] is not None:
+        print(f"access_ns = {figures['access_ns']:.3f}")
+    if kind != "retention":
+        if figures["wwl_pulse_min_ns"] is None:
+            print("checkerboard post: no write word-line pulse found", file=sys.stderr)
             return 1
-        # wrdata writes time, value pairs: keep the first time and every value
-        rows.append([vals[0]] + vals[1::2])
-    vdd = float(os.environ.get("SIGNOFF_VDD", rows[0][11] if rows else 1.0))
-    figs, reads = check(kind, rows, vdd)
-    for te, addr, got, want, acc in reads:
-        g = "none" if got is None else f"0x{got:02X}"
-        a = "" if acc is None else f" access {acc * 1e9:.2f} ns"
-        print(f"read at {te * 1e9:8.1f} ns word {addr:2d}: got {g} want 0x{want:02X}{a}")
-    print(f"errors = {figs['errors']}")
-    print(f"bits_checked = {figs['bits_checked']}")
-    print(f"wdog_pulses = {figs['wdog_pulses']}")
-    if figs["access_ns"] is not None:
-        print(f"access_ns = {figs['access_ns']:.3f}")
+        print(f"wwl_pulse_min_ns = {figures['wwl_pulse_min_ns']:.3f}")
     return 0
 
 
 def main(argv):
     if len(argv) >= 2 and argv[1] == "post":
-        kind = argv[2] if len(argv) > 2 else "array"
-        return post(kind)
+        return post(argv[2] if len(argv) > 2 else "array")
     for kind in ("array", "screen", "retention"):
+        print(f"writing benches/{kind}.sp")
         (ROOT / "benches" / f"{kind}.sp").write_text(deck(kind))
     return 0
 

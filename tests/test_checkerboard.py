@@ -38,52 +38,99 @@ def test_every_write_is_followed_by_a_read_of_that_word_then_an_idle_edge():
     assert len(readback) * 8 == 512
 
 
-def _waveform(kind, vdd=1.0, corrupt=None, stop=None, wdog_at=None):
-    """Ideal Q waveform: each read's value appears 5 ns after its edge."""
+def _waveform(kind, vdd=1.0, corrupt=None, stop=None, wdog_at=None, pulse=5e-9, late=None):
+    """Ideal waveforms: each read's value appears 5 ns after its clock edge (late: after
+    that many seconds instead, for one read), CLK is high for 1.5 ns at every edge, and each
+    write raises its row's word line for `pulse` seconds."""
     cyc, t_end = cb.schedule(kind)
-    rows, q = [], 0
-    t = 0.0
-    events = []
+    lengths = cb.cycle_lengths(vdd)
+    t_end = t_end.seconds(lengths)
+    events, edges, wwl = [], [], []
     for c in cyc:
+        start = c["start"].seconds(lengths)
+        if c["op"] != "hold":
+            edges.append(start)
         if c["op"] == "read":
             val = c["data"]
-            if corrupt and corrupt == (c["t"], c["addr"]):
+            if corrupt and corrupt == (c["addr"], c["readback"]):
                 val ^= 0x01
-            events.append((c["t"] + 5e-9, val))
-    step = 1e-9
-    k = 0
+                corrupt = None
+            delay = 5e-9
+            if late and late[0] == (c["addr"], c["readback"]):
+                delay, late = late[1], None
+            events.append((start + delay, val))
+        if c["op"] == "write":
+            wwl.append((start + 2e-9, start + 2e-9 + pulse, c["addr"] >> 1))
+    rows, q, t, k = [], 0, 0.0, 0
+    step = 0.25e-9
+    vwl = vdd + 0.3
     while t <= t_end and (stop is None or t <= stop):
         while k < len(events) and events[k][0] <= t:
             q = events[k][1]
             k += 1
+        clk = vdd if any(e <= t < e + 1.5e-9 for e in edges) else 0.0
         wd = vdd if (wdog_at and wdog_at <= t < wdog_at + 5e-9) else 0.0
-        rows.append([t, 0.0] + [vdd if (q >> b) & 1 else 0.0 for b in range(8)] + [wd, vdd])
+        lines = [0.0] * 16
+        for a, b, row in wwl:
+            if a <= t < b:
+                lines[row] = vwl
+        rows.append([t, clk] + [vdd if (q >> b) & 1 else 0.0 for b in range(8)]
+                    + [wd, vdd] + lines)
         t += step
     return rows
 
 
 def test_clean_waveform_has_no_error():
-    figs, _ = cb.check("array", _waveform("array"), 1.0)
+    figs, _ = cb.check("array", _waveform("array"), 1.0, vwl=1.3)
     assert figs["errors"] == 0 and figs["bits_checked"] == 512 and figs["wdog_pulses"] == 0
+    assert figs["access_ns"] == pytest.approx(5.0, abs=0.3)
 
 
 def test_one_wrong_bit_is_one_error():
-    cyc, _ = cb.schedule("array")
-    rd = [c for c in cyc if c["op"] == "read" and c.get("readback")][5]
-    figs, _ = cb.check("array", _waveform("array", corrupt=(rd["t"], rd["addr"])), 1.0)
+    figs, _ = cb.check("array", _waveform("array", corrupt=(9, True)), 1.0, vwl=1.3)
     assert figs["errors"] == 1
 
 
+def test_the_slowest_read_sets_the_access_time():
+    for late in (7e-9, 9e-9):
+        figs, _ = cb.check("array", _waveform("array", late=((12, True), late)), 1.0, vwl=1.3)
+        assert figs["access_ns"] == pytest.approx(late * 1e9, abs=0.3)
+
+
 def test_bits_never_read_count_as_errors():
-    cyc, t_end = cb.schedule("array")
-    figs, _ = cb.check("array", _waveform("array", stop=t_end / 2), 1.0)
+    _, t_end = cb.schedule("array")
+    stop = t_end.seconds(cb.cycle_lengths(1.0)) / 2
+    figs, _ = cb.check("array", _waveform("array", stop=stop), 1.0, vwl=1.3)
     assert figs["bits_checked"] < 512
     assert figs["errors"] >= 512 - figs["bits_checked"]
 
 
 def test_a_watchdog_pulse_is_an_error():
-    figs, _ = cb.check("array", _waveform("array", wdog_at=500e-9), 1.0)
+    figs, _ = cb.check("array", _waveform("array", wdog_at=500e-9), 1.0, vwl=1.3)
     assert figs["wdog_pulses"] == 1 and figs["errors"] == 1
+
+
+def test_shortest_word_line_pulse_is_found():
+    for pulse in (4e-9, 9e-9):
+        figs, _ = cb.check("array", _waveform("array", pulse=pulse), 1.0, vwl=1.3)
+        assert figs["wwl_pulse_min_ns"] == pytest.approx(pulse * 1e9, abs=0.3)
+        assert figs["writes_seen"] == 64
+
+
+def test_cycles_follow_the_supply():
+    _, t_end = cb.schedule("array")
+    assert t_end.seconds(cb.cycle_lengths(0.9)) > 1.9 * t_end.seconds(cb.cycle_lengths(1.0))
+
+
+def test_garbled_data_is_refused(tmp_path):
+    bad = tmp_path / "checkerboard_q.txt"
+    bad.write_text("0.0 1.0 x 0.5\n")
+    with pytest.raises(ValueError):
+        cb.read_rows(bad)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        cb.read_rows(empty)
 
 
 def test_generated_decks_are_current():
