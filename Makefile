@@ -11,6 +11,8 @@ VDD ?= 1.0
 TEMP ?= 27
 SAMPLES ?= 50
 CONFIG := signoff/sram.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_GDS := build/gds/sram_array.gds
 
 .PHONY: array margins test pytest signoff generate layout screen check-args
 
@@ -37,7 +39,7 @@ signoff:
 test: pytest signoff
 
 layout:
-	@echo "make layout: not built yet (the drawn and extracted array is a later issue; see signoff/pending)"; exit 1
+	$(KLAYOUT_PYTHON) layout/draw_array.py $(LAYOUT_GDS)
 
 screen:
 	@echo "make screen: not built yet (the March C- controller and model are a later issue; see signoff/pending)"; exit 1
