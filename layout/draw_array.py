@@ -14,6 +14,9 @@ MNR = dict(w=2.00, l=0.50, flavour="lvt")
 MNA = dict(w=0.42, l=1.00, flavour="lvt")
 MRA = dict(w=0.55, l=0.15, flavour="lvt")
 MRB = dict(w=0.55, l=0.15, flavour="lvt")
+# MNF and MNL share a strip, as do MRB and MRA: each pair takes one flavour. The kit's lvt
+# pfet needs L of at least 0.35 um.
+DEVICES = dict(MPL=MPL, MPR=MPR, MNL=MNL, MNF=MNF, MNR=MNR, MNA=MNA, MRA=MRA, MRB=MRB)
 
 ROWS, COLUMNS = 16, 16
 
@@ -42,6 +45,9 @@ RAIL_HALF = 0.17
 LINE = 0.23              # met1 word line
 TRACK = 0.26             # met2 bit line
 METAL_SPACE = 0.14
+LI_SPACE = 0.17
+LI_END = 0.08            # li beyond a licon on one side
+PAD_X, PAD_Y = 0.165, 0.145   # half sizes of a met1 pad under a via
 
 
 def snap(value):
@@ -77,18 +83,18 @@ def licon_column(x, bottom, top):
 
 
 def island(cell, x, top, items, edge=False):
-    """Draws one diffusion strip, left to right, its tops aligned at `top`.
+    """Draws one diffusion strip from x rightwards, its top at `top`.
 
-    items: ("contact", name) or ("gate", device); an uncontacted node is implied between two
-    gates. With edge=True the first contact is centred on x, shared with the mirrored
-    neighbour. Returns contact centres and gate spans by name.
+    items are ("contact", net) or ("gate", device name); two gates in a row share an
+    uncontacted node. With edge=True the first contact is centred on x and shared with the
+    mirrored neighbour. Returns the contacts (centre, licon rows) and gate spans by name.
     """
     contacts, gates = {}, {}
     previous = None
     start = x - CUT / 2 - DIFF_END if edge else x
     for index, (kind, name) in enumerate(items):
         if kind == "contact":
-            width = (items[index + 1][1] if index + 1 < len(items) else previous)["w"]
+            width = (DEVICES[items[index + 1][1]] if index + 1 < len(items) else previous)["w"]
             first = index == 0
             if first:
                 left = start
@@ -102,12 +108,12 @@ def island(cell, x, top, items, edge=False):
             ys = licon_column(centre, top - width, top)
             for y in ys:
                 cell.square(LICON, centre, y, CUT / 2)
-            cell.box(LI, centre - CUT / 2, min(ys) - 0.085 - CUT / 2 + 0.0, centre + CUT / 2,
-                     max(ys) + 0.085 + CUT / 2)
+            cell.box(LI, centre - CUT / 2, min(ys) - CUT / 2 - 0.085, centre + CUT / 2,
+                     max(ys) + CUT / 2 + 0.085)
             contacts[name] = (centre, ys)
             x = right
         else:
-            device = name
+            device = DEVICES[name]
             if previous is not None and items[index - 1][0] == "gate":
                 if previous["w"] == device["w"]:
                     cell.box(DIFF, x, top - device["w"], x + NODE, top)
@@ -118,14 +124,14 @@ def island(cell, x, top, items, edge=False):
                     x += 2 * STEP
             cell.box(DIFF, x, top - device["w"], x + device["l"], top)
             cell.box(POLY, x, top - device["w"] - ENDCAP, x + device["l"], top + ENDCAP)
-            gates[id(device)] = (x, x + device["l"])
+            gates[name] = (x, x + device["l"])
             x += device["l"]
             previous = device
     return contacts, gates, (start, x)
 
 
 def poly_contact(cell, x, y, poly_width=0.0):
-    """Licon on a poly pad, with li and npc around it."""
+    """Licon on a poly pad, inside npc."""
     cell.square(LICON, x, y, CUT / 2)
     cell.box(POLY, x - max(CUT / 2 + 0.08, poly_width / 2), y - CUT / 2 - 0.05,
              x + max(CUT / 2 + 0.08, poly_width / 2), y + CUT / 2 + 0.05)
@@ -133,16 +139,17 @@ def poly_contact(cell, x, y, poly_width=0.0):
 
 
 def li_pad(cell, x, y, vertical=True):
+    reach = CUT / 2 + LI_END + 0.01
     if vertical:
-        cell.box(LI, x - CUT / 2, y - CUT / 2 - 0.09, x + CUT / 2, y + CUT / 2 + 0.09)
+        cell.box(LI, x - CUT / 2, y - reach, x + CUT / 2, y + reach)
     else:
-        cell.box(LI, x - CUT / 2 - 0.09, y - CUT / 2, x + CUT / 2 + 0.09, y + CUT / 2)
+        cell.box(LI, x - reach, y - CUT / 2, x + reach, y + CUT / 2)
 
 
 def via_stack(cell, x, y):
     """mcon, met1 pad and via from li up to a met2 track."""
     cell.square(MCON, x, y, CUT / 2)
-    cell.box(MET1, x - 0.165, y - 0.145, x + 0.165, y + 0.145)
+    cell.box(MET1, x - PAD_X, y - PAD_Y, x + PAD_X, y + PAD_Y)
     cell.square(VIA, x, y, 0.075)
 
 
@@ -164,7 +171,7 @@ def draw_bitcell(layout):
     # Place the word-line band above the VSS rail
     wwl_y = max(RAIL_HALF + METAL_SPACE + LINE / 2, TAP_HALF + CUT_TO_PDIFF + CUT / 2)
     rwl_y = wwl_y + LINE + METAL_SPACE
-    g1_y = rwl_y + LINE / 2 + METAL_SPACE + 0.145
+    g1_y = rwl_y + LINE / 2 + METAL_SPACE + PAD_Y
     g1_pad_top = g1_y + CUT / 2 + 0.05
 
     # Place the nmos strips, tops aligned
@@ -176,15 +183,17 @@ def draw_bitcell(layout):
 
     # Draw the nmos strips: read stack, footed pull-down, write access, QB pull-down
     read_contacts, read_gates, read_span = island(
-        cell, 0.0, top, [("contact", "VSS"), ("gate", MRB), ("gate", MRA), ("contact", "RBL")],
+        cell, 0.0, top, [("contact", "VSS"), ("gate", "MRB"), ("gate", "MRA"), ("contact", "RBL")],
         edge=True)
     foot_contacts, foot_gates, foot_span = island(
         cell, read_span[1] + DIFF_SPACE, top,
-        [("contact", "VSS"), ("gate", MNF), ("gate", MNL), ("contact", "Q")])
+        [("contact", "VSS"), ("gate", "MNF"), ("gate", "MNL"), ("contact", "Q")])
     access_contacts, access_gates, access_span = island(
-        cell, foot_span[1] + DIFF_SPACE, top, [("contact", "Q"), ("gate", MNA), ("contact", "WBL")])
+        cell, foot_span[1] + DIFF_SPACE, top,
+        [("contact", "Q"), ("gate", "MNA"), ("contact", "WBL")])
     mnr_contacts, mnr_gates, mnr_span = island(
-        cell, access_span[1] + DIFF_SPACE, top, [("contact", "VSS"), ("gate", MNR), ("contact", "QB")])
+        cell, access_span[1] + DIFF_SPACE, top,
+        [("contact", "VSS"), ("gate", "MNR"), ("contact", "QB")])
     width = snap(mnr_span[1] + DIFF_SPACE / 2)
 
     # Place the gap band and the pmos strips
@@ -194,24 +203,24 @@ def draw_bitcell(layout):
     height = snap(pmos_top + DIFF_SPACE + TAP_HALF)
 
     # Draw the pmos strips above MNL and MNR, gates aligned on the drain side
-    qb_gate = foot_gates[id(MNL)]
-    q_gate = mnr_gates[id(MNR)]
+    qb_gate = foot_gates["MNL"]
+    q_gate = mnr_gates["MNR"]
     mpl_left = qb_gate[1] - MPL["l"] - GATE_TO_CUT - CUT - DIFF_END
     mpl_contacts, mpl_gates, mpl_span = island(
-        cell, mpl_left, pmos_top, [("contact", "VDD"), ("gate", MPL), ("contact", "Q")])
+        cell, mpl_left, pmos_top, [("contact", "VDD"), ("gate", "MPL"), ("contact", "Q")])
     mpr_left = q_gate[1] - MPR["l"] - GATE_TO_CUT - CUT - DIFF_END
     mpr_contacts, mpr_gates, mpr_span = island(
-        cell, mpr_left, pmos_top, [("contact", "VDD"), ("gate", MPR), ("contact", "QB")])
+        cell, mpr_left, pmos_top, [("contact", "VDD"), ("gate", "MPR"), ("contact", "QB")])
 
     # Join the shared gates through the gap band, changing length at its middle
     pad_half = CUT / 2 + 0.05
-    for lower, upper, pmos in ((qb_gate, mpl_gates[id(MPL)], MPL), (q_gate, mpr_gates[id(MPR)], MPR)):
+    for lower, upper, pmos in ((qb_gate, mpl_gates["MPL"], MPL), (q_gate, mpr_gates["MPR"], MPR)):
         cell.box(POLY, lower[0], top, lower[1], band_y + pad_half)
         cell.box(POLY, upper[0], band_y - pad_half, upper[1], pmos_top - pmos["w"])
 
     # Tie MRB's gate to QB by a poly bridge over the read stack
-    mrb_gate = read_gates[id(MRB)]
-    mra_gate = read_gates[id(MRA)]
+    mrb_gate = read_gates["MRB"]
+    mra_gate = read_gates["MRA"]
     cell.box(POLY, mrb_gate[0], top, mrb_gate[1], band_y)
     cell.box(POLY, mrb_gate[0], band_y - pad_half, qb_gate[1], band_y + pad_half)
     bridge_x = (mra_gate[0] + mra_gate[1]) / 2
@@ -219,7 +228,7 @@ def draw_bitcell(layout):
     li_pad(cell, bridge_x, band_y, vertical=False)
 
     # Contact Q's gate in the gap band, clear of the QB li on its right
-    q_x = min((q_gate[0] + q_gate[1]) / 2, q_gate[1] + GATE_TO_CUT - 0.17 - CUT / 2 - 0.08)
+    q_x = min((q_gate[0] + q_gate[1]) / 2, q_gate[1] + GATE_TO_CUT - LI_SPACE - LI_END - CUT / 2)
     poly_contact(cell, q_x, band_y)
 
     # Wire Q: both Q contacts, MPL's drain and the Q gate, on li
@@ -228,7 +237,7 @@ def draw_bitcell(layout):
     link_y = top - min(MNA["w"], MNL["w"]) / 2
     cell.box(LI, q_foot_x - CUT / 2, link_y - CUT / 2, q_access_x + CUT / 2, link_y + CUT / 2)
     cell.box(LI, q_foot_x - CUT / 2, top - 0.2, q_foot_x + CUT / 2, max(mpl_contacts["Q"][1]))
-    cell.box(LI, q_foot_x - CUT / 2, band_y - CUT / 2, q_x + CUT / 2 + 0.08, band_y + CUT / 2)
+    cell.box(LI, q_foot_x - CUT / 2, band_y - CUT / 2, q_x + CUT / 2 + LI_END, band_y + CUT / 2)
 
     # Wire QB: MNR's and MPR's drains on li, up to the bridge on met1
     qb_x = mnr_contacts["QB"][0]
@@ -245,7 +254,7 @@ def draw_bitcell(layout):
         cell.box(LI, x - CUT / 2, max(ys), x + CUT / 2, height + CUT / 2)
 
     # Contact the word-line gates below the read stack and the write access
-    for gate, y in ((mra_gate, rwl_y), (access_gates[id(MNA)], wwl_y)):
+    for gate, y in ((mra_gate, rwl_y), (access_gates["MNA"], wwl_y)):
         x = (gate[0] + gate[1]) / 2
         cell.box(POLY, gate[0], y, gate[1], top)
         poly_contact(cell, x, y, gate[1] - gate[0])
@@ -253,8 +262,8 @@ def draw_bitcell(layout):
         cell.square(MCON, x, y, CUT / 2)
 
     # Contact the footer gate below its strip, clear of the VSS li
-    g1_gate = foot_gates[id(MNF)]
-    g1_x = max(foot_contacts["VSS"][0] + CUT + 0.17, (g1_gate[0] + g1_gate[1]) / 2)
+    g1_gate = foot_gates["MNF"]
+    g1_x = max(foot_contacts["VSS"][0] + CUT + LI_SPACE, (g1_gate[0] + g1_gate[1]) / 2)
     cell.box(POLY, g1_gate[0], g1_y, g1_gate[1], top)
     poly_contact(cell, g1_x, g1_y)
     li_pad(cell, g1_x, g1_y)
