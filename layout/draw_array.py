@@ -168,18 +168,15 @@ def threshold(cell, devices, bounds, top, polarity):
 def draw_bitcell(layout):
     cell = Cell(layout, "sram_bitcell")
 
-    # Place the word-line band above the VSS rail
-    wwl_y = max(RAIL_HALF + METAL_SPACE + LINE / 2, TAP_HALF + CUT_TO_PDIFF + CUT / 2)
+    # Place the footer contact and the word lines above the VSS rail
+    g1_y = max(RAIL_HALF + METAL_SPACE + PAD_Y, TAP_HALF + CUT_TO_PDIFF + CUT / 2)
+    wwl_y = g1_y + PAD_Y + METAL_SPACE + LINE / 2
     rwl_y = wwl_y + LINE + METAL_SPACE
-    g1_y = rwl_y + LINE / 2 + METAL_SPACE + PAD_Y
-    g1_pad_top = g1_y + CUT / 2 + 0.05
 
     # Place the nmos strips, tops aligned
-    foot_bottom = max(g1_y + CUT / 2 + CUT_TO_DIFF, g1_pad_top + POLY_SPACE + ENDCAP)
+    bottom = TAP_HALF + DIFF_SPACE
     read_bottom = rwl_y + CUT / 2 + 0.05 + POLY_SPACE + ENDCAP
-    mnr_bottom = TAP_HALF + DIFF_SPACE
-    top = max(foot_bottom + max(MNF["w"], MNL["w"]), mnr_bottom + MNR["w"],
-              read_bottom + max(MRA["w"], MRB["w"]))
+    top = max(bottom + max(MNF["w"], MNL["w"], MNR["w"]), read_bottom + max(MRA["w"], MRB["w"]))
 
     # Draw the nmos strips: read stack, footed pull-down, write access, QB pull-down
     read_contacts, read_gates, read_span = island(
@@ -261,7 +258,7 @@ def draw_bitcell(layout):
         li_pad(cell, x, y, vertical=False)
         cell.square(MCON, x, y, CUT / 2)
 
-    # Contact the footer gate below its strip, clear of the VSS li
+    # Contact the footer gate under the word lines, clear of the VSS li
     g1_gate = foot_gates["MNF"]
     g1_x = max(foot_contacts["VSS"][0] + CUT + LI_SPACE, (g1_gate[0] + g1_gate[1]) / 2)
     cell.box(POLY, g1_gate[0], g1_y, g1_gate[1], top)
