@@ -34,6 +34,7 @@ DIFF_END = 0.06          # diffusion beyond an end licon
 DIFF_SPACE = 0.27
 ENDCAP = 0.13
 POLY_SPACE = 0.21
+POLY_TO_DIFF = 0.075
 CUT_TO_DIFF = 0.19       # poly licon to diffusion
 CUT_TO_PDIFF = 0.235     # poly licon to p+ diffusion or ptap
 NODE = 0.28              # uncontacted node between two equal gates
@@ -86,25 +87,38 @@ def island(cell, x, top, items, edge=False):
     """Draws one diffusion strip from x rightwards, its top at `top`.
 
     items are ("contact", net) or ("gate", device name); two gates in a row share an
-    uncontacted node. With edge=True the first contact is centred on x and shared with the
-    mirrored neighbour. Returns the contacts (centre, licon rows) and gate spans by name.
+    uncontacted node. A contact between two gates takes the left one's width, and is cut
+    back under the narrower right one, whose poly may run on below. With edge=True the first
+    contact is centred on x and shared with the mirrored neighbour. Returns the contacts
+    (centre, licon rows), the gate spans by name and the strip's span.
     """
     contacts, gates = {}, {}
     previous = None
     start = x - CUT / 2 - DIFF_END if edge else x
     for index, (kind, name) in enumerate(items):
         if kind == "contact":
-            width = (DEVICES[items[index + 1][1]] if index + 1 < len(items) else previous)["w"]
-            first = index == 0
-            if first:
+            after = DEVICES[items[index + 1][1]] if index + 1 < len(items) else None
+            width = (previous or after)["w"]
+            if previous is None:
                 left = start
                 centre = x if edge else x + DIFF_END + CUT / 2
                 right = centre + CUT / 2 + GATE_TO_CUT
-            else:
-                left = x
+                cell.box(DIFF, left, top - width, right, top)
+            elif after is None:
                 centre = x + GATE_TO_CUT + CUT / 2
                 right = centre + CUT / 2 + DIFF_END
-            cell.box(DIFF, left, top - width, right, top)
+                cell.box(DIFF, x, top - width, right, top)
+            elif after["w"] == width:
+                centre = x + GATE_TO_CUT + CUT / 2
+                right = centre + CUT / 2 + GATE_TO_CUT
+                cell.box(DIFF, x, top - width, right, top)
+            else:
+                if after["w"] > width:
+                    sys.exit("a shared contact needs the wider gate on its left")
+                centre = x + GATE_TO_CUT + CUT / 2
+                right = centre + CUT / 2 + DIFF_END + POLY_TO_DIFF
+                cell.box(DIFF, x, top - width, right - POLY_TO_DIFF, top)
+                cell.box(DIFF, x, top - after["w"], right, top)
             ys = licon_column(centre, top - width, top)
             for y in ys:
                 cell.square(LICON, centre, y, CUT / 2)
@@ -182,12 +196,20 @@ def draw_bitcell(layout):
     read_contacts, read_gates, read_span = island(
         cell, 0.0, top, [("contact", "VSS"), ("gate", "MRB"), ("gate", "MRA"), ("contact", "RBL")],
         edge=True)
-    foot_contacts, foot_gates, foot_span = island(
-        cell, read_span[1] + DIFF_SPACE, top,
-        [("contact", "VSS"), ("gate", "MNF"), ("gate", "MNL"), ("contact", "Q")])
-    access_contacts, access_gates, access_span = island(
-        cell, foot_span[1] + DIFF_SPACE, top,
-        [("contact", "Q"), ("gate", "MNA"), ("contact", "WBL")])
+    foot = [("contact", "VSS"), ("gate", "MNF"), ("gate", "MNL"), ("contact", "Q")]
+    access = [("gate", "MNA"), ("contact", "WBL")]
+    foot_x = read_span[1] + DIFF_SPACE
+    if MNA["w"] <= MNL["w"]:
+        foot_contacts, foot_gates, foot_span = island(cell, foot_x, top, foot + access)
+        access_contacts, access_gates, access_span = foot_contacts, foot_gates, foot_span
+    else:
+        # Give MNA its own strip, joined to Q on li, where it is wider than MNL
+        foot_contacts, foot_gates, foot_span = island(cell, foot_x, top, foot)
+        access_contacts, access_gates, access_span = island(
+            cell, foot_span[1] + DIFF_SPACE, top, [("contact", "Q")] + access)
+        link_y = top - MNL["w"] / 2
+        cell.box(LI, foot_contacts["Q"][0], link_y - CUT / 2, access_contacts["Q"][0],
+                 link_y + CUT / 2)
     mnr_contacts, mnr_gates, mnr_span = island(
         cell, access_span[1] + DIFF_SPACE, top,
         [("contact", "VSS"), ("gate", "MNR"), ("contact", "QB")])
@@ -228,11 +250,8 @@ def draw_bitcell(layout):
     q_x = min((q_gate[0] + q_gate[1]) / 2, q_gate[1] + GATE_TO_CUT - LI_SPACE - LI_END - CUT / 2)
     poly_contact(cell, q_x, band_y)
 
-    # Wire Q: both Q contacts, MPL's drain and the Q gate, on li
+    # Wire Q: the pull-down's drain, MPL's drain and the Q gate, on li
     q_foot_x = foot_contacts["Q"][0]
-    q_access_x = access_contacts["Q"][0]
-    link_y = top - min(MNA["w"], MNL["w"]) / 2
-    cell.box(LI, q_foot_x - CUT / 2, link_y - CUT / 2, q_access_x + CUT / 2, link_y + CUT / 2)
     cell.box(LI, q_foot_x - CUT / 2, top - 0.2, q_foot_x + CUT / 2, max(mpl_contacts["Q"][1]))
     cell.box(LI, q_foot_x - CUT / 2, band_y - CUT / 2, q_x + CUT / 2 + LI_END, band_y + CUT / 2)
 
@@ -298,9 +317,12 @@ def draw_bitcell(layout):
     # The device implants abut the tap implants, so no narrow gap is left between them
     cell.box(NSDM, -0.3, TAP_HALF + IMPLANT, width + 0.3, top + IMPLANT)
     cell.box(PSDM, -0.3, pmos_bottom - IMPLANT, width + 0.3, height - TAP_HALF - IMPLANT)
-    strips = (([MRB, MRA], read_span, top, "n"), ([MNF, MNL], foot_span, top, "n"),
-              ([MNA], access_span, top, "n"), ([MNR], mnr_span, top, "n"),
-              ([MPL], mpl_span, pmos_top, "p"), ([MPR], mpr_span, pmos_top, "p"))
+    strips = [([MRB, MRA], read_span, top, "n"), ([MNR], mnr_span, top, "n"),
+              ([MPL], mpl_span, pmos_top, "p"), ([MPR], mpr_span, pmos_top, "p")]
+    if access_span == foot_span:
+        strips.append(([MNF, MNL, MNA], foot_span, top, "n"))
+    else:
+        strips += [([MNF, MNL], foot_span, top, "n"), ([MNA], access_span, top, "n")]
     for devices, span, strip_top, polarity in strips:
         threshold(cell, devices, span, strip_top, polarity)
 
