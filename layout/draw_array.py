@@ -46,6 +46,7 @@ RAIL_HALF = 0.17
 LINE = 0.23              # met1 word line
 TRACK = 0.26             # met2 bit line
 METAL_SPACE = 0.14
+WORD_SPACE = 0.28        # between WWL and RWL, to lower their coupling
 LI_SPACE = 0.17
 LI_END = 0.08            # li beyond a licon on one side
 PAD_X, PAD_Y = 0.165, 0.145   # half sizes of a met1 pad under a via
@@ -185,7 +186,7 @@ def draw_bitcell(layout):
     # Place the footer contact and the word lines above the VSS rail
     g1_y = max(RAIL_HALF + METAL_SPACE + PAD_Y, TAP_HALF + CUT_TO_PDIFF + CUT / 2)
     wwl_y = g1_y + PAD_Y + METAL_SPACE + LINE / 2
-    rwl_y = wwl_y + LINE + METAL_SPACE
+    rwl_y = wwl_y + LINE + WORD_SPACE
 
     # Place the nmos strips, tops aligned
     bottom = TAP_HALF + DIFF_SPACE
