@@ -188,10 +188,12 @@ def draw_bitcell(layout):
     wwl_y = g1_y + PAD_Y + METAL_SPACE + LINE / 2
     rwl_y = wwl_y + LINE + WORD_SPACE
 
-    # Place the nmos strips, tops aligned
-    bottom = TAP_HALF + DIFF_SPACE
-    read_bottom = rwl_y + CUT / 2 + 0.05 + POLY_SPACE + ENDCAP
-    top = max(bottom + max(MNF["w"], MNL["w"], MNR["w"]), read_bottom + max(MRA["w"], MRB["w"]))
+    # Place the nmos strips, tops aligned, clear of the poly contacts below them
+    pad_half = CUT / 2 + 0.05
+    foot_bottom = max(g1_y + pad_half + POLY_SPACE + ENDCAP, wwl_y + CUT / 2 + CUT_TO_DIFF)
+    read_bottom = rwl_y + pad_half + POLY_SPACE + ENDCAP
+    top = max(TAP_HALF + DIFF_SPACE + MNR["w"], foot_bottom + max(MNF["w"], MNL["w"], MNA["w"]),
+              read_bottom + max(MRA["w"], MRB["w"]))
 
     # Draw the nmos strips: read stack, footed pull-down, write access, QB pull-down
     read_contacts, read_gates, read_span = island(
@@ -233,7 +235,6 @@ def draw_bitcell(layout):
         cell, mpr_left, pmos_top, [("contact", "VDD"), ("gate", "MPR"), ("contact", "QB")])
 
     # Join the shared gates through the gap band, changing length at its middle
-    pad_half = CUT / 2 + 0.05
     for lower, upper, pmos in ((qb_gate, mpl_gates["MPL"], MPL), (q_gate, mpr_gates["MPR"], MPR)):
         cell.box(POLY, lower[0], top, lower[1], band_y + pad_half)
         cell.box(POLY, upper[0], band_y - pad_half, upper[1], pmos_top - pmos["w"])
