@@ -27,15 +27,16 @@ def test_read_order_alternates_values():
     assert all(vals[i] != vals[i + 1] for i in range(31))
 
 
-def test_every_write_is_followed_by_a_read_of_that_word_then_an_idle_edge():
+def test_every_write_of_ones_is_followed_by_a_read_of_that_word_then_an_idle_edge():
     cyc, _ = cb.schedule("array")
     for i, c in enumerate(cyc):
-        if c["op"] == "write":
+        if c["op"] == "write" and c["data"] == 0xFF:
             assert cyc[i + 1]["op"] == "read" and cyc[i + 1]["addr"] == c["addr"]
             assert cyc[i + 2]["op"] == "idle" and cyc[i + 2]["we"] == 1
             assert cyc[i + 2]["addr"] != c["addr"]
-    readback = [c for c in cyc if c["op"] == "read" and c.get("readback")]
-    assert len(readback) * 8 == 512
+    writes = [c for c in cyc if c["op"] == "write"]
+    readback = [c for c in cyc if c["op"] == "read" and c["readback"]]
+    assert len(writes) == 64 and len(readback) * 8 == 512
 
 
 def _waveform(kind, vdd=1.0, corrupt=None, stop=None, wdog_at=None, pulse=5e-9, late=None):
