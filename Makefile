@@ -1,7 +1,8 @@
 # MagazineSRAM: the commands a user types. Run from the project's root.
 #   make array CORNER=tt VDD=1.0            checkerboard and inverse through the transistor macro
 #   make margins CORNER=ss VDD=0.9 TEMP=0   write margin and hold SNM, fixed-seed mismatch run
-#   make test                               pytest, then the whole sign-off run
+#   make layout                             draw the bitcell array, then extract it with Magic
+#   make test                               pytest, then the whole sign-off runs
 #   make generate                           rewrite the generated netlists and decks
 # CORNER is a process: tt ss ff sf fs. VDD is 0.9 to 1.1 V.
 SHELL := /bin/bash
@@ -10,11 +11,11 @@ CORNER ?= tt
 VDD ?= 1.0
 TEMP ?= 27
 SAMPLES ?= 50
-CONFIG := signoff/sram.toml
+CONFIGS := signoff/sram.toml signoff/array.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_GDS := build/gds/sram_array.gds
 
-.PHONY: array margins test pytest signoff generate layout screen check-args
+.PHONY: array margins test pytest signoff generate gds layout screen check-args
 
 generate:
 	$(PYTHON) cells/gen_array.py
@@ -34,12 +35,16 @@ pytest:
 
 signoff:
 	@echo "Pending items (signoff/pending):"; sed 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+	$(PYTHON) analysis/bench_times.py build/signoff/sram/spec
 
 test: pytest signoff
 
-layout:
+gds:
 	$(KLAYOUT_PYTHON) layout/draw_array.py $(LAYOUT_GDS)
+
+layout: gds
+	signoff extract signoff/array.toml sram_array
 
 screen:
 	@echo "make screen: not built yet (the March C- controller and model are a later issue; see signoff/pending)"; exit 1
