@@ -24,6 +24,8 @@ import math
 RESOLUTION_V = 0.002
 # A write succeeds when the written side leads by more than this share of VDD at the end.
 SUCCESS_SHARE = 0.5
+# The WWL pulse of each write next to a boundary must be tpw to within this (ns).
+PULSE_TOL_NS = 0.05
 
 
 class MarginError(Exception):
@@ -36,9 +38,10 @@ class MarginError(Exception):
 def read_records(lines):
     """Parse the deck's wm_records.txt.
 
-    Lines: 'vdd V', 'vddb V', 'tpw_ns T', 'wm1 LEVEL Q QB', 'wm0 LEVEL Q QB',
-    'wm_deck_done 1'. Any other line is an error (an unparsed line never passes).
-    Returns dict with vdd, vddb, tpw_ns, wm1 and wm0 lists of (level, q, qb), done.
+    Lines: 'vdd V', 'vddb V', 'tpw_ns T', 'wm1 LEVEL Q QB PULSE_NS',
+    'wm0 LEVEL Q QB PULSE_NS', 'wm_deck_done 1', where PULSE_NS is the simulated WWL pulse
+    (above 50% of its rail). Any other line is an error (an unparsed line never passes).
+    Returns dict with vdd, vddb, tpw_ns, wm1 and wm0 lists of (level, q, qb, pulse_ns), done.
     """
     out = {"wm1": [], "wm0": [], "done": False}
     for num, raw in enumerate(lines, 1):
@@ -49,7 +52,7 @@ def read_records(lines):
         try:
             if words[0] in ("vdd", "vddb", "tpw_ns") and len(words) == 2:
                 out[words[0]] = float(words[1])
-            elif words[0] in ("wm1", "wm0") and len(words) == 4:
+            elif words[0] in ("wm1", "wm0") and len(words) == 5:
                 out[words[0]].append(tuple(float(w) for w in words[1:]))
             elif words[0] == "wm_deck_done" and len(words) == 2:
                 out["done"] = True
@@ -57,7 +60,7 @@ def read_records(lines):
                 raise ValueError
         except ValueError:
             raise MarginError(f"records line {num} not understood: {line!r}") from None
-    for key in ("vdd", "vddb"):
+    for key in ("vdd", "vddb", "tpw_ns"):
         if key not in out:
             raise MarginError(f"records lack '{key}'")
     return out
@@ -102,19 +105,39 @@ def boundary(points, pass_high, resolution=RESOLUTION_V):
     return edge_pass, True
 
 
+def check_pulses(records, sweep, levels):
+    """Raise MarginError unless every write of `sweep` at one of `levels` had the WWL
+    pulse tpw_ns (to PULSE_TOL_NS): a boundary found with another pulse is no margin."""
+    tpw = records["tpw_ns"]
+    for lv, _, _, pulse in records[sweep]:
+        if lv in levels and abs(pulse - tpw) > PULSE_TOL_NS:
+            raise MarginError(f"{sweep} write at {lv:.6g} V had a {pulse:.4g} ns pulse, "
+                              f"not tpw = {tpw:.4g} ns")
+
+
+def _edges(points, level, pass_high):
+    """The passing level found and the failing level next to it."""
+    fails = [lv for lv, ok in points if not ok]
+    if not fails:
+        return {level}
+    return {level, max(fails) if pass_high else min(fails)}
+
+
 def wm1_mv(records):
     """WM1 in mV from the write-1 word-line records; returns (mv, exact)."""
     vdd, vddb = records["vdd"], records["vddb"]
-    pts = [(lv, write_ok(q, qb, vdd, 1)) for lv, q, qb in records["wm1"]]
+    pts = [(lv, write_ok(q, qb, vdd, 1)) for lv, q, qb, _ in records["wm1"]]
     level, exact = boundary(pts, pass_high=True)
+    check_pulses(records, "wm1", _edges(pts, level, True))
     return (vddb - level) * 1e3, exact
 
 
 def wm0_mv(records):
     """WM0 in mV from the write-0 bitline records; returns (mv, exact)."""
     vdd = records["vdd"]
-    pts = [(lv, write_ok(q, qb, vdd, 0)) for lv, q, qb in records["wm0"]]
+    pts = [(lv, write_ok(q, qb, vdd, 0)) for lv, q, qb, _ in records["wm0"]]
     level, exact = boundary(pts, pass_high=False)
+    check_pulses(records, "wm0", _edges(pts, level, False))
     return level * 1e3, exact
 
 

@@ -1,53 +1,75 @@
-MagazineSRAM wm: pulsed write margins (WM0, WM1), write-1 time and hold SNM of one sram_bitcell
-* One sram_bitcell with ideal sources. signoff supplies the models, temperature, seed,
-* .param vdd vboost vscreen, and the cell; this deck includes neither.
-*
-* Write sequence of the macro (architecture, Timing; review finding R6: both sweeps pulsed):
-*   G1 falls VDD -> 0 in 100 ps; 1 ns after G1 is low, WWL rises to its level (100 ps edge),
-*   stays for tpw (WWL above 50%), falls (100 ps); 1 ns after WWL is low G1 rises back to
-*   VDD; about 10 ns later the written state is judged (Q against QB).
-*   RWL = 0 and RBL = VDD throughout.
-* WM1 (write 1, word-line sweep): Q preset to 0, WBL = VDD; bisection for the lowest WWL level
-*   at which the pulsed write of 1 succeeds. WM1 = VDDB - that level.
-* WM0 (write 0, bitline sweep): Q preset to 1, WWL at VDDB; bisection for the highest WBL
-*   level at which the pulsed write of 0 succeeds. WM0 = that level.
-* A write succeeds when, at the end, the written side leads by more than VDD/2.
-* Bisection stops at a bracket of 2 mV or less.
-* write1_ns: WWL 50% rising to QB below 0.1 VDD, write of 1 at WWL = VDDB.
-* Hold SNM: G1 = VDD, WWL = RWL = 0; the loop of the cell itself is broken by forcing Q (or
-*   QB) through a closed switch from an ideal source, so both curves come from the same
-*   instance (and the same mismatch draw) as the writes.
-* The deck writes records and curves to its run folder; analysis/wm_post.py (run after it)
-* computes and prints write_margin_mv, wm0_mv, wm1_mv, hold_snm_mv and write1_ns.
+MagazineSRAM wm: pulsed write margins, write-1 time and hold SNM of one bitcell
+* A write of the macro's sequence (review finding R6: both sweeps pulsed): G1 falls through
+* the real column driver, then WWL rises through the real word-line driver rd_line on a rail
+* VWL at the swept level, stays above 50% of VWL for exactly tpw, falls, and G1 rises again.
+* The written state is judged about 10 ns later (Q against QB).
+* WM1: Q preset to 0, WBL = VDD, bisection for the lowest VWL at which the write of 1
+* succeeds; WM1 = VDDB - that level. WM0: Q preset to 1, VWL = VDDB, bisection for the
+* highest WBL level at which the write of 0 succeeds; WM0 = that level.
+* Records and curves go to the run folder; analysis/wm_post.py prints the figures.
+.include "$ROOT/cells/sram_rowdec.sp"
+.include "$ROOT/cells/sram_colctrl.sp"
+.include "$ROOT/benches/pins.sp"
 
-* tpw stands for the macro's write pulse (WWL above 50%) at this corner; it is to be set
-* from the macro's measured pulse.
-.param tpw = 10n
-* Swept levels (changed by alterparam in the control block below).
+* Shortest WWL pulse (above 50% of its rail) that the macro must give at the cold corners.
+* The replica write cell sets the pulse, and the array bench holds its shortest pulse at or
+* above this value.
+.param tpw = 12n
+
+* Swept levels and switches, changed by alterparam below
 .param wl = {vdd+vboost}
 .param wb = {vdd}
 .param q0 = 0
 .param sqa = 1
 .param sqbdc = 0
+* WREN pulse that gives the WWL pulse tpw; corrected after each write
+.param wen = {tpw}
 
-VDD   vdd  0 {vdd}
-VDDB  vddb 0 {vdd+vboost}
-VRWL  rwl  0 0
-VRBL  rbl  0 {vdd}
-VWBL  wbl  0 {wb}
-* G1: low from 1.1 ns to 1 ns after WWL is fully low.
-VG1   g1   0 dc {vdd} pwl(0 {vdd} 1n {vdd} 1.1n 0 {3.2n+tpw} 0 {3.3n+tpw} {vdd})
-* WWL: rises at 2.1 ns (1 ns after G1 is low), 50% to 50% width tpw.
-VWWL  wwl  0 dc 0 pwl(0 0 2.1n 0 2.2n {wl} {2.1n+tpw} {wl} {2.2n+tpw} 0)
-* Stands for tpw in ns, so that the records name the pulse that was simulated.
-VTPW  tpwns 0 {tpw*1e9}
+* Write timing: G1 falls at 1 ns, WREN rises at 2.5 ns, G1 rises 3 ns after WREN falls
+.param t_g1 = 1n
+.param t_wen = 2.5n
+.param t_g1r = {t_wen+wen+3n}
+.param t_end = {t_wen+wen+13n}
 
+VDD  vdd  0 {vdd}
+VDDB vddb 0 {vdd+vboost}
+VWL  vwl  0 {wl}
+* n-wells of the driver: VDDB, or VWL when the sweep goes above VDDB
+VNW  vnw  0 {max(wl, vdd+vboost)}
+VRWL rwl  0 0
+VRBL rbl  0 {vdd}
+VWBL wbl  0 {wb}
+* tpw in ns, so that the records name the pulse asked for
+VTPW tpwns 0 {tpw*1e9}
+
+* G1 through the column driver (its input high pulls G1 low)
+VG1I g1i 0 pwl(0 0 {t_g1} 0 {t_g1+0.1n} {vdd} {t_g1r} {vdd} {t_g1r+0.1n} 0)
+XG1P g1i g1p vdd 0 pin_drv
+XG1D g1p g1 vdd 0 col_drv
+CG1  g1 0 15f
+
+* WREN through the row decoder's enable buffers into one write line
+VWRI wri 0 pwl(0 0 {t_wen} 0 {t_wen+0.1n} {vdd} {t_wen+wen} {vdd} {t_wen+wen+0.1n} 0)
+XWRP wri wren vdd 0 pin_drv
+XWB  wren wenb vdd 0 rd_inv wp=6 lp=0.15 wn=3
+XWI  wenb weni vdd 0 rd_inv wp=12 lp=0.15 wn=2
+* the 16 other write lines on WENB and WENI, by estimate
+CENB wenb 0 30f
+CENI weni 0 20f
+XWL  0 weni wenb 0 wwl vdd vwl vnw 0 rd_line wpd=6 wnd=2
+CWWL wwl 0 15f
+
+* Cell under test
 XC wwl rwl g1 wbl rbl vdd 0 sram_bitcell
 
-* Preset and loop break. SQ closes Q onto VFQ: in the transient for the first 0.5 ns only
-* (preset of the stored value q0), in DC when sqa = 1 (QB-inverter curve). SQB closes QB
-* onto VFQB in DC when sqbdc = 1 (Q-inverter curve); it is open in every transient.
-* Open, each switch is 1e14 ohm: at most about 10 fA on a storage node.
+* Loads of the rest of its row and column: the gates of 15 access devices on WWL and of
+* 15 footers on G1, as single devices with the channel on (the heavier case)
+XLWA 0 wwl 0 0 sky130_fd_pr__nfet_01v8_lvt w={15*0.42} l=1.0
+XLG1 0 g1 0 0 sky130_fd_pr__nfet_01v8_lvt w={15*1.2} l=0.15
+
+* Preset and loop break. SQ closes Q onto VFQ for the first 0.5 ns of a transient (preset
+* to q0), and in DC when sqa = 1 (QB-inverter curve); SQB closes QB onto VFQB in DC when
+* sqbdc = 1 (Q-inverter curve). Open, each switch is 1e14 ohm, about 10 fA on a node.
 SQ   xc.q  fq  sq  0 swforce
 SQB  xc.qb fqb sqb 0 swforce
 VFQ  fq  0 {q0}
@@ -56,10 +78,10 @@ VSQ  sq  0 pwl(0 {sqa} 0.5n {sqa} 0.6n 0)
 VSQB sqb 0 dc {sqbdc}
 .model swforce sw vt=0.5 vh=0.1 ron=1 roff=1e14
 
-.tran 10p {tpw+13.5n}
+.tran 10p {t_end} 0 50p
 
 .control
-* Numbers kept across runs are shell variables (set), since each run makes a new plot.
+* Numbers kept across runs are shell variables, since each run makes a new plot.
 set wr_singlescale
 set wr_vecnames
 save v(wwl) v(g1) v(xc.q) v(xc.qb) v(vdd) v(vddb) v(tpwns)
@@ -68,146 +90,204 @@ let tmp = v(vdd)
 set vddv = "$&tmp"
 let tmp = v(vddb)
 set vddbv = "$&tmp"
-let tmp = v(tpwns)
-set tpwv = "$&tmp"
 let tmp = 0.5*v(vdd)
 set half = "$&tmp"
+let tmp = v(tpwns)
+set tpwv = "$&tmp"
+set wenv = "$&tmp"
 echo "vdd $vddv" > wm_records.txt
 echo "vddb $vddbv" >> wm_records.txt
 echo "tpw_ns $tpwv" >> wm_records.txt
 
-* ---------------- WM1: write 1, WWL level swept, WBL = VDD, Q preset 0 ----------------
+* Each sweep is one loop. Stage 1: the nominal level; 2: a level beyond it when the nominal
+* one fails, so that a negative margin is found; 3: the far end, which must fail; 4: the
+* bisection, to a bracket of 2 mV. Every write is repeated with a corrected WREN pulse until
+* the WWL pulse is within 30 ps of tpw (at most four times); the records keep the pulse.
+
+* ---------------- WM1: write 1, VWL swept, WBL = VDD, Q preset 0 ----------------
 alterparam q0 = 0
 alterparam wb = $vddv
-* nominal: WWL = VDDB (also the waveform for write1_ns)
-alterparam wl = $vddbv
-reset
-run
-wrdata wm_write1.txt v(wwl) v(xc.q) v(xc.qb)
-let n = length(time)
-let qe = v(xc.q)[n-1]
-let qbe = v(xc.qb)[n-1]
-echo "wm1 $vddbv $&qe $&qbe" >> wm_records.txt
+set stage = 1
 set hi = "$vddbv"
 set lo = 0
-set hiok = 0
-if qe - qbe > $half
-  set hiok = 1
-else
-* fails at VDDB: try 0.6 V above it, so that a negative margin is found, not clipped
-  let tmp = $vddbv + 0.6
-  set hi = "$&tmp"
-  set lo = "$vddbv"
-  alterparam wl = $hi
-  reset
-  run
-  let n = length(time)
-  let qe = v(xc.q)[n-1]
-  let qbe = v(xc.qb)[n-1]
-  echo "wm1 $hi $&qe $&qbe" >> wm_records.txt
-  if qe - qbe > $half
-    set hiok = 1
+while $stage < 5
+  if $stage = 1
+    set lev = "$vddbv"
   end
-end
-set look = 0
-if $hiok > 0
-  alterparam wl = 0
-  reset
-  run
-  let n = length(time)
-  let qe = v(xc.q)[n-1]
-  let qbe = v(xc.qb)[n-1]
-  echo "wm1 0 $&qe $&qbe" >> wm_records.txt
-  if qe - qbe > $half
-    echo "wm_note: write of 1 succeeds with WWL at 0 V: preset or judging is broken"
-  else
-    set look = 1
+  if $stage = 2
+    let tmp = $vddbv + 0.6
+    set lev = "$&tmp"
   end
-end
-if $hiok * $look > 0
-  let gap = $hi - $lo
-  while gap > 0.002
+  if $stage = 3
+    set lev = 0
+  end
+  if $stage = 4
     let tmp = ($hi + $lo)/2
-    set mid = "$&tmp"
-    alterparam wl = $mid
+    set lev = "$&tmp"
+  end
+  alterparam wl = $lev
+
+* write with the pulse corrected
+  set tries = 0
+  while $tries < 4
+    let tmp = $wenv*1e-9
+    set wens = "$&tmp"
+    alterparam wen = $wens
     reset
     run
     let n = length(time)
-    let qe = v(xc.q)[n-1]
-    let qbe = v(xc.qb)[n-1]
-    echo "wm1 $mid $&qe $&qbe" >> wm_records.txt
-    if qe - qbe > $half
-      set hi = "$mid"
-    else
-      set lo = "$mid"
+    let tmp = v(xc.q)[n-1]
+    set qev = "$&tmp"
+    let tmp = v(xc.qb)[n-1]
+    set qbev = "$&tmp"
+    if $stage = 1
+      wrdata wm_write1.txt v(wwl) v(xc.q) v(xc.qb)
     end
-    let gap = $hi - $lo
+    linearize v(wwl)
+    let above = v(wwl) gt 0.5*$lev
+    let pw = mean(above) * length(above) * (time[1] - time[0]) * 1e9
+    set pwv = "$&pw"
+    let tmp = $wenv + $tpwv - pw
+    set wenv = "$&tmp"
+    let tmp = $tries + 1
+    set tries = "$&tmp"
+    if abs($tpwv - pw) < 0.03
+      set tries = 4
+    end
+    if $lev < 0.3
+      set tries = 4
+    end
+  end
+  echo "wm1 $lev $qev $qbev $pwv" >> wm_records.txt
+  set ok = 0
+  if $qev - $qbev > $half
+    set ok = 1
+  end
+
+* next stage
+  if $stage = 4
+    if $ok = 1
+      set hi = "$lev"
+    else
+      set lo = "$lev"
+    end
+    if $hi - $lo < 0.002
+      set stage = 5
+    end
+  end
+  if $stage = 3
+    if $ok = 1
+      echo "wm_note: write of 1 succeeds with WWL at 0 V: preset or judging is broken"
+      set stage = 5
+    else
+      set stage = 4
+    end
+  end
+  if $stage = 2
+    if $ok = 1
+      set hi = "$lev"
+      set lo = "$vddbv"
+      set stage = 4
+    else
+      set stage = 5
+    end
+  end
+  if $stage = 1
+    if $ok = 1
+      set stage = 3
+    else
+      set stage = 2
+    end
   end
 end
 
-* ---------------- WM0: write 0, WBL level swept, WWL = VDDB, Q preset 1 ----------------
+* ---------------- WM0: write 0, WBL swept, VWL = VDDB, Q preset 1 ----------------
 alterparam q0 = $vddv
 alterparam wl = $vddbv
+set stage = 1
 set lo = 0
 set hi = "$vddv"
-alterparam wb = 0
-reset
-run
-let n = length(time)
-let qe = v(xc.q)[n-1]
-let qbe = v(xc.qb)[n-1]
-echo "wm0 0 $&qe $&qbe" >> wm_records.txt
-set took = 0
-if qbe - qe > $half
-  set took = 1
-else
-* fails even with WBL at 0: try 0.3 V below ground, so that a negative margin is found
-  set lo = -0.3
-  set hi = 0
-  alterparam wb = $lo
-  reset
-  run
-  let n = length(time)
-  let qe = v(xc.q)[n-1]
-  let qbe = v(xc.qb)[n-1]
-  echo "wm0 $lo $&qe $&qbe" >> wm_records.txt
-  if qbe - qe > $half
-    set took = 1
+while $stage < 5
+  if $stage = 1
+    set lev = 0
   end
-end
-set hifail = 0
-if $took > 0
-  alterparam wb = $vddv
-  reset
-  run
-  let n = length(time)
-  let qe = v(xc.q)[n-1]
-  let qbe = v(xc.qb)[n-1]
-  echo "wm0 $vddv $&qe $&qbe" >> wm_records.txt
-  if qbe - qe > $half
-    echo "wm_note: write of 0 succeeds with WBL at VDD: preset or judging is broken"
-  else
-    set hifail = 1
+  if $stage = 2
+    set lev = -0.3
   end
-end
-if $took * $hifail > 0
-  let gap = $hi - $lo
-  while gap > 0.002
+  if $stage = 3
+    set lev = "$vddv"
+  end
+  if $stage = 4
     let tmp = ($hi + $lo)/2
-    set mid = "$&tmp"
-    alterparam wb = $mid
+    set lev = "$&tmp"
+  end
+  alterparam wb = $lev
+
+* write with the pulse corrected
+  set tries = 0
+  while $tries < 4
+    let tmp = $wenv*1e-9
+    set wens = "$&tmp"
+    alterparam wen = $wens
     reset
     run
     let n = length(time)
-    let qe = v(xc.q)[n-1]
-    let qbe = v(xc.qb)[n-1]
-    echo "wm0 $mid $&qe $&qbe" >> wm_records.txt
-    if qbe - qe > $half
-      set lo = "$mid"
-    else
-      set hi = "$mid"
+    let tmp = v(xc.q)[n-1]
+    set qev = "$&tmp"
+    let tmp = v(xc.qb)[n-1]
+    set qbev = "$&tmp"
+    linearize v(wwl)
+    let above = v(wwl) gt 0.5*$vddbv
+    let pw = mean(above) * length(above) * (time[1] - time[0]) * 1e9
+    set pwv = "$&pw"
+    let tmp = $wenv + $tpwv - pw
+    set wenv = "$&tmp"
+    let tmp = $tries + 1
+    set tries = "$&tmp"
+    if abs($tpwv - pw) < 0.03
+      set tries = 4
     end
-    let gap = $hi - $lo
+  end
+  echo "wm0 $lev $qev $qbev $pwv" >> wm_records.txt
+  set ok = 0
+  if $qbev - $qev > $half
+    set ok = 1
+  end
+
+* next stage
+  if $stage = 4
+    if $ok = 1
+      set lo = "$lev"
+    else
+      set hi = "$lev"
+    end
+    if $hi - $lo < 0.002
+      set stage = 5
+    end
+  end
+  if $stage = 3
+    if $ok = 1
+      echo "wm_note: write of 0 succeeds with WBL at VDD: preset or judging is broken"
+      set stage = 5
+    else
+      set stage = 4
+    end
+  end
+  if $stage = 2
+    if $ok = 1
+      set lo = -0.3
+      set hi = 0
+      set stage = 4
+    else
+      set stage = 5
+    end
+  end
+  if $stage = 1
+    if $ok = 1
+      set stage = 3
+    else
+      set stage = 2
+    end
   end
 end
 

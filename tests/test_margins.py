@@ -192,7 +192,31 @@ def test_records_unparsed_line_refused():
 
 def test_records_without_supply_refused():
     with pytest.raises(margins.MarginError, match="vddb"):
-        margins.read_records(["vdd 0.9", "wm1 1.2 0.9 0"])
+        margins.read_records(["vdd 0.9", "tpw_ns 12", "wm1 1.2 0.9 0 12"])
+
+
+def test_records_without_pulse_refused():
+    with pytest.raises(margins.MarginError, match="tpw_ns"):
+        margins.read_records(["vdd 0.9", "vddb 1.2", "wm1 1.2 0.9 0 12"])
+    with pytest.raises(margins.MarginError, match="not understood"):
+        margins.read_records(["vdd 0.9", "vddb 1.2", "tpw_ns 12", "wm1 1.2 0.9 0"])
+
+
+def test_wm_boundary_with_wrong_pulse_refused():
+    rec = load_records("wm_records_wrongpulse.txt")
+    with pytest.raises(margins.MarginError, match="6 ns pulse"):
+        margins.wm1_mv(rec)
+    with pytest.raises(margins.MarginError, match="24 ns pulse"):
+        margins.wm0_mv(rec)
+
+
+def test_wm_pulse_checked_on_both_sides_of_the_boundary():
+    # the same wrong pulse on the passing record next to the boundary is refused too
+    rec = load_records("wm_records_normal.txt")
+    rec["wm1"] = [(lv, q, qb, 5.0 if lv == 1.020703125 else p)
+                  for lv, q, qb, p in rec["wm1"]]
+    with pytest.raises(margins.MarginError, match="5 ns pulse"):
+        margins.wm1_mv(rec)
 
 
 def test_write_ok_needs_half_vdd_lead():
