@@ -25,11 +25,11 @@ MagazineSRAM wm: pulsed write margins, write-1 time and hold SNM of one bitcell
 * WREN pulse that gives the WWL pulse tpw; corrected after each write
 .param wen = {tpw}
 
-* Write timing: G1 falls at 1 ns, WREN rises at 2.5 ns, G1 rises 3 ns after WREN falls
+* Write timing: G1 falls at 1 ns and WREN rises at 2.5 ns. G1 rises 1 ns after WWL is
+* below 10% of its rail, as after WLOFF in the macro (t_g1r, corrected after each write).
 .param t_g1 = 1n
 .param t_wen = 2.5n
-.param t_g1r = {t_wen+wen+3n}
-.param t_end = {t_wen+wen+13n}
+.param t_g1r = {t_wen+wen+6n}
 
 VDD  vdd  0 {vdd}
 VDDB vddb 0 {vdd+vboost}
@@ -78,7 +78,6 @@ VSQ  sq  0 pwl(0 {sqa} 0.5n {sqa} 0.6n 0)
 VSQB sqb 0 dc {sqbdc}
 .model swforce sw vt=0.5 vh=0.1 ron=1 roff=1e14
 
-.tran 10p {t_end} 0 50p
 
 .control
 * Numbers kept across runs are shell variables, since each run makes a new plot.
@@ -95,6 +94,8 @@ set half = "$&tmp"
 let tmp = v(tpwns)
 set tpwv = "$&tmp"
 set wenv = "$&tmp"
+let tmp = v(tpwns) + 8.5
+set g1rv = "$&tmp"
 echo "vdd $vddv" > wm_records.txt
 echo "vddb $vddbv" >> wm_records.txt
 echo "tpw_ns $tpwv" >> wm_records.txt
@@ -102,7 +103,9 @@ echo "tpw_ns $tpwv" >> wm_records.txt
 * Each sweep is one loop. Stage 1: the nominal level; 2: a level beyond it when the nominal
 * one fails, so that a negative margin is found; 3: the far end, which must fail; 4: the
 * bisection, to a bracket of 2 mV. Every write is repeated with a corrected WREN pulse until
-* the WWL pulse is within 30 ps of tpw (at most four times); the records keep the pulse.
+* the WWL pulse is within 30 ps of tpw (at most four times), with G1's rise moved to 1 ns
+* after the WWL's fall; the records keep the pulse. At a VWL too low for the driver to give
+* half the pulse, the write is not repeated (a failure in any case).
 
 * ---------------- WM1: write 1, VWL swept, WBL = VDD, Q preset 0 ----------------
 alterparam q0 = 0
@@ -133,8 +136,13 @@ while $stage < 5
     let tmp = $wenv*1e-9
     set wens = "$&tmp"
     alterparam wen = $wens
+    let tmp = $g1rv*1e-9
+    set g1rs = "$&tmp"
+    alterparam t_g1r = $g1rs
+    let tmp = $g1rv*1e-9 + 10e-9
+    set tstop = "$&tmp"
     reset
-    run
+    tran 10p $tstop 0 50p
     let n = length(time)
     let tmp = v(xc.q)[n-1]
     set qev = "$&tmp"
@@ -147,15 +155,22 @@ while $stage < 5
     let above = v(wwl) gt 0.5*$lev
     let pw = mean(above) * length(above) * (time[1] - time[0]) * 1e9
     set pwv = "$&pw"
-    let tmp = $wenv + $tpwv - pw
-    set wenv = "$&tmp"
+    let tmp = vecmax(time * (v(wwl) gt 0.1*$lev)) * 1e9 + 1
+    set g1rv = "$&tmp"
+    if pw > 0.5*$tpwv
+      let tmp = $wenv + $tpwv - pw
+      set wenv = "$&tmp"
+    else
+      set tries = 3
+    end
     let tmp = $tries + 1
     set tries = "$&tmp"
     if abs($tpwv - pw) < 0.03
       set tries = 4
     end
-    if $lev < 0.3
-      set tries = 4
+    if pw < 0.5*$tpwv
+      let tmp = $wenv + 8.5
+      set g1rv = "$&tmp"
     end
   end
   echo "wm1 $lev $qev $qbev $pwv" >> wm_records.txt
@@ -229,8 +244,13 @@ while $stage < 5
     let tmp = $wenv*1e-9
     set wens = "$&tmp"
     alterparam wen = $wens
+    let tmp = $g1rv*1e-9
+    set g1rs = "$&tmp"
+    alterparam t_g1r = $g1rs
+    let tmp = $g1rv*1e-9 + 10e-9
+    set tstop = "$&tmp"
     reset
-    run
+    tran 10p $tstop 0 50p
     let n = length(time)
     let tmp = v(xc.q)[n-1]
     set qev = "$&tmp"
@@ -240,8 +260,14 @@ while $stage < 5
     let above = v(wwl) gt 0.5*$vddbv
     let pw = mean(above) * length(above) * (time[1] - time[0]) * 1e9
     set pwv = "$&pw"
-    let tmp = $wenv + $tpwv - pw
-    set wenv = "$&tmp"
+    let tmp = vecmax(time * (v(wwl) gt 0.1*$vddbv)) * 1e9 + 1
+    set g1rv = "$&tmp"
+    if pw > 0.5*$tpwv
+      let tmp = $wenv + $tpwv - pw
+      set wenv = "$&tmp"
+    else
+      set tries = 3
+    end
     let tmp = $tries + 1
     set tries = "$&tmp"
     if abs($tpwv - pw) < 0.03
