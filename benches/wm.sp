@@ -13,8 +13,9 @@ MagazineSRAM wm: pulsed write margins, write-1 time and hold SNM of one bitcell
 
 * Shortest WWL pulse (above 50% of its rail) that the macro must give at the cold corners.
 * The replica write cell sets the pulse, and the array bench holds its shortest pulse at or
-* above this value.
-.param tpw = 12n
+* above this value. It is longer than the 15 ns of the pulse budget: at 15 ns WM1 less
+* 3 sigma is about 85 mV at ss_cold.
+.param tpw = 18n
 
 * Swept levels and switches, changed by alterparam below
 .param wl = {vdd+vboost}
@@ -64,7 +65,7 @@ XC wwl rwl g1 wbl rbl vdd 0 sram_bitcell
 
 * Loads of the rest of its row and column: the gates of 15 access devices on WWL and of
 * 15 footers on G1, as single devices with the channel on (the heavier case)
-XLWA 0 wwl 0 0 sky130_fd_pr__nfet_01v8_lvt w={15*0.42} l=1.0
+XLWA 0 wwl 0 0 sky130_fd_pr__nfet_01v8_lvt w={15*0.42} l=0.5
 XLG1 0 g1 0 0 sky130_fd_pr__nfet_01v8_lvt w={15*1.2} l=0.15
 
 * Preset and loop break. SQ closes Q onto VFQ for the first 0.5 ns of a transient (preset
@@ -101,11 +102,12 @@ echo "vddb $vddbv" >> wm_records.txt
 echo "tpw_ns $tpwv" >> wm_records.txt
 
 * Each sweep is one loop. Stage 1: the nominal level; 2: a level beyond it when the nominal
-* one fails, so that a negative margin is found; 3: the far end, which must fail; 4: the
+* one fails, so that a negative margin is found; 3: the far end (VWL 0.3 V, WBL at VDD), which
+* must fail; 4: the
 * bisection, to a bracket of 2 mV. Every write is repeated with a corrected WREN pulse until
 * the WWL pulse is within 30 ps of tpw (at most four times), with G1's rise moved to 1 ns
 * after the WWL's fall; the records keep the pulse. At a VWL too low for the driver to give
-* half the pulse, the write is not repeated (a failure in any case).
+* half the pulse (or that gives over twice it), the write is not repeated.
 
 * ---------------- WM1: write 1, VWL swept, WBL = VDD, Q preset 0 ----------------
 alterparam q0 = 0
@@ -122,7 +124,7 @@ while $stage < 5
     set lev = "$&tmp"
   end
   if $stage = 3
-    set lev = 0
+    set lev = 0.3
   end
   if $stage = 4
     let tmp = ($hi + $lo)/2
@@ -155,22 +157,26 @@ while $stage < 5
     let above = v(wwl) gt 0.5*$lev
     let pw = mean(above) * length(above) * (time[1] - time[0]) * 1e9
     set pwv = "$&pw"
-    let tmp = vecmax(time * (v(wwl) gt 0.1*$lev)) * 1e9 + 1
-    set g1rv = "$&tmp"
+    set usable = 0
     if pw > 0.5*$tpwv
+      if pw < 2*$tpwv
+        set usable = 1
+      end
+    end
+    if $usable = 1
       let tmp = $wenv + $tpwv - pw
       set wenv = "$&tmp"
+      let tmp = vecmax(time * (v(wwl) gt 0.1*$lev)) * 1e9 + 1
+      set g1rv = "$&tmp"
     else
       set tries = 3
+      let tmp = $wenv + 8.5
+      set g1rv = "$&tmp"
     end
     let tmp = $tries + 1
     set tries = "$&tmp"
     if abs($tpwv - pw) < 0.03
       set tries = 4
-    end
-    if pw < 0.5*$tpwv
-      let tmp = $wenv + 8.5
-      set g1rv = "$&tmp"
     end
   end
   echo "wm1 $lev $qev $qbev $pwv" >> wm_records.txt
@@ -191,8 +197,9 @@ while $stage < 5
     end
   end
   if $stage = 3
+    set lo = "$lev"
     if $ok = 1
-      echo "wm_note: write of 1 succeeds with WWL at 0 V: preset or judging is broken"
+      echo "wm_note: write of 1 succeeds with WWL at 0.3 V: preset or judging is broken"
       set stage = 5
     else
       set stage = 4
@@ -260,13 +267,21 @@ while $stage < 5
     let above = v(wwl) gt 0.5*$vddbv
     let pw = mean(above) * length(above) * (time[1] - time[0]) * 1e9
     set pwv = "$&pw"
-    let tmp = vecmax(time * (v(wwl) gt 0.1*$vddbv)) * 1e9 + 1
-    set g1rv = "$&tmp"
+    set usable = 0
     if pw > 0.5*$tpwv
+      if pw < 2*$tpwv
+        set usable = 1
+      end
+    end
+    if $usable = 1
       let tmp = $wenv + $tpwv - pw
       set wenv = "$&tmp"
+      let tmp = vecmax(time * (v(wwl) gt 0.1*$vddbv)) * 1e9 + 1
+      set g1rv = "$&tmp"
     else
       set tries = 3
+      let tmp = $wenv + 8.5
+      set g1rv = "$&tmp"
     end
     let tmp = $tries + 1
     set tries = "$&tmp"

@@ -62,12 +62,12 @@ Xsn RBLR PCHB SOR VDD VSS sram_rdcol
 Xrb1 SOR RDONEB VDD VSS tim_inv
 Xrb2 RDONEB RDONE VDD VSS tim_inv
 * ---- replica write cell: the bitcell's devices with Q and QB brought out ----
-XWPL WQ  WQB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWPL WQ  WQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWNL WQ  WQB WF  VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XWNF WF  G1R VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XWPR WQB WQ  VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XWNR WQB WQ  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XWNA VDD WWLR WQ VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWNR WQB WQ  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.7 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XWNA VDD WWLR WQ VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWRA RDUM VSS WX VSS sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XWRB WX WQB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 * reset to Q = 0 while no write runs (GEN = 0). It must overcome MPL (gate WQB = 0) at the
