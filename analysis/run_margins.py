@@ -19,6 +19,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 CONFIG = "signoff/sram.toml"
 BENCH = "wm"
@@ -106,6 +107,20 @@ def sample_folders(out, corner):
     return [p for _, p in sorted(found)]
 
 
+def report_progress(out, opts, stop, every=15.0):
+    """Print how many samples have finished until `stop` is set."""
+    last = -1
+    while not stop.wait(every):
+        base = os.path.join(out, "spec", BENCH)
+        done = 0
+        if os.path.isdir(base):
+            done = sum(1 for name in os.listdir(base)
+                       if os.path.exists(os.path.join(base, name, "post.log")))
+        if done != last:
+            print(f"run_margins: {done} of {opts['samples']} samples done", flush=True)
+            last = done
+
+
 def stats(values):
     n = len(values)
     mean = sum(values) / n
@@ -123,7 +138,14 @@ def main(argv):
                        f"{opts['corner']}_{opts['vdd']:g}V_{opts['temp']:g}C")
     cmd = command(opts, out)
     print("run_margins: " + " ".join(cmd), flush=True)
-    proc = subprocess.run(cmd)
+    stop = threading.Event()
+    watcher = threading.Thread(target=report_progress, args=(out, opts, stop), daemon=True)
+    watcher.start()
+    try:
+        proc = subprocess.run(cmd)
+    finally:
+        stop.set()
+        watcher.join()
     if proc.returncode != 0:
         # a missed row exits non-zero too; the samples are judged below, not here
         print(f"run_margins: signoff exited {proc.returncode}; reading the samples",

@@ -13,8 +13,8 @@ MagazineSRAM wm: pulsed write margins, write-1 time and hold SNM of one bitcell
 
 * Shortest WWL pulse (above 50% of its rail) that the macro must give at the cold corners.
 * The replica write cell sets the pulse, and the array bench holds its shortest pulse at or
-* above this value. It is longer than the 15 ns of the pulse budget: at 15 ns WM1 less
-* 3 sigma is about 85 mV at ss_cold.
+* above this value. It is longer than the 15 ns of the pulse budget: at 15 ns the nominal
+* WM1 at ss_cold is 121 mV, under 100 mV once 3 sigma (about 11 mV) is taken off.
 .param tpw = 18n
 
 * Swept levels and switches, changed by alterparam below
