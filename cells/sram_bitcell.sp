@@ -2,9 +2,8 @@
 * Junctions: ad/as = W x 0.29 um, pd/ps = 2 W + 0.58 um (the kit's default is zero).
 .subckt sram_bitcell WWL RWL G1 WBL RBL VDD VSS
 * Q inverter (gate QB)
-* MPL: standard pfet, not hvt, so Q is pulled up as soon as QB starts to fall; a write of 1
-* finishes 4 to 10 mV of WM1 sooner than at L = 0.18 (wm, 15 ns pulse). Leaks about 2 nA at
-* ff_hot while Q = 0.
+* MPL: standard pfet, not hvt, so Q is pulled up as soon as QB starts to fall; 4 to 10 mV
+* more WM1 than at L = 0.18 (15 ns pulse). Leaks about 2 nA at ff_hot while Q = 0.
 XMPL Q   QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * MNL + MNF: footed pull-down, 1.2 um each, to hold a half-selected Q = 0 against MNA
 * (excursion 21% of VDD at fs_cold, disturb)
@@ -21,9 +20,9 @@ XMPR QB  Q  VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.
 XMNR QB  Q  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.7 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Write access
-* MNA: lvt at the smallest modelled width. L = 0.5 gave the highest WM1 (L = 0.35 and 1.0
-* were 7 to 17 mV lower at ss_cold): less gate charge kicked into Q as WWL falls than at
-* L = 1.0, a lower threshold than at L = 0.35. Wider (0.6 um) took the excursion to 32%.
+* MNA: lvt at the smallest modelled width. L = 0.5 gave the most WM1 (5 to 9 mV more than
+* 0.35, 0.7 or 1.0 at ss_cold): less gate charge kicked into Q as WWL falls than at L = 1.0,
+* a lower threshold than at L = 0.35. At 0.6 um, with a 1.0 um stack, the excursion was 32%.
 XMNA WBL WWL Q  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Decoupled read buffer
