@@ -1,9 +1,8 @@
 MagazineSRAM disturb: storage-node excursion of unselected cells during one 20 ns write
-* The array with its real drivers: sram_rowdec, sram_colctrl and sram_wbldrv, with the
-* estimated wire loads of sram_macro (15 fF on each WWL, RWL, G1 and WBL, and on the replica lines WWLR,
-* RWLR and G1R). Their inputs come from ideal sources as the
-* sequencer gives them (sram_ctrl, sram_timing); the read bitlines are held at VDD
-* (precharged) by one ideal source, so their 10 fF wire loads are left out.
+* The array with its real drivers: sram_rowdec, sram_colctrl and sram_wbldrv, with the wire
+* loads of sram_macro's estimate (its .param lines, included below). Their inputs come from
+* ideal sources as the sequencer gives them (sram_ctrl, sram_timing); the read bitlines are
+* held at VDD (precharged) by one ideal source, so their wire loads are left out.
 *
 * The write: word 1 of row 5 (A[4:1] = 0101, A0 = 1: the odd columns), with data that flips
 * every written cell: D = 0xFF over the checkerboard (row 5's odd cells hold 0), D = 0x00
@@ -43,6 +42,8 @@ MagazineSRAM disturb: storage-node excursion of unselected cells during one 20 n
 * 10% of VDD to WWL5 above 10% of VDDB, and from WWL5 below 10% to G1_1 above 10% (both must
 * be positive for the macro's order to hold).
 
+.include $ROOT/macro/sram_macro.sp
+
 .param qe=0 qo=1 dw=1
 .param qev={vdd*qe} bev={vdd*(1-qe)} qov={vdd*qo} bov={vdd*(1-qo)}
 .param tw=20.5n ts=8n
@@ -68,11 +69,11 @@ VWOFF wloff 0 pwl(0 {vdd} {ts+1n} {vdd} {ts+1.1n} 0 {ts+tw+3n} 0 {ts+tw+3.1n} {v
 Xrow a1 a2 a3 a4 rden wren scr
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwlr wwlr vdd vddb vdds 0 sram_rowdec
++ rwlr wwlr vdd vddb vdds 0 sram_rowdec cdec={c_dec}
 Xcol a0 gen wloff
 + g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 g1_8 g1_9 g1_10 g1_11 g1_12 g1_13 g1_14 g1_15
 + wen0 wen1 wen2 wen3 wen4 wen5 wen6 wen7 wen8 wen9 wen10 wen11 wen12 wen13 wen14 wen15
-+ g1r vdd 0 sram_colctrl
++ g1r vdd 0 sram_colctrl cpre={c_row}
 Xwbl dat dat dat dat dat dat dat dat
 + wen0 wen1 wen2 wen3 wen4 wen5 wen6 wen7 wen8 wen9 wen10 wen11 wen12 wen13 wen14 wen15
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
@@ -84,74 +85,75 @@ Xarr wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 w
 + rbl rbl rbl rbl rbl rbl rbl rbl rbl rbl rbl rbl rbl rbl rbl rbl
 + vdd 0 sram_array
 
-* estimated wire loads, as in sram_macro
-CWWL0 wwl0 0 15f
-CRWL0 rwl0 0 15f
-CG1_0 g1_0 0 15f
-CWBL0 wbl0 0 15f
-CWWL1 wwl1 0 15f
-CRWL1 rwl1 0 15f
-CG1_1 g1_1 0 15f
-CWBL1 wbl1 0 15f
-CWWL2 wwl2 0 15f
-CRWL2 rwl2 0 15f
-CG1_2 g1_2 0 15f
-CWBL2 wbl2 0 15f
-CWWL3 wwl3 0 15f
-CRWL3 rwl3 0 15f
-CG1_3 g1_3 0 15f
-CWBL3 wbl3 0 15f
-CWWL4 wwl4 0 15f
-CRWL4 rwl4 0 15f
-CG1_4 g1_4 0 15f
-CWBL4 wbl4 0 15f
-CWWL5 wwl5 0 15f
-CRWL5 rwl5 0 15f
-CG1_5 g1_5 0 15f
-CWBL5 wbl5 0 15f
-CWWL6 wwl6 0 15f
-CRWL6 rwl6 0 15f
-CG1_6 g1_6 0 15f
-CWBL6 wbl6 0 15f
-CWWL7 wwl7 0 15f
-CRWL7 rwl7 0 15f
-CG1_7 g1_7 0 15f
-CWBL7 wbl7 0 15f
-CWWL8 wwl8 0 15f
-CRWL8 rwl8 0 15f
-CG1_8 g1_8 0 15f
-CWBL8 wbl8 0 15f
-CWWL9 wwl9 0 15f
-CRWL9 rwl9 0 15f
-CG1_9 g1_9 0 15f
-CWBL9 wbl9 0 15f
-CWWL10 wwl10 0 15f
-CRWL10 rwl10 0 15f
-CG1_10 g1_10 0 15f
-CWBL10 wbl10 0 15f
-CWWL11 wwl11 0 15f
-CRWL11 rwl11 0 15f
-CG1_11 g1_11 0 15f
-CWBL11 wbl11 0 15f
-CWWL12 wwl12 0 15f
-CRWL12 rwl12 0 15f
-CG1_12 g1_12 0 15f
-CWBL12 wbl12 0 15f
-CWWL13 wwl13 0 15f
-CRWL13 rwl13 0 15f
-CG1_13 g1_13 0 15f
-CWBL13 wbl13 0 15f
-CWWL14 wwl14 0 15f
-CRWL14 rwl14 0 15f
-CG1_14 g1_14 0 15f
-CWBL14 wbl14 0 15f
-CWWL15 wwl15 0 15f
-CRWL15 rwl15 0 15f
-CG1_15 g1_15 0 15f
-CWBL15 wbl15 0 15f
-CWWLR wwlr 0 15f
-CRWLR rwlr 0 15f
-CG1R g1r 0 15f
+* wire loads of sram_macro's estimate (an RBL's coupling to G1 is to a line held at VDD
+* here, so it is counted to ground)
+CWWL0 wwl0 0 {c_row}
+CRWL0 rwl0 0 {c_row}
+CG1_0 g1_0 0 {c_col}
+CWBL0 wbl0 0 {c_col}
+CWWL1 wwl1 0 {c_row}
+CRWL1 rwl1 0 {c_row}
+CG1_1 g1_1 0 {c_col}
+CWBL1 wbl1 0 {c_col}
+CWWL2 wwl2 0 {c_row}
+CRWL2 rwl2 0 {c_row}
+CG1_2 g1_2 0 {c_col}
+CWBL2 wbl2 0 {c_col}
+CWWL3 wwl3 0 {c_row}
+CRWL3 rwl3 0 {c_row}
+CG1_3 g1_3 0 {c_col}
+CWBL3 wbl3 0 {c_col}
+CWWL4 wwl4 0 {c_row}
+CRWL4 rwl4 0 {c_row}
+CG1_4 g1_4 0 {c_col}
+CWBL4 wbl4 0 {c_col}
+CWWL5 wwl5 0 {c_row}
+CRWL5 rwl5 0 {c_row}
+CG1_5 g1_5 0 {c_col}
+CWBL5 wbl5 0 {c_col}
+CWWL6 wwl6 0 {c_row}
+CRWL6 rwl6 0 {c_row}
+CG1_6 g1_6 0 {c_col}
+CWBL6 wbl6 0 {c_col}
+CWWL7 wwl7 0 {c_row}
+CRWL7 rwl7 0 {c_row}
+CG1_7 g1_7 0 {c_col}
+CWBL7 wbl7 0 {c_col}
+CWWL8 wwl8 0 {c_row}
+CRWL8 rwl8 0 {c_row}
+CG1_8 g1_8 0 {c_col}
+CWBL8 wbl8 0 {c_col}
+CWWL9 wwl9 0 {c_row}
+CRWL9 rwl9 0 {c_row}
+CG1_9 g1_9 0 {c_col}
+CWBL9 wbl9 0 {c_col}
+CWWL10 wwl10 0 {c_row}
+CRWL10 rwl10 0 {c_row}
+CG1_10 g1_10 0 {c_col}
+CWBL10 wbl10 0 {c_col}
+CWWL11 wwl11 0 {c_row}
+CRWL11 rwl11 0 {c_row}
+CG1_11 g1_11 0 {c_col}
+CWBL11 wbl11 0 {c_col}
+CWWL12 wwl12 0 {c_row}
+CRWL12 rwl12 0 {c_row}
+CG1_12 g1_12 0 {c_col}
+CWBL12 wbl12 0 {c_col}
+CWWL13 wwl13 0 {c_row}
+CRWL13 rwl13 0 {c_row}
+CG1_13 g1_13 0 {c_col}
+CWBL13 wbl13 0 {c_col}
+CWWL14 wwl14 0 {c_row}
+CRWL14 rwl14 0 {c_row}
+CG1_14 g1_14 0 {c_col}
+CWBL14 wbl14 0 {c_col}
+CWWL15 wwl15 0 {c_row}
+CRWL15 rwl15 0 {c_row}
+CG1_15 g1_15 0 {c_col}
+CWBL15 wbl15 0 {c_col}
+CWWLR wwlr 0 {c_row}
+CRWLR rwlr 0 {c_row}
+CG1R g1r 0 {c_col}
 
 .ic v(xarr.xc0_0.q)={qev} v(xarr.xc0_0.qb)={bev} v(xarr.xc0_1.q)={qov} v(xarr.xc0_1.qb)={bov} v(xarr.xc0_2.q)={qev} v(xarr.xc0_2.qb)={bev} v(xarr.xc0_3.q)={qov} v(xarr.xc0_3.qb)={bov} v(xarr.xc0_4.q)={qev} v(xarr.xc0_4.qb)={bev} v(xarr.xc0_5.q)={qov} v(xarr.xc0_5.qb)={bov} v(xarr.xc0_6.q)={qev} v(xarr.xc0_6.qb)={bev} v(xarr.xc0_7.q)={qov} v(xarr.xc0_7.qb)={bov}
 .ic v(xarr.xc0_8.q)={qev} v(xarr.xc0_8.qb)={bev} v(xarr.xc0_9.q)={qov} v(xarr.xc0_9.qb)={bov} v(xarr.xc0_10.q)={qev} v(xarr.xc0_10.qb)={bev} v(xarr.xc0_11.q)={qov} v(xarr.xc0_11.qb)={bov} v(xarr.xc0_12.q)={qev} v(xarr.xc0_12.qb)={bev} v(xarr.xc0_13.q)={qov} v(xarr.xc0_13.qb)={bov} v(xarr.xc0_14.q)={qev} v(xarr.xc0_14.qb)={bev} v(xarr.xc0_15.q)={qov} v(xarr.xc0_15.qb)={bov}

@@ -23,45 +23,67 @@ MagazineSRAM power: active power of the whole macro, alternating read and write 
 *   vdds_uw          average power from VDDS (screen rail, idle in normal mode), apart
 *   energy_write_pj  energy from VDD plus VDDB in a write cycle, mean of the four writes
 *   energy_read_pj   the same for the four reads (a cycle's energy includes its idle time)
-*   power_read_errors  bits read wrong at the end of the four measured reads (0 in a run
-*                    whose power means anything; a bit not found counts as wrong)
+*   read_errors      bits read wrong at the end of the four measured reads of 0x55 and
+*                    0xAA (a bit not found counts as wrong)
 *   wdog_pulses      rising edges of WDOG over the run (must be 0)
 * When a measure fails, the power figures are not printed; power_note lines say which.
 
 .include $ROOT/macro/sram_macro.sp
+.include $ROOT/benches/pins.sp
 
 .param tr = 0.1n
 .param tend = 1050n
 
 VDD  vdd  0 {vdd}
-VDDB vddb 0 {vdd+vboost}
-VDDS vdds 0 {vdd+vscreen}
-VSCR scr  0 0
+VDDB vddbi 0 {vdd+vboost}
+VDDS vddsi 0 {vdd+vscreen}
+XFB vddbi vddb supply_feed
+XFS vddsi vdds supply_feed
+* pin drivers on their own supply, which the power figures leave out
+VDDP vddp 0 {vdd}
+VSCR scri 0 0
 * CLK: idle edges at 10 and 30 ns, access edges at 50 + (k-2)*100 ns, k = 2 .. 11; 2 ns high
-VCLK clk 0 pwl(0 0
+VCLK clk1 0 pwl(0 0
 + 10n 0 10.1n {vdd} 12.1n {vdd} 12.2n 0
 + 30n 0 30.1n {vdd} 32.1n {vdd} 32.2n 0)
 VCLKA clka 0 pulse(0 {vdd} 50n {tr} {tr} 2n 100n)
-BCLK clkm 0 v = max(v(clk), v(clka))
+BCLK clki 0 v = max(v(clk1), v(clka))
 * EN = 1 from k = 2 (edge 50 ns) on; inputs change 50 ns before each edge (at 0 for k = 2)
-VEN  en  0 pwl(0 0 40n 0 40.1n {vdd})
+VEN  eni  0 pwl(0 0 40n 0 40.1n {vdd})
 * WE: 1 for even k (writes at 50, 250, 450, 650, 850 ns), 0 for odd k
-VWE  we  0 pwl(0 0 40n 0 40.1n {vdd}
+VWE  wei  0 pwl(0 0 40n 0 40.1n {vdd}
 + 100n {vdd} 100.1n 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0 400n 0 400.1n {vdd}
 + 500n {vdd} 500.1n 0 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0 800n 0 800.1n {vdd}
 + 900n {vdd} 900.1n 0)
 * A: 0 (k 2, 3), 13 = 01101 (k 4, 5), 22 = 10110 (k 6, 7), 31 = 11111 (k 8, 9), 6 = 00110 (k 10, 11)
 * address changes at 200, 400, 600, 800 ns
-VA0  a0  0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0)
-VA1  a1  0 pwl(0 0 400n 0 400.1n {vdd})
-VA2  a2  0 pwl(0 0 200n 0 200.1n {vdd})
-VA3  a3  0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0)
-VA4  a4  0 pwl(0 0 400n 0 400.1n {vdd} 800n {vdd} 800.1n 0)
+VA0  a0i  0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0)
+VA1  a1i  0 pwl(0 0 400n 0 400.1n {vdd})
+VA2  a2i  0 pwl(0 0 200n 0 200.1n {vdd})
+VA3  a3i  0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0)
+VA4  a4i  0 pwl(0 0 400n 0 400.1n {vdd} 800n {vdd} 800.1n 0)
 * D: 0x55 (k 2, 3), 0xAA (4, 5), 0x55 (6, 7), 0xAA (8, 9), 0x55 (10, 11): even bits DE,
 * odd bits DO
-VDE  de  0 pwl(0 {vdd} 200n {vdd} 200.1n 0 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0 800n 0 800.1n {vdd})
-VDO  do  0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0)
-X1 vdd 0 vddb vdds clkm en we a0 a1 a2 a3 a4 de do de do de do de do scr
+VDE  dei  0 pwl(0 {vdd} 200n {vdd} 200.1n 0 400n 0 400.1n {vdd} 600n {vdd} 600.1n 0 800n 0 800.1n {vdd})
+VDO  doi  0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0)
+XPCK clki clkm vddp 0 pin_drv
+XPEN eni en vddp 0 pin_drv
+XPWE wei we vddp 0 pin_drv
+XPSC scri scr vddp 0 pin_drv
+XPA0 a0i a0 vddp 0 pin_drv
+XPA1 a1i a1 vddp 0 pin_drv
+XPA2 a2i a2 vddp 0 pin_drv
+XPA3 a3i a3 vddp 0 pin_drv
+XPA4 a4i a4 vddp 0 pin_drv
+XPD0 dei d0 vddp 0 pin_drv
+XPD1 doi d1 vddp 0 pin_drv
+XPD2 dei d2 vddp 0 pin_drv
+XPD3 doi d3 vddp 0 pin_drv
+XPD4 dei d4 vddp 0 pin_drv
+XPD5 doi d5 vddp 0 pin_drv
+XPD6 dei d6 vddp 0 pin_drv
+XPD7 doi d7 vddp 0 pin_drv
+X1 vdd 0 vddb vdds clkm en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr
 + q0 q1 q2 q3 q4 q5 q6 q7 sram_macro
 * 10 fF on each output, as in the read access row
 CQ0 q0 0 10f
@@ -76,14 +98,14 @@ CQ7 q7 0 10f
 .tran 0.5n {tend} 0 0.5n
 
 .control
-save v(vdd) v(vddb) v(vdds) i(vdd) i(vddb) i(vdds) v(x1.wdog)
+save v(vdd) v(vddbi) v(vddsi) i(vdd) i(vddb) i(vdds) v(x1.wdog)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 run
 let tmp = 0.5*v(vdd)[0]
 set half = "$&tmp"
 let pdd = -v(vdd)*i(vdd)
-let pdb = -v(vddb)*i(vddb)
-let pds = -v(vdds)*i(vdds)
+let pdb = -v(vddbi)*i(vddb)
+let pds = -v(vddsi)*i(vdds)
 let pact = pdd + pdb
 let nfail = 0
 
@@ -167,7 +189,7 @@ let wdr = pos(wdh[1,nwv-1] - wdh[0,nwv-2] - 0.5)
 let nwd = mean(wdr)*length(wdr)
 
 
-echo "power_read_errors = $&rderr"
+echo "read_errors = $&rderr"
 echo "wdog_pulses = $&nwd"
 if nfail > 0
   echo "power_note: power figures withheld, $&nfail measures failed"

@@ -1,49 +1,24 @@
-MagazineSRAM read: access time, strobe timing, keeper margin and output glitches of the whole macro
-* The whole transistor-level macro (sram_macro, included from the project's root; signoff
-* supplies the models, temperature, .param vdd vboost vscreen and the listed blocks).
-* Row 15 (A[4:1] = 1111) is the read row: its word lines are the farthest from the decoder's
-* inputs in the netlist order and its cells sit at the far end of every bitline (review R12).
-*
-* Sequence, one access a clock cycle (cycle tc: 20 ns at 1.0 V and 1.1 V, 40 ns at 0.9 V):
-*   k = 0, 1  idle edges (EN = 0), as after power-up
-*   k = 2     write word 31 = 0x00   (columns 1, 3, .. 15 of row 15)
-*   k = 3     write word 30 = 0xFF   (columns 0, 2, .. 14 of row 15)
-*   k = 4     read word 31  -> 0x00  (Q comes from its power-up state: not timed)
-*   k = 5     read word 30  -> 0xFF  Q rises   (timed)
-*   k = 6     read word 31  -> 0x00  Q falls   (timed)
-*   k = 7     read word 31  -> 0x00  same value again: glitch check of zeros (R5)
-*   k = 8     write word 31 = 0xFF
-*   k = 9     read word 31  -> 0xFF  Q rises, same columns as k = 7 (timed)
-*   k = 10    read word 31  -> 0xFF  same value again: glitch check of ones (R5)
-* Inputs change half a cycle before their edge (set-up tc/2, at least 10 ns).
-*
-* Figures (times from the 50% points; word lines at 50% of VDDB):
-*   access_ns        worst over reads 5, 6, 9 and bits 0..7 of CLK rising to the LAST 50%
-*                    crossing of Q inside the cycle
-*   read_errors      bits of reads 4, 5, 6, 7, 9, 10 whose Q is not the stored value at the
-*                    end of the cycle
-*   q_glitches       (bit, read) pairs of reads 7 and 10 where Q leaves its value by more
-*                    than 10% of VDD at any time in the cycle
-*   rwl_pulse_ns     longest RWL15 pulse (above 50%) over the reads
-*   strobe_ns        longest CLK to STROBE rising over the reads
-*   pchb_to_rwl_ns   shortest time PCHB is high before RWL15 rises (must be positive)
-*   stage delays     longest over the reads: clk_to_act_ns, act_to_rden_ns, rden_to_rwl_ns,
-*                    rwl_to_rdone_ns, rdone_to_strobe_ns; strobe_to_q_ns over reads 5, 6, 9
-*   strobe_margin_ns keeper margin (R12): RDONE minus the latest real sense output SO of the
-*                    read columns, shortest over the reads of zeros (4, 6, 7); positive
-*                    means every real column trips before the replica column
-*   keeper_false_trips  (column, read) pairs of the reads of ones (5, 9, 10) whose SO passes
-*                    50% while the read word line is high (the keeper lost to leakage)
-*   wdog_pulses      rising edges of WDOG over the run (must be 0)
-*   read_failed_measures  measures that found no edge (0 in a valid run)
-* When any measure fails, only read_failed_measures, read_errors (a Q not found counts as
-* wrong) and wdog_pulses are printed; read_note lines say which measure failed.
+MagazineSRAM read: access, stage delays, strobe margin and write order of the whole macro
 
 .include $ROOT/macro/sram_macro.sp
+.include $ROOT/benches/pins.sp
 
+* One access a cycle on row 15 (A[4:1] = 1111), the far end of every bitline; word 31 is
+* the odd columns, word 30 the even ones. Edges k = 0 and 1 are idle (EN = 0).
+*   k    2  3  4  5  6  7  8  9  10 11 12
+*   op   W  R  W  R  R  R  R  W  R  W  R
+*   word 31 31 30 30 31 31 30 31 31 30 30
+*   data FF FF 00 00 FF FF 00 00 00 FF FF
+* Timed reads, where every Q changes: 5 (0x00 right after its write, as the array bench's
+* slowest read), 6, 8 and 12. Reads 7 and 10 repeat the value before them (output
+* glitches, R5). Read 3 starts from Q's power-up state and is not timed.
 .param tc = {vdd < 0.95 ? 40n : 20n}
 .param t0 = 10n
-* input switching times, half a cycle before edge k: s(k) = t0 + k*tc - tc/2
+.param thigh = 1.5n
+.param tr = 0.1n
+.param tend = {t0 + 13*tc}
+
+* inputs change half a cycle before edge k: s(k) = t0 + (k - 0.5)*tc
 .param s2 = {t0 + 1.5*tc}
 .param s3 = {t0 + 2.5*tc}
 .param s4 = {t0 + 3.5*tc}
@@ -51,30 +26,48 @@ MagazineSRAM read: access time, strobe timing, keeper margin and output glitches
 .param s6 = {t0 + 5.5*tc}
 .param s8 = {t0 + 7.5*tc}
 .param s9 = {t0 + 8.5*tc}
-.param tend = {t0 + 11*tc}
-.param tr = 0.1n
+.param s10 = {t0 + 9.5*tc}
+.param s11 = {t0 + 10.5*tc}
+.param s12 = {t0 + 11.5*tc}
 
+* supplies
 VDD  vdd  0 {vdd}
-VDDB vddb 0 {vdd+vboost}
-VDDS vdds 0 {vdd+vscreen}
-VSCR scr  0 0
-* CLK: rising edges at t0 + k*tc, 2 ns high (the macro is self-timed)
-VCLK clk 0 pulse(0 {vdd} {t0} {tr} {tr} 2n {tc})
-* EN = 1 from access k = 2 on
-VEN  en  0 pwl(0 0 {s2} 0 {s2+tr} {vdd})
-* WE = 1 for k = 2, 3 and 8
-VWE  we  0 pwl(0 0 {s2} 0 {s2+tr} {vdd} {s4} {vdd} {s4+tr} 0 {s8} 0 {s8+tr} {vdd} {s9} {vdd} {s9+tr} 0)
-* A0 = 0 for k = 3 and 5 (word 30), else 1 (word 31); A4..A1 = 1111 (row 15)
-VA0  a0  0 pwl(0 {vdd} {s3} {vdd} {s3+tr} 0 {s4} 0 {s4+tr} {vdd} {s5} {vdd} {s5+tr} 0 {s6} 0 {s6+tr} {vdd})
-VA1  a1  0 {vdd}
-VA2  a2  0 {vdd}
-VA3  a3  0 {vdd}
-VA4  a4  0 {vdd}
-* D = 0x00 for k = 2; 0xFF from k = 3 on (only writes take it)
-VD   dd  0 pwl(0 0 {s3} 0 {s3+tr} {vdd})
-X1 vdd 0 vddb vdds clk en we a0 a1 a2 a3 a4 dd dd dd dd dd dd dd dd scr
+VDDB vddbi 0 {vdd+vboost}
+VDDS vddsi 0 {vdd+vscreen}
+XFB vddbi vddb supply_feed
+XFS vddsi vdds supply_feed
+
+* ideal levels, each driven onto its pin by pin_drv
+VCLK clki 0 pulse(0 {vdd} {t0} {tr} {tr} {thigh} {tc})
+VEN  eni  0 pwl(0 0 {s2} 0 {s2+tr} {vdd})
+VWE  wei  0 pwl(0 0 {s2} 0 {s2+tr} {vdd} {s3} {vdd} {s3+tr} 0 {s4} 0 {s4+tr} {vdd}
++ {s5} {vdd} {s5+tr} 0 {s9} 0 {s9+tr} {vdd} {s10} {vdd} {s10+tr} 0
++ {s11} 0 {s11+tr} {vdd} {s12} {vdd} {s12+tr} 0)
+VA0  a0i  0 pwl(0 {vdd} {s4} {vdd} {s4+tr} 0 {s6} 0 {s6+tr} {vdd} {s8} {vdd} {s8+tr} 0
++ {s9} 0 {s9+tr} {vdd} {s11} {vdd} {s11+tr} 0)
+VAH  ahi  0 {vdd}
+VD   di   0 pwl(0 {vdd} {s4} {vdd} {s4+tr} 0 {s11} 0 {s11+tr} {vdd})
+VSCR scri 0 0
+XPCK clki clk vdd 0 pin_drv
+XPEN eni en vdd 0 pin_drv
+XPWE wei we vdd 0 pin_drv
+XPA0 a0i a0 vdd 0 pin_drv
+XPA1 ahi a1 vdd 0 pin_drv
+XPA2 ahi a2 vdd 0 pin_drv
+XPA3 ahi a3 vdd 0 pin_drv
+XPA4 ahi a4 vdd 0 pin_drv
+XPD0 di d0 vdd 0 pin_drv
+XPD1 di d1 vdd 0 pin_drv
+XPD2 di d2 vdd 0 pin_drv
+XPD3 di d3 vdd 0 pin_drv
+XPD4 di d4 vdd 0 pin_drv
+XPD5 di d5 vdd 0 pin_drv
+XPD6 di d6 vdd 0 pin_drv
+XPD7 di d7 vdd 0 pin_drv
+XPSC scri scr vdd 0 pin_drv
+
+X1 vdd 0 vddb vdds clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr
 + q0 q1 q2 q3 q4 q5 q6 q7 sram_macro
-* 10 fF on each output (specification, read access row)
 CQ0 q0 0 10f
 CQ1 q1 0 10f
 CQ2 q2 0 10f
@@ -83,72 +76,46 @@ CQ4 q4 0 10f
 CQ5 q5 0 10f
 CQ6 q6 0 10f
 CQ7 q7 0 10f
-* Stands for tc and t0 in the control block (exact values, as the deck computed them)
+
+* tc and t0 for the control block, as the deck computed them
 VTC ntc 0 {tc}
 VT0 nt0 0 {t0}
 
 .tran 0.1n {tend} 0 0.2n
 
 .control
-save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd) v(vddb) v(ntc) v(nt0)
-save v(x1.act) v(x1.rden) v(x1.rwl15) v(x1.rdone) v(x1.strobe) v(x1.pchb) v(x1.wdog)
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd) v(ntc) v(nt0)
+save v(x1.xctrl.act0) v(x1.rden) v(x1.rwl15) v(x1.rdone) v(x1.strobe) v(x1.pchb) v(x1.wdog)
+save v(x1.wwl15) v(x1.g1_0) v(x1.g1_1) v(vddbi)
 save v(x1.xrd.so0) v(x1.xrd.so1) v(x1.xrd.so2) v(x1.xrd.so3) v(x1.xrd.so4) v(x1.xrd.so5)
 save v(x1.xrd.so6) v(x1.xrd.so7) v(x1.xrd.so8) v(x1.xrd.so9) v(x1.xrd.so10) v(x1.xrd.so11)
 save v(x1.xrd.so12) v(x1.xrd.so13) v(x1.xrd.so14) v(x1.xrd.so15)
 run
-let tmp = v(vdd)[0]
-set vddv = "$&tmp"
+
+* thresholds: 50% of VDD and of VDDB, 10% and 90% of VDD, 10% of VDDB
 let tmp = 0.5*v(vdd)[0]
 set half = "$&tmp"
 let tmp = 0.1*v(vdd)[0]
 set lo10 = "$&tmp"
 let tmp = 0.9*v(vdd)[0]
 set hi90 = "$&tmp"
-let tmp = 0.5*v(vddb)[0]
+let tmp = 0.5*v(vddbi)[0]
 set halfb = "$&tmp"
+let tmp = 0.1*v(vddbi)[0]
+set lo10b = "$&tmp"
 let tcv = v(ntc)[0]
 let t0v = v(nt0)[0]
-* failed measures (none may fail in a valid run)
 let nfail = 0
 
-* ---- per read: k, expected data (1 = 0xFF), timed (1 = Q changes), same-value check ----
-* reads: 4 (0, -), 5 (1, timed), 6 (0, timed), 7 (0, glitch), 9 (1, timed), 10 (1, glitch)
-let rdk   = vector(6)
-let rdk[0] = 4
-let rdk[1] = 5
-let rdk[2] = 6
-let rdk[3] = 7
-let rdk[4] = 9
-let rdk[5] = 10
-let rdd   = vector(6)
-let rdd[0] = 0
-let rdd[1] = 1
-let rdd[2] = 0
-let rdd[3] = 0
-let rdd[4] = 1
-let rdd[5] = 1
-let rdt   = vector(6)
-let rdt[0] = 0
-let rdt[1] = 1
-let rdt[2] = 1
-let rdt[3] = 0
-let rdt[4] = 1
-let rdt[5] = 0
-let rdg   = vector(6)
-let rdg[0] = 0
-let rdg[1] = 0
-let rdg[2] = 0
-let rdg[3] = 1
-let rdg[4] = 0
-let rdg[5] = 1
-* A0 of each read: 1 = word 31 (odd columns), 0 = word 30 (even columns)
-let rda   = vector(6)
-let rda[0] = 1
-let rda[1] = 0
-let rda[2] = 1
-let rda[3] = 1
-let rda[4] = 1
-let rda[5] = 1
+* reads: edge k, data (1 = 0xFF), timed, glitch check, A0 (1 = word 31)
+compose rdk values 3 5 6 7 8 10 12
+compose rdd values 1 0 1 1 0 0 1
+compose rdt values 0 1 1 0 1 0 1
+compose rdg values 0 0 0 1 0 1 0
+compose rda values 1 0 1 1 0 1 0
+* writes: edge k, A0
+compose wrk values 2 4 9 11
+compose wra values 1 0 1 0
 
 let access = -1
 let rderr = 0
@@ -164,11 +131,14 @@ let s_strobe = -1
 let s_q = -1
 let smargin = 1
 let ktrips = 0
+let g1lead = 1
+let g1lag = 1
+let wwlp = 1
 
+* ---- reads ----
 let i = 0
-while i < 6
+while i < length(rdk)
   let te = t0v + rdk[i]*tcv
-  let tclk = te + 0.05e-9
   let t2 = te + tcv
   let tf = t2 - 0.5e-9
   set t1s = "$&te"
@@ -176,9 +146,13 @@ while i < 6
   set tfs = "$&tf"
   let kv = rdk[i]
   set kk = "$&kv"
-* ---- control chain ----
+
+* measure the clock at the macro's pin, after its driver; ACT0 is the access state before
+* its buffer, and starts RDEN
+  let tclk = -1
+  meas tran tclk when v(clk)=$half rise=1 from=$t1s to=$t2s
   let tact = -1
-  meas tran tact when v(x1.act)=$half rise=1 from=$t1s to=$t2s
+  meas tran tact when v(x1.xctrl.act0)=$half rise=1 from=$t1s to=$t2s
   let trden = -1
   meas tran trden when v(x1.rden)=$half rise=1 from=$t1s to=$t2s
   let tpchb = -1
@@ -191,7 +165,7 @@ while i < 6
   meas tran trdone when v(x1.rdone)=$half rise=1 from=$t1s to=$t2s
   let tstb = -1
   meas tran tstb when v(x1.strobe)=$half rise=1 from=$t1s to=$t2s
-  if tact < 0 | trden < 0 | tpchb < 0 | trwl < 0 | trwlf < 0 | trdone < 0 | tstb < 0
+  if tclk < 0 | tact < 0 | trden < 0 | tpchb < 0 | trwl < 0 | trwlf < 0 | trdone < 0 | tstb < 0
     echo "read_note: a control edge was not found in read k = $kk"
     let nfail = nfail + 1
   else
@@ -212,7 +186,8 @@ while i < 6
     let tmp = trwl - tpchb
     let pchrwl = 0.5*(pchrwl + tmp - abs(pchrwl - tmp))
   end
-* ---- outputs, bit by bit ----
+
+* check each bit: value at the end of the cycle, last crossing, glitches, sense output
   let b = 0
   while b < 8
     set bb = "$&b"
@@ -230,7 +205,7 @@ while i < 6
     if rdt[i] > 0
       let tq = -1
       meas tran tq when v(q$bb)=$half cross=last from=$t1s to=$t2s
-      if tq < 0
+      if tq < 0 | tclk < 0
         echo "read_note: Q$bb never crossed 50% in read k = $kk"
         let nfail = nfail + 1
       else
@@ -260,7 +235,6 @@ while i < 6
         let nfail = nfail + 1
       end
     end
-* the column of bit b that this read selects
     let col = 2*b + rda[i]
     set cc = "$&col"
     if rdd[i] > 0
@@ -297,16 +271,52 @@ while i < 6
   let i = i + 1
 end
 
-* ---- watchdog pulses over the whole run: rising edges of WDOG through 50% ----
-* (counted on the saved vector, so that no measure is expected to fail)
+* ---- writes: G1 of the written columns against WWL15 ----
+let i = 0
+while i < length(wrk)
+  let te = t0v + wrk[i]*tcv
+  let t2 = te + tcv
+  set t1s = "$&te"
+  set t2s = "$&t2"
+  let kv = wrk[i]
+  set kk = "$&kv"
+  let av = wra[i]
+  set aa = "$&av"
+  let tg1f = -1
+  meas tran tg1f when v(x1.g1_$aa)=$lo10 fall=1 from=$t1s to=$t2s
+  let twwr = -1
+  meas tran twwr when v(x1.wwl15)=$lo10b rise=1 from=$t1s to=$t2s
+  let twwh = -1
+  meas tran twwh when v(x1.wwl15)=$halfb rise=1 from=$t1s to=$t2s
+  let twwhf = -1
+  meas tran twwhf when v(x1.wwl15)=$halfb fall=1 from=$t1s to=$t2s
+  let twwf = -1
+  meas tran twwf when v(x1.wwl15)=$lo10b fall=1 from=$t1s to=$t2s
+  let tg1r = -1
+  meas tran tg1r when v(x1.g1_$aa)=$lo10 rise=1 from=$t1s to=$t2s
+  if tg1f < 0 | twwr < 0 | twwh < 0 | twwhf < 0 | twwf < 0 | tg1r < 0
+    echo "read_note: a write edge was not found in write k = $kk"
+    let nfail = nfail + 1
+  else
+    let tmp = twwr - tg1f
+    let g1lead = 0.5*(g1lead + tmp - abs(g1lead - tmp))
+    let tmp = tg1r - twwf
+    let g1lag = 0.5*(g1lag + tmp - abs(g1lag - tmp))
+    let tmp = twwhf - twwh
+    let wwlp = 0.5*(wwlp + tmp - abs(wwlp - tmp))
+  end
+  let i = i + 1
+end
+
+* ---- watchdog pulses: rising edges of WDOG through 50%, counted on the vector ----
 let wdh = pos(v(x1.wdog) - $half)
 let nwv = length(wdh)
 let wdr = pos(wdh[1,nwv-1] - wdh[0,nwv-2] - 0.5)
 let nwd = mean(wdr)*length(wdr)
 
 * ---- figures ----
-* read_errors and wdog_pulses stand on their own; every other figure is printed only when
-* no measure of the run failed (a failed measure could hide the worst bit).
+* read_errors counts a Q not found as wrong; the timing figures are printed only when no
+* measure failed, since a failed measure could hide the worst bit.
 echo "read_failed_measures = $&nfail"
 echo "read_errors = $&rderr"
 echo "wdog_pulses = $&nwd"
@@ -335,8 +345,17 @@ else
   echo "rwl_to_rdone_ns = $&tmp"
   let tmp = s_strobe*1e9
   echo "rdone_to_strobe_ns = $&tmp"
+* RDONE after the latest real sense output of the reads of zeros (positive: every real
+* column trips before the replica)
   let tmp = smargin*1e9
   echo "strobe_margin_ns = $&tmp"
+* G1 below 10% before WWL15 above 10%, and WWL15 below 10% before G1 above 10% (R2)
+  let tmp = g1lead*1e9
+  echo "g1_lead_ns = $&tmp"
+  let tmp = g1lag*1e9
+  echo "g1_lag_ns = $&tmp"
+  let tmp = wwlp*1e9
+  echo "wwl_pulse_ns = $&tmp"
 end
 .endc
 .end

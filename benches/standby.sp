@@ -19,22 +19,36 @@ MagazineSRAM standby: current of the idle macro from VDD, VDDB and VDDS, clock r
 *   wwl_max_v: the highest write word line (rows 0 to 15) over the window; it stays near 0.
 
 .include $ROOT/macro/sram_macro.sp
+.include $ROOT/benches/pins.sp
 
 VDD  vdd  0 {vdd}
-VDDB vddb 0 {vdd+vboost}
-VDDS vdds 0 {vdd+vscreen}
-VCLK clk 0 pulse(0 {vdd} 10n 0.1n 0.1n 2n 100n)
-VEN  en  0 0
-VWE  we  0 {vdd}
-VSCR scr 0 0
-VA0 a0 0 0
-VA1 a1 0 {vdd}
-VA2 a2 0 {vdd}
-VA3 a3 0 0
-VA4 a4 0 {vdd}
-VDE de 0 {vdd}
-VDO do 0 0
-X1 vdd 0 vddb vdds clk en we a0 a1 a2 a3 a4 de do de do de do de do scr
+VDDB vddbi 0 {vdd+vboost}
+VDDS vddsi 0 {vdd+vscreen}
+XFB vddbi vddb supply_feed
+XFS vddsi vdds supply_feed
+* pin drivers on their own supply, so the macro's current is VDD's alone
+VDDP vddp 0 {vdd}
+VCLK clki 0 pulse(0 {vdd} 10n 0.1n 0.1n 2n 100n)
+VLO lo 0 0
+VHI hi 0 {vdd}
+XPCK clki clk vddp 0 pin_drv
+XPEN lo en vddp 0 pin_drv
+XPWE hi we vddp 0 pin_drv
+XPSC lo scr vddp 0 pin_drv
+XPA0 lo a0 vddp 0 pin_drv
+XPA1 hi a1 vddp 0 pin_drv
+XPA2 hi a2 vddp 0 pin_drv
+XPA3 lo a3 vddp 0 pin_drv
+XPA4 hi a4 vddp 0 pin_drv
+XPD0 hi d0 vddp 0 pin_drv
+XPD1 lo d1 vddp 0 pin_drv
+XPD2 hi d2 vddp 0 pin_drv
+XPD3 lo d3 vddp 0 pin_drv
+XPD4 hi d4 vddp 0 pin_drv
+XPD5 lo d5 vddp 0 pin_drv
+XPD6 hi d6 vddp 0 pin_drv
+XPD7 lo d7 vddp 0 pin_drv
+X1 vdd 0 vddb vdds clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr
 + q0 q1 q2 q3 q4 q5 q6 q7 sram_macro
 CQ0 q0 0 10f
 CQ1 q1 0 10f

@@ -1,18 +1,13 @@
-* sram_colctrl: footer lines G1 and write enables WEN of the 16 columns.
-* G1[c] is low only while writing and c mod 2 = A0 (bit b of word A0 sits in column 2b + A0),
-* and stays low until the replica write word line is sensed low (WLOFF): X = GEN | ~WLOFF.
-* WEN[c] = ~G1[c], from the G1 line itself, so G1 and WEN of a column rise and end together
-* (R2). G1R is the replica G1 line: the same chain as a real column (NAND, predriver loaded by
-* eight column drivers, column driver), always selected, so that sram_timing's G1LOW tracks a
-* real G1 falling under 16 footers.
-* Chain, sized by logical effort (about 5 per stage): X NAND2 -> select NAND2 -> predriver
-* (drives 8 column drivers, about 70 fF) -> column driver (G1: 16 footer gates of 1.2 um lvt
-* and 15 fF of wire, about 45 fF).
-* Ports: A0 GEN WLOFF G1_0..G1_15 WEN0..WEN15 G1R VDD VSS
+* sram_colctrl: footer lines G1 and write enables
+
 .subckt sram_colctrl A0 GEN WLOFF
 + G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G1_8 G1_9 G1_10 G1_11 G1_12 G1_13 G1_14 G1_15
 + WEN0 WEN1 WEN2 WEN3 WEN4 WEN5 WEN6 WEN7 WEN8 WEN9 WEN10 WEN11 WEN12 WEN13 WEN14 WEN15
-+ G1R VDD VSS
++ G1R VDD VSS cpre=0
+* G1[c] is low while writing and c mod 2 = A0, until WLOFF: X = GEN | ~WLOFF. WEN[c] comes
+* from G1[c] itself, so G1 and WEN of a column rise and end together (R2). Chain sized by
+* logical effort (about 5 a stage): NAND2, select NAND2, predriver (8 column drivers),
+* column driver (16 footer gates and the wire).
 Xi0 GEN GENB VDD VSS col_inv
 Xx0 GENB WLOFF X VDD VSS col_nand2
 Xs0 A0 A0B VDD VSS col_inv
@@ -54,7 +49,8 @@ Xg14 PE G1_14 VDD VSS col_drv
 Xe14 G1_14 WEN14 VDD VSS col_inv
 Xg15 PO G1_15 VDD VSS col_drv
 Xe15 G1_15 WEN15 VDD VSS col_inv
-* replica: NAND with its select input at VDD, a predriver loaded like a real one (its own
+* replica G1R: the chain of a real column, always selected, so G1LOW tracks a real G1.
+* NAND with its select input at VDD, a predriver loaded like a real one (its own
 * column driver and seven dummy drivers whose outputs go nowhere), then a column driver
 Xnr X VDD SEBR VDD VSS col_nand2
 Xpr SEBR PR VDD VSS col_pre
@@ -67,6 +63,10 @@ Xgd4 PR NC4 VDD VSS col_drv
 Xgd5 PR NC5 VDD VSS col_drv
 Xgd6 PR NC6 VDD VSS col_drv
 Xer G1R NCE VDD VSS col_inv
+* wire loads of the predriver lines along the column drivers (cpre, from sram_macro)
+CPE PE VSS {cpre}
+CPO PO VSS {cpre}
+CPR PR VSS {cpre}
 .ends sram_colctrl
 
 * column driver: G1 falls in about 0.3 ns at tt under 45 fF

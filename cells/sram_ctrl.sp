@@ -1,25 +1,5 @@
-* sram_ctrl: clock gate, input latches, sequencer and SCREEN latch of MagazineSRAM.
-* All logic on VDD with kit transistors (no standard cells: R13); lvt devices, see the
-* local gates below.
-*
-* Clock gate (R3): EN passes a latch open while CLK is low, so GCLK = CLK & ENL has no runt
-*   pulse after an idle edge.
-* Input latches: A, D and WE are open while CLK is low AND no access is running (LE =
-*   ~CLK & ~ACT): they close at the rising edge and stay closed until the sequencer ends the
-*   access, whatever CLK does meanwhile (second review, case 1).
-* Access state ACT: set by the rising edge of CLK & ENL, reset by DONE; an edge-sensitive set
-*   made of two SR latches (a master that arms while the gated clock is low, and ACT itself).
-* Sequencer (no edge rests on a delay race, R2):
-*   read : PCHB = ACT & ~WE (precharge off), RDEN = ACT & ~WE & ~END, STROBE = RDONE & ~RLOFF
-*   write: GEN = ACT & WE (G1 of the selected columns falls), WREN = GEN & G1LOW & ~END
-*   END = RDONE | WDONE | WDOG;  DONE = END & RLOFF & WLOFF resets ACT.
-* SCREEN latch (R8): a flip-flop clocked only by idle edges (CLK & ~ENL).
-*
-* Ports
-*   in : CLK EN WE A0..A4 D0..D7 SCREEN        (pins of the macro)
-*   in : RDONE WDONE G1LOW RLOFF WLOFF WDOG     (from sram_timing)
-*   out: AL0..AL4 DL0..DL7                      (latched address and data, true polarity)
-*   out: PCHB RDEN WREN GEN STROBE SCRL ACT
+* sram_ctrl: clock gate, input latches, sequencer and SCREEN latch
+
 .subckt sram_ctrl CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SCREEN
 + RDONE WDONE G1LOW RLOFF WLOFF WDOG
 + AL0 AL1 AL2 AL3 AL4 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7
@@ -31,8 +11,11 @@ Xlen  EN   CLKB ENL ENLB VDD VSS ctrl_latch
 * idle clock for the SCREEN flip-flop: CLK & ~ENL
 Xick2 CLK  ENLB ICLKB VDD VSS ctrl_nand2
 Xick3 ICLKB ICLK VDD VSS ctrl_inv
-* ---- input latches: open while CLK = 0 and ACT = 0 ----
-Xle   CLK  ACT LE VDD VSS ctrl_nor2
+* ---- input latches ----
+* A, D and WE latches are open while CLK = 0 and no access runs, so they hold until the
+* sequencer ends the access whatever CLK does. LE is taken from ACT0, before ACT's buffer:
+* with ACT, a clock high for less than CLK to ACT (1.47 ns at ss_cold) reopened them.
+Xle   CLK  ACT0 LE VDD VSS ctrl_nor2
 Xla0  A0 LE AL0 AL0B VDD VSS ctrl_latch
 Xla1  A1 LE AL1 AL1B VDD VSS ctrl_latch
 Xla2  A2 LE AL2 AL2B VDD VSS ctrl_latch
@@ -55,11 +38,11 @@ Xm1   DONE MB  M  VDD VSS ctrl_nor2
 Xm2   GCLKB M  MB VDD VSS ctrl_nor2
 * the rising edge: SETB = ~(CLK & ENL & M), one gate from the clock pin
 Xs1   CLK ENL M SETB VDD VSS ctrl_nand3
-* ACT0: NAND SR latch, set by SETB = 0, reset by DONEB = 0. Its only loads are its partner
-* gate and one inverter, so the short set pulse of a 2 ns clock flips it at ss_cold (the
-* first cut drove ACT's whole fan-out from this latch and never set at ss_cold, where a
-* standard pfet gives about 4 uA/um); ACT is ACT0 buffered.
-Xa1   SETB ACTR ACT0 VDD VSS ctrl_nand2
+* ACT0: NAND SR latch, set by SETB = 0, reset by DONEB = 0; ACT is ACT0 buffered. A latch
+* that drove ACT's whole fan-out never set at ss_cold. ACT0 drives its partner gate, ACT's
+* buffer, LE and the read enable (0.9 ns earlier than through the buffer at ss_cold), so
+* its set gate is twice the size.
+Xa1   SETB ACTR ACT0 VDD VSS ctrl_nand2x2
 Xa2   ACT0 DONEB ACTR VDD VSS ctrl_nand2
 Xa3   ACT0 ACTN VDD VSS ctrl_inv
 Xa4   ACTN ACT VDD VSS ctrl_inv4
@@ -67,12 +50,12 @@ Xa4   ACTN ACT VDD VSS ctrl_inv4
 * END = RDONE | WDONE | WDOG (ENDB used directly in the enables)
 Xe1   RDONE WDONE WDOG ENDB VDD VSS ctrl_nor3
 Xe2   ENDB END VDD VSS ctrl_inv
-* read: PCHB = ACT & ~WE (high = precharge off); RDEN = ACT & ~WE & ~END. PCHB leads RWL by
-* the row decoder's whole delay, so precharge is off before any RWL rises.
+* read: PCHB = ACT & ~WE (high = precharge off); RDEN = ACT0 & ~WE & ~END. PCHB leads RWL
+* by the row decoder's whole delay, so precharge is off before any RWL rises.
 Xpc1  ACT WELB PCHBB VDD VSS ctrl_nand2
 Xpc2  PCHBB PCHB VDD VSS ctrl_inv4
-Xrn1  ACT WELB ENDB RDENB VDD VSS ctrl_nand3
-Xrn2  RDENB RDEN VDD VSS ctrl_inv
+Xrn1  ACT0 WELB ENDB RDENB VDD VSS ctrl_nand3
+Xrn2  RDENB RDEN VDD VSS ctrl_inv4
 * write: GEN = ACT & WE (G1 of the selected columns falls); WREN = GEN & G1LOW & ~END
 Xgn1  ACT WEL GENB VDD VSS ctrl_nand2
 Xgn2  GENB GEN VDD VSS ctrl_inv
@@ -84,8 +67,8 @@ Xd2   DONEB DONE VDD VSS ctrl_inv
 * STROBE = RDONE & ~RLOFF: opens when the replica column trips, closes as soon as the
 * replica RWL is sensed low, two gates before DONE can end the access and restart precharge
 Xst0  RLOFF RLON VDD VSS ctrl_inv
-Xst1  RDONE RLON STB VDD VSS ctrl_nand2
-Xst2  STB STROBE VDD VSS ctrl_inv4
+Xst1  RDONE RLON STB VDD VSS ctrl_nand2x2
+Xst2  STB STROBE VDD VSS ctrl_inv8
 * ---- SCREEN flip-flop on idle edges ----
 Xsc   SCREEN ICLK SCRL VDD VSS ctrl_dff
 .ends sram_ctrl
@@ -106,6 +89,11 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends ctrl_inv4
+* STROBE driver: the periphery-long line and the output latches' clock gates (about 50 fF)
+.subckt ctrl_inv8 A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+.ends ctrl_inv8
 * NAND2/NAND3: series nfets widened by the stack height
 .subckt ctrl_nand2 A B Y VDD VSS
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -113,6 +101,12 @@ XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd
 XNA Y A N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends ctrl_nand2
+.subckt ctrl_nand2x2 A B Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNA Y A N1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends ctrl_nand2x2
 .subckt ctrl_nand3 A B C Y VDD VSS
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

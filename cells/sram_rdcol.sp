@@ -1,11 +1,8 @@
-* sram_rdcol: one read-bitline column slice of MagazineSRAM: precharge, half-keeper and
-* high-skewed inverter sense. Used by sram_readpath (16 columns) and by sram_timing's
-* replica read column, so the replica has the real column's precharge, keeper and sense.
-* Supply VDD 0.9 to 1.1 V; junctions ad/as = W x 0.29 um, pd/ps = 2 W + 0.58 um.
-* ---------------------------------------------------------------------------------------
-* sram_rdcol: one read column. PCHB = 0 precharges RBL to VDD; SO = 1 once RBL has fallen
-* below the sense trip (a stored 0 read). Also the replica read column of sram_timing.
-* ---------------------------------------------------------------------------------------
+* sram_rdcol: read column precharge, keeper and sense
+
+* One column of sram_readpath, and the replica read column of sram_timing. PCHB = 0
+* precharges RBL; SO = 1 once RBL has fallen below the sense trip. Junctions ad/as =
+* W x 0.29 um, pd/ps = 2 W + 0.58 um.
 .subckt sram_rdcol RBL PCHB SO VDD VSS
 * MPC: precharge. lvt (L 0.35 is its shortest modelled length) for 16 uA/um at ss_cold:
 * RBL (about 20 fF) from 0 back above 0.95 VDD well inside 3 ns. It is on in idle, so its

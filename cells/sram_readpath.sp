@@ -1,26 +1,19 @@
-* sram_readpath: read path of MagazineSRAM: per column a read-bitline precharge, a
-* half-keeper and a high-skewed inverter sense (sram_rdcol); per bit a 2:1 column mux,
-* a latch transparent only while STROBE = 1 (R5) and an output driver for 10 fF.
-* Supply VDD 0.9 to 1.1 V. Sizes were chosen by simulation at tt, ss_cold, ff_hot,
-* sf_cold and fs_cold with one column loaded by 16 sram_bitcell and 10 fF of wire.
-* Junctions: ad/as = W x 0.29 um, pd/ps = 2 W + 0.58 um (the kit's default is zero).
+* sram_readpath: read columns, 2:1 mux, strobed output latches and drivers
+
 * Device leakage at ff_hot (per um, off): pfet_01v8 about 5 nA, pfet_01v8_lvt about 170 nA,
 * pfet_01v8_hvt under 0.01 nA, nfet_01v8_lvt under 0.1 nA; on-current at ss_cold 0.9 V
 * (per um, |Vgs| = VDD): pfet_01v8 3.9 uA, pfet_01v8_lvt (L 0.35) 16 uA, pfet_01v8_hvt 0.3 uA.
 * So pfet_01v8_lvt appears only where it is on, or stacked off, in idle; hvt only where
-* speed does not matter.
+* speed does not matter. Junctions ad/as = W x 0.29 um, pd/ps = 2 W + 0.58 um.
 
-* ---------------------------------------------------------------------------------------
-* sram_readpath: 16 columns, 8 bits. Bit b reads column 2b while A0 = 0 and 2b+1 while
-* A0 = 1. Q[b] = the stored bit: a stored 0 pulls RBL, SO = 1, M = 0, Q = 0.
-* Q changes only while STROBE = 1 (R5); STROBE falls at least 0.2 ns before PCHB falls.
-* ---------------------------------------------------------------------------------------
-.subckt sram_readpath RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 PCHB A0 STROBE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS
-* STB = not STROBE for the latches' clocked pfets (MPT2, MPE: sixteen 2 um lvt gates). STB
-* falls through a 4 um lvt pull-down in about 0.1 ns at ss_cold. Its pfet is on in idle
+* Bit b reads column 2b while A0 = 0 and 2b+1 while A0 = 1. A stored 0 pulls RBL, so SO = 1,
+* M = 0 and Q = 0. Q changes only while STROBE = 1 (R5).
+.subckt sram_readpath RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 PCHB A0 STROBE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS cper=0
+* STB = not STROBE for the latches' clocked pfets (MPT2, MPE: sixteen 2 um lvt gates) and
+* the periphery-long wire; it falls through an 8 um lvt pull-down. Its pfet is on in idle
 * (STROBE = 0), so a standard pfet costs no idle leakage.
 XMPSB STB STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNSB STB STROBE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNSB STB STROBE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * A0N = not A0 for the mux. A0 is stable for a whole access and set up in the clock's low
 * phase; 1.5 um standard pfet at L 0.17 (0.5 nA/um off at ff_hot) settles A0N in about
 * 2 ns at ss_cold.
@@ -243,4 +236,7 @@ XMPE7 QP7 STB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 XMPO7 Q7 LN7 QP7 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPQ7 Q7 LN7 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO7 Q7 LN7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire loads of the lines across the column periphery (cper, from sram_macro)
+CSTB STB VSS {cper}
+CA0N A0N VSS {cper}
 .ends sram_readpath

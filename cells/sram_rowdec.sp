@@ -1,40 +1,10 @@
-* sram_rowdec: row decoder, 16 read and 16 write word lines plus one replica of each,
-* boosted by level-shifting drivers on a switched rail VWL (VDDB, or VDDS in screen mode).
-* Ports: A1..A4 row address (A1 = LSB, VDD level, true polarity), RDEN, WREN (VDD level,
-*   never high together), SCREEN (VDD level, latched, changes only between accesses),
-*   RWL0..RWL15, WWL0..WWL15, replicas RWLR (follows RDEN) and WWLR (follows WREN),
-*   supplies VDD, VDDB (= VDD + 0.3 V), VDDS (= VDD + 0.2 V), VSS.
-*
-* Structure
-*   VDD:  address inverters, 2-to-4 predecode of A2A1 (P0..P3) and A4A3 (Q0..Q3), one
-*         NAND2 per row (SELB, low = row selected; shared by the read and write line of the
-*         row and settled during address set-up), and one two-inverter buffer per enable
-*         (RENB/RENI, WENB/WENI).
-*   Line (rd_line, one per word line and per replica): a PMOS whose source is the buffered
-*         enable ENI and whose gate is SELB makes N = EN and SEL, so the 34 line selects draw
-*         nothing in idle (ENI = 0 V) and need no inverter whose pfet would leak; the
-*         cross-coupled level shifter on VWL, and an inverter driver on VWL.
-*   Replicas: the same rd_line with SELB tied to VSS (always selected), on the same VWL and
-*         the same ENI/ENB nets as the real lines, so they track a row within a few percent
-*         in both modes.
-*   VWL:  PMOS headers from VDDB (gate GB) and VDDS (gate GS), both hvt, wells on VDDB (R9);
-*         GB and GS come from a level-shifted SCREEN through a cross-coupled NAND pair with
-*         a delay in each feedback (break-before-make); MOS decoupling on VWL.
-*   Clamp (R7): an inverter on VDDB with VDD as input (hvt pull-up, standard nfet pull-down,
-*         trip near the nfet threshold of about 0.6 V), buffered twice on VDDB into CLAMP.
-*         CLAMP high pulls node Y of every line's level shifter low (driver input X goes to
-*         VWL, word line low) and node YS of the SCREEN shifter low (VDDB header selected).
-*         In every idle and active state the detector's only path is its hvt pull-up at
-*         |Vgs| = 0.3 V, a few pA.
-*
-* Device choices (from /tmp/rowdec/dev.sp device runs, per um, 0.9 V cold and 1.1 V 70 C):
-*   pfet_01v8 L = 0.15 gives 3.9 uA/um at ss_cold with |Vgs| = 0.9 V but leaks 5.2 nA/um
-*   at ff_hot; at L = 0.18 it gives 1.4 uA/um and leaks 0.19 nA/um, so VDD-domain pfets
-*   that sit off in idle are L = 0.18. pfet_01v8_hvt leaks 0.007 nA/um at ff_hot and gives
-*   12 uA/um at |Vgs| = 1.2 V (ss_cold): used for every VWL/VDDB-domain pfet that is off
-*   in idle (drivers, headers, shifter loads). nfet_01v8_lvt (47 uA/um at 0.9 V ss_cold)
-*   for every nfet on a speed path; off lvt nfets leak 0.08 nA/um at ff_hot.
-* Junctions: ad/as = W x 0.29 um, pd/ps = 2 W + 0.58 um on every device.
+* sram_rowdec: row decoder and boosted word-line drivers
+
+* Devices, per um at ss_cold (on, 0.9 V) and ff_hot (off, 1.1 V 70 C): pfet_01v8 L 0.15
+* 3.9 uA on, 5.2 nA off; at L 0.18 1.4 uA and 0.19 nA, so VDD-domain pfets that are off in
+* idle are L 0.18. pfet_01v8_hvt 12 uA at |Vgs| 1.2 V, 0.007 nA off: every VWL- and
+* VDDB-domain pfet that is off in idle. nfet_01v8_lvt 47 uA on, 0.08 nA off: every nfet on
+* a speed path. Junctions ad/as = W x 0.29 um, pd/ps = 2 W + 0.58 um.
 
 * ---------------------------------------------------------------------------------------
 * VDD-domain inverter. wp, lp: pull-up; wn: lvt pull-down.
@@ -42,6 +12,12 @@
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends rd_inv
+
+* VDD-domain inverter with an lvt pull-up (enable buffers).
+.subckt rd_invl A Y VDD VSS wp=6 lp=0.35 wn=3
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends rd_invl
 
 * VDD-domain NAND2 (predecode and row select; static during an access, so L = 0.18 pull-ups
 * of 0.84 um: 1.2 uA each at ss_cold, 0.16 nA each off at ff_hot).
@@ -79,11 +55,11 @@ XMPS  N SELB ENI VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2
 * cannot pass a low below its threshold).
 XMNS1 N SELB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNS2 N ENB  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Level shifter, X side. MN1 pulls X low against MP1S, whose gate is N at VDD, only 0.3 V
-* below its source: the contention is a few uA at most, so MN1 needs only 1 um. When the
-* line ends, N = 0 turns MP1S fully on, and MP1 (gate Y) with it pulls X up hard, which is
-* what makes the fall fast (2 um each, standard pfet: 32 uA/um at |Vgs| = 1.2 V ss_cold;
-* they carry no idle leakage, being on in idle).
+* Level shifter, X side. MN1 pulls X low against MP1S (gate N) and MP1; at ss_cold X moves
+* only once N is near 0.7 V, so ENI must rise fully. A wider MN1 loads N and was no faster
+* (block runs: 2 um 0.02 ns faster, 3 um 0.1 ns slower). When the line ends, N = 0 turns
+* MP1S fully on, and MP1 (gate Y) with it pulls X up hard (2 um each, standard pfet:
+* 32 uA/um at |Vgs| = 1.2 V ss_cold; on in idle, so no idle leakage).
 XMN1  X N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP1S XS N VWL VDDB sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1  X Y XS VDDB sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -103,7 +79,7 @@ XMND  WL X VSS VSS  sky130_fd_pr__nfet_01v8_lvt w={wnd} l=0.15 ad={wnd*0.29} as=
 .subckt sram_rowdec A1 A2 A3 A4 RDEN WREN SCREEN
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RWLR WWLR VDD VDDB VDDS VSS
++ RWLR WWLR VDD VDDB VDDS VSS cdec=0
 
 * --- address complements and predecode (static during an access) ---
 XIA1 A1 A1B VDD VSS rd_inv
@@ -146,15 +122,22 @@ XSEL14 P2 Q3 SELB14 VDD VSS rd_nand2
 XSEL15 P3 Q3 SELB15 VDD VSS rd_nand2
 
 * --- enable buffers ---
-* ENB: gates of 17 MNS2 + 17 MN2B (about 30 fF); its rise ends the lines, so a wide pull-up
-* (6 um standard pfet, L = 0.15: on in idle, so its leakage does not count).
-* ENI: sources of 17 MPS and N of the selected line and the replica (about 25 fF); its rise
-* starts the lines. Off in idle; L = 0.15 (12 um: 47 uA at ss_cold, about 60 nA off at ff_hot),
-* since at L = 0.18 (17 uA) the enable alone took over a nanosecond at ss_cold.
-XRB RDEN RENB VDD VSS rd_inv wp=6 lp=0.15 wn=3
-XRI RENB RENI VDD VSS rd_inv wp=12 lp=0.15 wn=2
-XWB WREN WENB VDD VSS rd_inv wp=6 lp=0.15 wn=3
-XWI WENB WENI VDD VSS rd_inv wp=12 lp=0.15 wn=2
+* RENB, WENB: gates of 17 MNS2 and 17 MN2B and the decoder-long wire. RENB's rise ends the
+* read lines; its pull-up is on in idle, so an lvt pfet (6 um, L 0.35) costs no leakage and
+* brings the RWL fall at ss_cold from 5.4 to 1.8 ns (block run).
+* RENI, WENI: sources of 17 MPS and the wire; their rise starts the lines, and the level
+* shifter needs N, which follows ENI, near VDD before MN1 overcomes MP1S. RENI's pull-up
+* is lvt at L 0.5, 12 um: about 100 uA at ss_cold against 47 uA for a standard pfet, whose
+* 0.2 V of overdrive left RENI creeping over its last 0.2 V (RDEN to RWL 3.5 ns, now 2.2 ns
+* in the block run); off in idle it adds about 25 nA at ff_hot.
+* WENI likewise. WENB's fall of WWL is part of the write pulse, so it keeps a standard
+* pfet, widened to 12 um for the wire: WWL falls as before within 0.4 ns at every corner
+* (block runs; 6 um with the wire took 8.4 ns at ss_cold, the lvt buffer 2.2 ns, which
+* would shorten the write pulse by 3.4 ns).
+XRB RDEN RENB VDD VSS rd_invl wp=6 lp=0.35 wn=3
+XRI RENB RENI VDD VSS rd_invl wp=12 lp=0.5 wn=2
+XWB WREN WENB VDD VSS rd_inv wp=12 lp=0.15 wn=3
+XWI WENB WENI VDD VSS rd_invl wp=12 lp=0.5 wn=2
 
 * --- word lines (read drivers for 16 RWL gates + 15 fF, write drivers for 16 WWL gates + 15 fF) ---
 XR0 SELB0 RENI RENB CLAMP RWL0 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
@@ -193,6 +176,20 @@ XW14 SELB14 WENI WENB CLAMP WWL14 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
 XW15 SELB15 WENI WENB CLAMP WWL15 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
 * replica write line
 XWR VSS WENI WENB CLAMP WWLR VDD VWL VDDB VSS rd_line wpd=6 wnd=2
+
+* wire loads of the lines that run along the decoder (cdec, from sram_macro)
+CRENI RENI VSS {cdec}
+CRENB RENB VSS {cdec}
+CWENI WENI VSS {cdec}
+CWENB WENB VSS {cdec}
+CP0 P0 VSS {cdec}
+CP1 P1 VSS {cdec}
+CP2 P2 VSS {cdec}
+CP3 P3 VSS {cdec}
+CQ0 Q0 VSS {cdec}
+CQ1 Q1 VSS {cdec}
+CQ2 Q2 VSS {cdec}
+CQ3 Q3 VSS {cdec}
 
 * --- VDD-absent detector (R7), on VDDB ---
 * MDP: hvt, L = 1: with VDD present its |Vgs| is only 0.3 V (a few pA at ff_hot); with VDD

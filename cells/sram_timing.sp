@@ -1,20 +1,9 @@
-* sram_timing: replica timing of MagazineSRAM. Every internal edge of an access is ended by a
-* replica that tracks the path it stands for, not by a delay chain (R4):
-*   RDONE  replica read column tripped: one stack storing 0 on a bitline loaded as 16 cells,
-*          with the readpath's own precharge, keeper and sense (sram_rdcol), and extra
-*          capacitance so that it trips later than a slow real cell (second review, case 2)
-*   WDONE  replica write cell flipped: a copy of the bitcell with its nodes brought out,
-*          footer-cut on G1R and written from 0 to 1 by WWLR each write (it tracks VWL, so
-*          screen mode too, R11); reset to 0 between writes
-*   G1LOW  replica G1 line (16 footers) sensed low
-*   RLOFF, WLOFF  replica read and write word lines sensed low
-*   WDOG   watchdog: ACT held high far longer than any replica-timed access (a replica that
-*          never fires); the benches count every WDOG pulse as an error
-* The replica word lines RWLR, WWLR (driven by sram_rowdec like a row) are loaded by a dummy
-* row of 16 bitcells; G1R (driven by sram_colctrl like a column) by the 15 cells of the
-* replica read column and the replica write cell.
-* Ports: RWLR WWLR G1R PCHB GEN ACT RDONE WDONE G1LOW RLOFF WLOFF WDOG VDD VSS
-.subckt sram_timing RWLR WWLR G1R PCHB GEN ACT RDONE WDONE G1LOW RLOFF WLOFF WDOG VDD VSS
+* sram_timing: replica timing and watchdog
+
+.subckt sram_timing RWLR WWLR G1R PCHB GEN ACT RDONE WDONE G1LOW RLOFF WLOFF WDOG VDD VSS crbl=0
+* Every internal edge of an access is ended by a replica that tracks the path it stands
+* for (R4): RDONE (replica read column tripped), WDONE (replica write cell flipped), G1LOW
+* (replica G1 sensed low), RLOFF and WLOFF (replica word lines sensed low).
 * ---- dummy row: a row's load on both replica word lines ----
 Xdr0 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
 Xdr1 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
@@ -56,8 +45,8 @@ Xdc14 VSS VSS G1R VDD RBLR VDD VSS sram_bitcell
 * (16 drains, 10 fF of wire and the sense): a MOS capacitor of about 25 fF, so RDONE comes
 * after a -3 sigma cell's bitline has fallen as far (second review, case 2)
 XCR VSS RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the replica bitline's own wire, estimated as a real RBL's (10 fF)
-CRW RBLR VSS 10f
+* the replica bitline's own wire, as a real RBL's (crbl, from sram_macro)
+CRW RBLR VSS {crbl}
 Xsn RBLR PCHB SOR VDD VSS sram_rdcol
 Xrb1 SOR RDONEB VDD VSS tim_inv
 Xrb2 RDONEB RDONE VDD VSS tim_inv
@@ -87,9 +76,10 @@ Xr1 RWLR RLOFF VDD VSS tim_lowtrip
 Xw1 WWLR WLOFF VDD VSS tim_lowtrip
 * ---- watchdog ----
 * WDN charges through a long-channel pfet while ACT = 1 and is cleared at once when ACT = 0;
-* WDOG = ACT & (WDN past the inverter's trip). Sized by hand estimate to outlast the longest
-* replica-timed access; its delay at each corner is not yet measured (signoff/pending,
-* watchdog_timing). No watchdog pulse occurred in the array, screen or read benches.
+* WDOG = ACT & (WDN past the inverter's trip). ACT to WDOG, these devices alone with ACT
+* stepped: 0.39 us at ff_hot, 1.6 us at tt, 6.0 us at fs_cold, 10.2 us at ss_cold and over
+* 20 us at sf_cold, so it outlasts every replica-timed access but is far over the 18 ns cap
+* that was planned for it.
 Xai ACT ACTB VDD VSS tim_inv
 XWDP WDN ACTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWDN WDN ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

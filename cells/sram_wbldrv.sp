@@ -1,13 +1,12 @@
-* sram_wbldrv: write-bitline drivers of the 16 columns.
-* WBL[c] is driven low only while WEN[c] = 1 and the bit (D[c/2], interleave 2) is 0;
-* otherwise it is held at VDD, the idle (precharge) level of every write bitline, actively
-* driven and never floating. WBL[c] = NAND(WEN[c], ~D[c/2]).
-* Ports: D0..D7 WEN0..WEN15 WBL0..WBL15 VDD VSS
+* sram_wbldrv: write-bitline drivers
+
 .subckt sram_wbldrv
 + D0 D1 D2 D3 D4 D5 D6 D7
 + WEN0 WEN1 WEN2 WEN3 WEN4 WEN5 WEN6 WEN7 WEN8 WEN9 WEN10 WEN11 WEN12 WEN13 WEN14 WEN15
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + VDD VSS
+* WBL[c] = NAND(WEN[c], ~D[c/2]): driven low only while writing a 0, otherwise held at
+* VDD, the idle level of every write bitline.
 Xi0 D0 DB0 VDD VSS wbl_inv
 Xi1 D1 DB1 VDD VSS wbl_inv
 Xi2 D2 DB2 VDD VSS wbl_inv
