@@ -40,8 +40,8 @@ Xm2   GCLKB M  MB VDD VSS ctrl_nor2
 Xs1   CLK ENL M SETB VDD VSS ctrl_nand3
 * ACT0: NAND SR latch, set by SETB = 0, reset by DONEB = 0; ACT is ACT0 buffered. A latch
 * that drove ACT's whole fan-out never set at ss_cold. ACT0 drives its partner gate, ACT's
-* buffer, LE and the read enable (0.9 ns earlier than through the buffer at ss_cold), so
-* its set gate is twice the size.
+* buffer, LE and the read path (0.9 ns earlier than through the buffer at ss_cold), so its
+* set gate is twice the size.
 Xa1   SETB ACTR ACT0 VDD VSS ctrl_nand2x2
 Xa2   ACT0 DONEB ACTR VDD VSS ctrl_nand2
 Xa3   ACT0 ACTN VDD VSS ctrl_inv
@@ -50,9 +50,10 @@ Xa4   ACTN ACT VDD VSS ctrl_inv4
 * END = RDONE | WDONE | WDOG (ENDB used directly in the enables)
 Xe1   RDONE WDONE WDOG ENDB VDD VSS ctrl_nor3
 Xe2   ENDB END VDD VSS ctrl_inv
-* read: PCHB = ACT & ~WE (high = precharge off); RDEN = ACT0 & ~WE & ~END. PCHB leads RWL
-* by the row decoder's whole delay, so precharge is off before any RWL rises.
-Xpc1  ACT WELB PCHBB VDD VSS ctrl_nand2
+* read: PCHB = ACT0 & ~WE (high = precharge off); RDEN = ACT0 & ~WE & ~END. PCHB leads RWL
+* by the row decoder's whole delay, so precharge is off before any RWL rises; taken from ACT
+* it led by only 0.16 ns at ff_hot once RDEN came from ACT0.
+Xpc1  ACT0 WELB PCHBB VDD VSS ctrl_nand2
 Xpc2  PCHBB PCHB VDD VSS ctrl_inv4
 Xrn1  ACT0 WELB ENDB RDENB VDD VSS ctrl_nand3
 Xrn2  RDENB RDEN VDD VSS ctrl_inv4

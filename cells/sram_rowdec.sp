@@ -86,7 +86,11 @@ XIA1 A1 A1B VDD VSS rd_inv
 XIA2 A2 A2B VDD VSS rd_inv
 XIA3 A3 A3B VDD VSS rd_inv
 XIA4 A4 A4B VDD VSS rd_inv
-* P0..P3 = A2A1 = 00, 01, 10, 11; Q0..Q3 = A4A3 likewise. Each drives 4 row NAND2 inputs.
+* P0..P3 = A2A1 = 00, 01, 10, 11; Q0..Q3 = A4A3 likewise. Each drives 4 row NAND2 inputs
+* and the decoder-long wire: a 4 um standard pull-up at L 0.15 (15 uA at ss_cold, 21 nA off
+* at ff_hot). With 1.26 um at L 0.18 and the wire, a new row took over 10 ns at ss_cold, so
+* back-to-back writes to new rows raised WWL 8 ns after the replica WWLR and the write
+* pulse was cut short.
 XPN0 A2B A1B PB0 VDD VSS rd_nand2
 XPN1 A2B A1  PB1 VDD VSS rd_nand2
 XPN2 A2  A1B PB2 VDD VSS rd_nand2
@@ -95,14 +99,14 @@ XQN0 A4B A3B QB0 VDD VSS rd_nand2
 XQN1 A4B A3  QB1 VDD VSS rd_nand2
 XQN2 A4  A3B QB2 VDD VSS rd_nand2
 XQN3 A4  A3  QB3 VDD VSS rd_nand2
-XPI0 PB0 P0 VDD VSS rd_inv wp=1.26
-XPI1 PB1 P1 VDD VSS rd_inv wp=1.26
-XPI2 PB2 P2 VDD VSS rd_inv wp=1.26
-XPI3 PB3 P3 VDD VSS rd_inv wp=1.26
-XQI0 QB0 Q0 VDD VSS rd_inv wp=1.26
-XQI1 QB1 Q1 VDD VSS rd_inv wp=1.26
-XQI2 QB2 Q2 VDD VSS rd_inv wp=1.26
-XQI3 QB3 Q3 VDD VSS rd_inv wp=1.26
+XPI0 PB0 P0 VDD VSS rd_inv wp=4 lp=0.15
+XPI1 PB1 P1 VDD VSS rd_inv wp=4 lp=0.15
+XPI2 PB2 P2 VDD VSS rd_inv wp=4 lp=0.15
+XPI3 PB3 P3 VDD VSS rd_inv wp=4 lp=0.15
+XQI0 QB0 Q0 VDD VSS rd_inv wp=4 lp=0.15
+XQI1 QB1 Q1 VDD VSS rd_inv wp=4 lp=0.15
+XQI2 QB2 Q2 VDD VSS rd_inv wp=4 lp=0.15
+XQI3 QB3 Q3 VDD VSS rd_inv wp=4 lp=0.15
 * row r = 4 A4A3 + A2A1: SELB[r] = NAND(P[r mod 4], Q[r div 4])
 XSEL0 P0 Q0 SELB0 VDD VSS rd_nand2
 XSEL1 P1 Q0 SELB1 VDD VSS rd_nand2

@@ -49,7 +49,8 @@ XCR VSS RBLR VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=1.5 ad=0.58 as=0.58 pd=4.58
 CRW RBLR VSS {crbl}
 Xsn RBLR PCHB SOR VDD VSS sram_rdcol
 Xrb1 SOR RDONEB VDD VSS tim_inv
-Xrb2 RDONEB RDONE VDD VSS tim_inv
+* RDONE drives the strobe gate and END (about 7 um of gate and the wire): a 2x inverter
+Xrb2 RDONEB RDONE VDD VSS tim_inv2
 * ---- replica write cell: the bitcell's devices with Q and QB brought out ----
 XWPL WQ  WQB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWNL WQ  WQB WF  VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -101,6 +102,10 @@ Xwg3 WDOGB WDOG VDD VSS tim_inv
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends tim_inv
+.subckt tim_inv2 A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends tim_inv2
 * low-trip inverter: the nfet 3 times wider than the pfet, so the output rises only once the
 * input is below about a third of VDD; pfet 0.84 um to drive a few gates
 .subckt tim_lowtrip A Y VDD VSS
