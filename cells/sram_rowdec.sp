@@ -17,15 +17,16 @@
 *   Replicas: the same rd_line with SELB tied to VSS (always selected), on the same VWL and
 *         the same ENI/ENB nets as the real lines, so they track a row within a few percent
 *         in both modes.
-*   VWL:  PMOS headers from VDDB (gate GB) and VDDS (gate GS), both hvt, wells on VDDB (R9);
-*         GB and GS come from a level-shifted SCREEN through a cross-coupled NAND pair with
-*         a delay in each feedback (break-before-make); MOS decoupling on VWL.
-*   Clamp (R7): an inverter on VDDB with VDD as input (hvt pull-up, standard nfet pull-down,
-*         trip near the nfet threshold of about 0.6 V), buffered twice on VDDB into CLAMP.
-*         CLAMP high pulls node Y of every line's level shifter low (driver input X goes to
-*         VWL, word line low) and node YS of the SCREEN shifter low (VDDB header selected).
-*         In every idle and active state the detector's only path is its hvt pull-up at
-*         |Vgs| = 0.3 V, a few pA.
+*   VWL:  PMOS headers from VDDB (gate GB, well VDDB) and VDDS (gate GS, well VWELL, the
+*         higher of VDDB and VDDS, R9); GB and GS come from a level-shifted SCREEN through a
+*         cross-coupled NAND pair with a delay in each feedback (break-before-make); GS's
+*         NAND runs on VSUP (VDDB, or VDDS until VDDB is up), so the VDDS header is off
+*         whenever VDDB is absent. MOS decoupling on VWL. Line pfets have their wells on VWL.
+*   Clamps (R7): CLAMP, on VSUP, is high while VDD is below about 0.6 V: it turns both
+*         headers off, grounds VWL and holds every word line low, so no line or line well
+*         moves before VDD is present. CLAMPV, on VDD, is high while VWL is below about
+*         0.6 V and holds every word line low while VDDB ramps under a present VDD.
+*         In idle and active states both detectors are static CMOS with pA leakage.
 *
 * Device choices (from /tmp/rowdec/dev.sp device runs, per um, 0.9 V cold and 1.1 V 70 C):
 *   pfet_01v8 L = 0.15 gives 3.9 uA/um at ss_cold with |Vgs| = 0.9 V but leaks 5.2 nA/um
@@ -52,25 +53,29 @@ XNA Y A M   VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XNB M B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends rd_nand2
 
-* VDDB-domain inverter and NAND2 for the header control and the clamp (static; hvt pull-ups,
+* VDDB-domain inverter for the header control and the clamp (static; hvt pull-ups,
 * off leakage a few pA).
 .subckt rd_invb A Y VDDB VSS wp=0.42 lp=0.15 wn=0.42 lnd=0.15
 XP Y A VDDB VDDB sky130_fd_pr__pfet_01v8_hvt w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 XN Y A VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w={wn} l={lnd} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends rd_invb
-.subckt rd_nand2b A B Y VDDB VSS
-* 2 um hvt pull-ups: each NAND drives a header gate (about 40 fF) in a few ns.
-XPA Y A VDDB VDDB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB Y B VDDB VDDB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNA Y A M   VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB M B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends rd_nand2b
+* Header gate driver, NAND3 on VSUP with its pfets in WELL. 2 um hvt pull-ups: each NAND
+* drives a header gate (about 40 fF) in a few ns. C is the clamp's enable, which switches
+* only at power-up, so its pull-up is minimum; the three-high stack is 3 um.
+.subckt rd_nand3b A B C Y VSUP WELL VSS
+XPA Y A VSUP WELL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB Y B VSUP WELL sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC Y C VSUP WELL sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNA Y A M1  VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNB M1 B M2 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNC M2 C VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends rd_nand3b
 
 * ---------------------------------------------------------------------------------------
 * One word line: select, level shifter, driver. wpd, wnd: driver sizes.
 * Rise: ENI up -> N up through MPS -> X down (MN1) -> WL up (MPD).
 * Fall: ENB up -> Y down (MN2B) -> X up (MP1 + MP1S) -> WL down (MND); N down (MNS2).
-.subckt rd_line SELB ENI ENB CLAMP WL VDD VWL VDDB VSS wpd=3 wnd=1
+.subckt rd_line SELB ENI ENB CLAMP CLAMPV WL VDD VWL VSS wpd=3 wnd=1
 * MPS: passes ENI to N in the selected row; source on ENI (0 V in idle), so it carries no
 * idle leakage whatever its threshold: lvt at L = 0.35 (16 uA/um at ss_cold against 3.9 for
 * the standard pfet, which left N, and the word line, 1.4 ns late at ss_cold).
@@ -85,17 +90,19 @@ XMNS2 N ENB  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.12
 * what makes the fall fast (2 um each, standard pfet: 32 uA/um at |Vgs| = 1.2 V ss_cold;
 * they carry no idle leakage, being on in idle).
 XMN1  X N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1S XS N VWL VDDB sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1  X Y XS VDDB sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1S XS N VWL VWL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1  X Y XS VWL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Y side: minimum hvt MP2 (off in idle: pA), so MN2A/MN2B (lvt 0.84) pull Y down at once.
-XMP2  Y X VWL VDDB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2  Y X VWL VWL sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2A Y SELB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN2B Y ENB  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Clamp (R7): CLAMP (0/VDDB) holds Y low, so X = VWL and WL = 0, whatever N is.
-XMC   Y CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Clamps (R7): CLAMP (0/VSUP) holds WL low while VDD is absent, CLAMPV (0/VDD) while VWL is.
+* On WL itself, since VWL is grounded then and the driver cannot hold the line.
+XMC   WL CLAMP  VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCV  WL CLAMPV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Driver on VWL: hvt pull-up (off in idle, 0.007 nA/um at ff_hot; standard pfet would leak
 * 5 nA/um, 0.5 uA over 34 lines), lvt pull-down (on in idle).
-XMPD  WL X VWL VDDB sky130_fd_pr__pfet_01v8_hvt w={wpd} l=0.15 ad={wpd*0.29} as={wpd*0.29} pd={2*wpd+0.58} ps={2*wpd+0.58}
+XMPD  WL X VWL VWL sky130_fd_pr__pfet_01v8_hvt w={wpd} l=0.15 ad={wpd*0.29} as={wpd*0.29} pd={2*wpd+0.58} ps={2*wpd+0.58}
 XMND  WL X VSS VSS  sky130_fd_pr__nfet_01v8_lvt w={wnd} l=0.15 ad={wnd*0.29} as={wnd*0.29} pd={2*wnd+0.58} ps={2*wnd+0.58}
 .ends rd_line
 
@@ -157,53 +164,79 @@ XWB WREN WENB VDD VSS rd_inv wp=6 lp=0.15 wn=3
 XWI WENB WENI VDD VSS rd_inv wp=12 lp=0.15 wn=2
 
 * --- word lines (read drivers for 16 RWL gates + 15 fF, write drivers for 16 WWL gates + 15 fF) ---
-XR0 SELB0 RENI RENB CLAMP RWL0 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR1 SELB1 RENI RENB CLAMP RWL1 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR2 SELB2 RENI RENB CLAMP RWL2 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR3 SELB3 RENI RENB CLAMP RWL3 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR4 SELB4 RENI RENB CLAMP RWL4 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR5 SELB5 RENI RENB CLAMP RWL5 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR6 SELB6 RENI RENB CLAMP RWL6 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR7 SELB7 RENI RENB CLAMP RWL7 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR8 SELB8 RENI RENB CLAMP RWL8 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR9 SELB9 RENI RENB CLAMP RWL9 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR10 SELB10 RENI RENB CLAMP RWL10 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR11 SELB11 RENI RENB CLAMP RWL11 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR12 SELB12 RENI RENB CLAMP RWL12 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR13 SELB13 RENI RENB CLAMP RWL13 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR14 SELB14 RENI RENB CLAMP RWL14 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XR15 SELB15 RENI RENB CLAMP RWL15 VDD VWL VDDB VSS rd_line wpd=3 wnd=1
+XR0 SELB0 RENI RENB CLAMP CLAMPV RWL0 VDD VWL VSS rd_line wpd=3 wnd=1
+XR1 SELB1 RENI RENB CLAMP CLAMPV RWL1 VDD VWL VSS rd_line wpd=3 wnd=1
+XR2 SELB2 RENI RENB CLAMP CLAMPV RWL2 VDD VWL VSS rd_line wpd=3 wnd=1
+XR3 SELB3 RENI RENB CLAMP CLAMPV RWL3 VDD VWL VSS rd_line wpd=3 wnd=1
+XR4 SELB4 RENI RENB CLAMP CLAMPV RWL4 VDD VWL VSS rd_line wpd=3 wnd=1
+XR5 SELB5 RENI RENB CLAMP CLAMPV RWL5 VDD VWL VSS rd_line wpd=3 wnd=1
+XR6 SELB6 RENI RENB CLAMP CLAMPV RWL6 VDD VWL VSS rd_line wpd=3 wnd=1
+XR7 SELB7 RENI RENB CLAMP CLAMPV RWL7 VDD VWL VSS rd_line wpd=3 wnd=1
+XR8 SELB8 RENI RENB CLAMP CLAMPV RWL8 VDD VWL VSS rd_line wpd=3 wnd=1
+XR9 SELB9 RENI RENB CLAMP CLAMPV RWL9 VDD VWL VSS rd_line wpd=3 wnd=1
+XR10 SELB10 RENI RENB CLAMP CLAMPV RWL10 VDD VWL VSS rd_line wpd=3 wnd=1
+XR11 SELB11 RENI RENB CLAMP CLAMPV RWL11 VDD VWL VSS rd_line wpd=3 wnd=1
+XR12 SELB12 RENI RENB CLAMP CLAMPV RWL12 VDD VWL VSS rd_line wpd=3 wnd=1
+XR13 SELB13 RENI RENB CLAMP CLAMPV RWL13 VDD VWL VSS rd_line wpd=3 wnd=1
+XR14 SELB14 RENI RENB CLAMP CLAMPV RWL14 VDD VWL VSS rd_line wpd=3 wnd=1
+XR15 SELB15 RENI RENB CLAMP CLAMPV RWL15 VDD VWL VSS rd_line wpd=3 wnd=1
 * replica read line: SELB tied low (always selected), otherwise identical to XR0..XR15
-XRR VSS RENI RENB CLAMP RWLR VDD VWL VDDB VSS rd_line wpd=3 wnd=1
-XW0 SELB0 WENI WENB CLAMP WWL0 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW1 SELB1 WENI WENB CLAMP WWL1 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW2 SELB2 WENI WENB CLAMP WWL2 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW3 SELB3 WENI WENB CLAMP WWL3 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW4 SELB4 WENI WENB CLAMP WWL4 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW5 SELB5 WENI WENB CLAMP WWL5 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW6 SELB6 WENI WENB CLAMP WWL6 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW7 SELB7 WENI WENB CLAMP WWL7 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW8 SELB8 WENI WENB CLAMP WWL8 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW9 SELB9 WENI WENB CLAMP WWL9 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW10 SELB10 WENI WENB CLAMP WWL10 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW11 SELB11 WENI WENB CLAMP WWL11 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW12 SELB12 WENI WENB CLAMP WWL12 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW13 SELB13 WENI WENB CLAMP WWL13 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW14 SELB14 WENI WENB CLAMP WWL14 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
-XW15 SELB15 WENI WENB CLAMP WWL15 VDD VWL VDDB VSS rd_line wpd=6 wnd=2
+XRR VSS RENI RENB CLAMP CLAMPV RWLR VDD VWL VSS rd_line wpd=3 wnd=1
+XW0 SELB0 WENI WENB CLAMP CLAMPV WWL0 VDD VWL VSS rd_line wpd=6 wnd=2
+XW1 SELB1 WENI WENB CLAMP CLAMPV WWL1 VDD VWL VSS rd_line wpd=6 wnd=2
+XW2 SELB2 WENI WENB CLAMP CLAMPV WWL2 VDD VWL VSS rd_line wpd=6 wnd=2
+XW3 SELB3 WENI WENB CLAMP CLAMPV WWL3 VDD VWL VSS rd_line wpd=6 wnd=2
+XW4 SELB4 WENI WENB CLAMP CLAMPV WWL4 VDD VWL VSS rd_line wpd=6 wnd=2
+XW5 SELB5 WENI WENB CLAMP CLAMPV WWL5 VDD VWL VSS rd_line wpd=6 wnd=2
+XW6 SELB6 WENI WENB CLAMP CLAMPV WWL6 VDD VWL VSS rd_line wpd=6 wnd=2
+XW7 SELB7 WENI WENB CLAMP CLAMPV WWL7 VDD VWL VSS rd_line wpd=6 wnd=2
+XW8 SELB8 WENI WENB CLAMP CLAMPV WWL8 VDD VWL VSS rd_line wpd=6 wnd=2
+XW9 SELB9 WENI WENB CLAMP CLAMPV WWL9 VDD VWL VSS rd_line wpd=6 wnd=2
+XW10 SELB10 WENI WENB CLAMP CLAMPV WWL10 VDD VWL VSS rd_line wpd=6 wnd=2
+XW11 SELB11 WENI WENB CLAMP CLAMPV WWL11 VDD VWL VSS rd_line wpd=6 wnd=2
+XW12 SELB12 WENI WENB CLAMP CLAMPV WWL12 VDD VWL VSS rd_line wpd=6 wnd=2
+XW13 SELB13 WENI WENB CLAMP CLAMPV WWL13 VDD VWL VSS rd_line wpd=6 wnd=2
+XW14 SELB14 WENI WENB CLAMP CLAMPV WWL14 VDD VWL VSS rd_line wpd=6 wnd=2
+XW15 SELB15 WENI WENB CLAMP CLAMPV WWL15 VDD VWL VSS rd_line wpd=6 wnd=2
 * replica write line
-XWR VSS WENI WENB CLAMP WWLR VDD VWL VDDB VSS rd_line wpd=6 wnd=2
+XWR VSS WENI WENB CLAMP CLAMPV WWLR VDD VWL VSS rd_line wpd=6 wnd=2
 
-* --- VDD-absent detector (R7), on VDDB ---
-* MDP: hvt, L = 1: with VDD present its |Vgs| is only 0.3 V (a few pA at ff_hot); with VDD
-* absent it outweighs MDN (off) by orders even in weak inversion, so DET follows VDDB from
-* the start of a VDDB ramp. MDN: standard nfet (threshold about 0.6 to 0.8 V cold), which
-* sets the trip: DET falls once VDD is above about 0.6 V.
-XMDP DET VDD VDDB VDDB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDN DET VDD VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* two inverters square the slow DET edge; CLAMP drives 35 clamp gates (about 25 fF).
-XDI1 DET  DETB  VDDB VSS rd_invb
-XDI2 DETB CLAMP VDDB VSS rd_invb wp=1 wn=0.42
+* --- well and supply of the VDDS header's control (R9) ---
+* VWELL, the higher of VDDB and VDDS, carries only wells, so the cross-coupled pair sets it.
+XMW1 VWELL VDDS VDDB VWELL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW2 VWELL VDDB VDDS VWELL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VSUP feeds the clamp and the GS driver: VDDB through MW3 once VDDB is up (GW low), else VDDS
+* through MW4, so the VDDS header stays off and the clamp works before VDDB arrives. VSUP can
+* sit up to a threshold below VDDS while VDDB passes it; that only leaves the header's gate a
+* little low for a moment, and no VDDS diffusion sits in a well on VSUP.
+XMQ1 GW   VDDB VDDS VWELL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ2 GW   VDDB VSS  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW3 VSUP GW   VDDB VWELL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW4 VSUP VDDB VDDS VWELL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* --- VDD-absent detector (R7), on VSUP ---
+* MDP: hvt, L = 1: with VDD present its |Vgs| is only 0.3 V (a few pA at ff_hot). No pull-up
+* that leaks so little can follow a 100 ns ramp, so CD couples DET up with VSUP and MDP only
+* holds it there. MDN: standard nfet, which sets the trip: DET falls once VDD is above about
+* 0.6 V.
+XMDP DET VDD VSUP VSUP sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDN DET VDD VSS  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCD  VSUP DET sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* CLAMPB low turns both headers off; CLAMP drives 34 line clamps, MSK and MVG (about 30 fF).
+XDI1 DET    CLAMPB VSUP VSS rd_invb
+XDI2 CLAMPB CLAMP  VSUP VSS rd_invb wp=1 wn=0.42
+
+* ground VWL while the clamp holds, so no line or its well ramps before VDD is present
+XMVG VWL CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* --- VWL-low detector, on VDD ---
+* CLAMPV follows VDD until VWL passes about 0.6 V, and holds every word line low meanwhile:
+* with VDD present and VDDB still ramping, the drivers have no rail to hold them with. CV
+* couples CLAMPV up with a VDD ramp, which MVP alone cannot follow below 0.5 V. MVP is off by
+* 0.2 V or more whenever VWL is up.
+XMVP CLAMPV VWL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVN CLAMPV VWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCV  VDD CLAMPV sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * --- SCREEN level shift and break-before-make header control, on VDDB ---
 XSCI SCREEN SCRB VDD VSS rd_inv
@@ -212,13 +245,13 @@ XMSA XSH SCREEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0
 XMSB YSH SCRB   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMSC XSH YSH VDDB VDDB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSD YSH XSH VDDB VDDB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clamp: YSH low -> normal mode, VDDB header on (R7).
+* clamp: YSH low -> normal mode once the clamp lets go (R7).
 XMSK YSH CLAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* GB = NAND(XSH, GSD), GS = NAND(YSH, GBD); GBD, GSD are GB, GS through two inverters, so a
-* header turns on only after the other one's gate has passed the inverter's trip and the
-* delay (break-before-make). Inverters L = 0.5 for delay.
-XNGB XSH GSD GB VDDB VSS rd_nand2b
-XNGS YSH GBD GS VDDB VSS rd_nand2b
+* GB = NAND(XSH, GSD, CLAMPB), GS = NAND(YSH, GBD, CLAMPB); GBD, GSD are GB, GS through two
+* inverters, so a header turns on only after the other one's gate has passed the inverter's
+* trip and the delay (break-before-make). Inverters L = 0.5 for delay.
+XNGB XSH GSD CLAMPB GB VDDB VDDB  VSS rd_nand3b
+XNGS YSH GBD CLAMPB GS VSUP VSUP VSS rd_nand3b
 XDB1 GB  GB1 VDDB VSS rd_invb lnd=0.5
 XDB2 GB1 GBD VDDB VSS rd_invb lnd=0.5
 XDS1 GS  GS1 VDDB VSS rd_invb lnd=0.5
@@ -227,8 +260,8 @@ XDS2 GS1 GSD VDDB VSS rd_invb lnd=0.5
 * --- VWL headers and decoupling ---
 * hvt headers (off one leaks pA); 60 um each. With 40 um and 2.7 pF the WWL rise drooped
 * VWL by 24.5 mV at tt (tb_dly, first cut), over the 20 mV target.
-XHB VWL GB VDDB VDDB sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XHS VWL GS VDDS VDDB sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XHB VWL GB VDDB VDDB  sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XHS VWL GS VDDS VWELL sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * decoupling: nfet_01v8 gate on VWL, channel on VSS, 12 x (10 x 4 um) = 480 um2, about 4 pF:
 * a WWL rise takes about 0.1 pC, 25 mV of 4 pF before the header refills it.
 XDC VSS VWL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
