@@ -203,7 +203,7 @@ XWR VSS WENI WENB CLAMP CLAMPV WWLR VDD VWL VSS rd_line wpd=6 wnd=2
 
 * --- well and supply of the VDDS header's control (R9) ---
 * VWELL, the higher of VDDB and VDDS, carries only wells, so the cross-coupled pair sets it.
-XMW1 VWELL VDDS VDDB VWELL sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW1 VWELL VDDS VDDB VWELL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW2 VWELL VDDB VDDS VWELL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VSUP feeds the clamp and the GS driver: VDDB through MW3 once VDDB is up (GW low), else VDDS
 * through MW4, so the VDDS header stays off and the clamp works before VDDB arrives. VSUP can
@@ -236,7 +236,7 @@ XMVG VWL CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * 0.2 V or more whenever VWL is up.
 XMVP CLAMPV VWL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMVN CLAMPV VWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCV  VDD CLAMPV sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCV  VDD CLAMPV sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * --- SCREEN level shift and break-before-make header control, on VDDB ---
 XSCI SCREEN SCRB VDD VSS rd_inv
