@@ -13,16 +13,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # Cycle lengths by supply class. The 0.9 V corners need the long write cycle (write pulse
-# up to 20 ns, then G1 and precharge); at 1.0 V and above every access ends within half.
+# up to about 35 ns at ss_cold, set by the minimum-pulse timer of sram_timing, then G1 and
+# precharge); at 1.0 V and above the write pulse is about 13 ns, and a 25 ns write cycle
+# left the next address too little set-up after the latches opened (array bench, tt).
 SLOW_VDD = 0.95
-CYCLES_SLOW = dict(write=50e-9, read=25e-9, idle=10e-9)
-CYCLES_FAST = dict(write=20e-9, read=12e-9, idle=8e-9)
+CYCLES_SLOW = dict(write=60e-9, read=25e-9, idle=10e-9)
+CYCLES_FAST = dict(write=30e-9, read=12e-9, idle=8e-9)
 PARAM = dict(write="tw", read="tr", idle="ti")
 
 T_HIGH = 1.5e-9    # CLK high time: the macro's stated minimum
 T_EDGE = 0.1e-9    # edge of the ideal levels at the pin drivers' inputs
 T_CHANGE = T_HIGH + T_EDGE + 1e-9   # A, D, WE, EN change 1 ns after CLK falls
-T_START = 20e-9    # two idle edges at 5 and 15 ns bring the macro to idle first
+# Two idle edges at 5 and 15 ns; the access state powers up either way, so one access may
+# run from power-up (its word line was seen up to 49 ns at ss_cold): the first access waits.
+T_START = 70e-9
 T_SAMPLE = 1e-9    # a read is judged this long before the next edge
 ORDER = [a ^ ((a >> 1) & 1) for a in range(32)]   # 0 1 3 2 4 5 7 6 ...: values alternate
 

@@ -14,7 +14,9 @@ import checkerboard  # noqa: E402
 import margins  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["sram_ctrl", "sram_rowdec", "sram_colctrl", "sram_wbldrv", "sram_rdcol",
+# The sign-off netlist holds the drawn array as extracted, flat, so the bitcell (the replica
+# column's cells and the wm bench's cell) comes from its schematic like the other blocks.
+BLOCKS = ["sram_bitcell", "sram_ctrl", "sram_rowdec", "sram_colctrl", "sram_wbldrv", "sram_rdcol",
           "sram_readpath", "sram_timing"]
 
 # Pulse sequence: two idle edges, four writes in normal mode, two idle edges that take
@@ -188,7 +190,9 @@ def wm_deck(header, netlist, tpw, level):
             raise BenchError(f"benches/wm.sp: {len(hits)} lines match {pattern!r}, not one")
         lines[hits[0]] = new
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    return (lines[0] + f'\n.include "{header}"\n.include "{netlist}"\n' + body)
+    bitcell = ROOT / "cells" / "sram_bitcell.sp"
+    return (lines[0] + f'\n.include "{header}"\n.include "{netlist}"\n'
+            + f'.include "{bitcell}"\n' + body)
 
 
 def checkerboard_deck(header, netlist):

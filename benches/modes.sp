@@ -3,7 +3,7 @@ MagazineSRAM modes: screen entry and exit, end-of-write order and watchdog headr
 .include "$ROOT/benches/pins.sp"
 
 * one cycle per access; a write at 0.9 V needs up to 50 ns
-.param tc = {vdd < 0.95 ? 50n : 20n}
+.param tc = {vdd < 0.95 ? 60n : 30n}
 .param t0 = 10n
 .param th = 1.5n
 .param te = 0.1n

@@ -41,7 +41,7 @@ XARR wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 w
 .tran 1n {tend} 0 2n
 
 .control
-save v(vdd) v(vddb) v(vdds) v(xrow.vwl) i(vddb) i(vdds)
+save v(vdd) v(vddb) v(vdds) v(xrow.vwl) v(xrow.vwell) v(xrow.vsup) i(vddb) i(vdds)
 save v(rwlr) v(wwlr)
 save v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7)
 save v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
@@ -76,8 +76,10 @@ while order < 6
   meas tran idb avg i(vddb) from=750n to=840n
   let rail = max(abs(ids), abs(idb)) * 1e6
 
-* forward bias of the VDDS header's source and VWL's diffusions against their VDDB well
-  let bias = vecmax(max(v(vdds), v(xrow.vwl)) - v(vddb))
+* forward bias of a p+ diffusion against its n-well: the VDDS header and the VWELL switches
+* (VDDS, VDDB, VWL, VSUP in the well VWELL), and the VDDB header's drain VWL in the well VDDB
+  let bias = max(max(v(vdds), v(vddb)), max(v(xrow.vwl), v(xrow.vsup))) - v(xrow.vwell)
+  let bias = vecmax(max(bias, v(xrow.vwl) - v(vddb)))
   echo "ramp order $&order: wl_max_v $&top rail_ua $&rail vdds_ua $&ids vddb_ua $&idb well_bias_v $&bias"
   let wl_max = max(wl_max, top)
   let rail_max = max(rail_max, rail)

@@ -12,7 +12,7 @@ MagazineSRAM read: access, stage delays, strobe margin and write order of the wh
 * Timed reads, where every Q changes: 5 (0x00 right after its write, as the array bench's
 * slowest read), 6, 8 and 12. Reads 7 and 10 repeat the value before them (output
 * glitches, R5). Read 3 starts from Q's power-up state and is not timed.
-.param tc = {vdd < 0.95 ? 40n : 20n}
+.param tc = {vdd < 0.95 ? 60n : 30n}
 .param t0 = 10n
 .param thigh = 1.5n
 .param tr = 0.1n

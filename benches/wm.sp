@@ -35,8 +35,6 @@ MagazineSRAM wm: pulsed write margins, write-1 time and hold SNM of one bitcell
 VDD  vdd  0 {vdd}
 VDDB vddb 0 {vdd+vboost}
 VWL  vwl  0 {wl}
-* n-wells of the driver: VDDB, or VWL when the sweep goes above VDDB
-VNW  vnw  0 {max(wl, vdd+vboost)}
 VRWL rwl  0 0
 VRBL rbl  0 {vdd}
 VWBL wbl  0 {wb}
@@ -52,12 +50,14 @@ CG1  g1 0 15f
 * WREN through the row decoder's enable buffers into one write line
 VWRI wri 0 pwl(0 0 {t_wen} 0 {t_wen+0.1n} {vdd} {t_wen+wen} {vdd} {t_wen+wen+0.1n} 0)
 XWRP wri wren vdd 0 pin_drv
-XWB  wren wenb vdd 0 rd_inv wp=6 lp=0.15 wn=3
-XWI  wenb weni vdd 0 rd_inv wp=12 lp=0.15 wn=2
-* the 16 other write lines on WENB and WENI, by estimate
-CENB wenb 0 30f
-CENI weni 0 20f
-XWL  0 weni wenb 0 wwl vdd vwl vnw 0 rd_line wpd=6 wnd=2
+XWB  wren wenb vdd 0 rd_inv wp=12 lp=0.15 wn=3
+XWI  wenb weni vdd 0 rd_invl wp=12 lp=0.5 wn=2
+* the 16 other write lines on WENB and WENI (gates about 30 and 20 fF), and the
+* decoder-long wire of the macro's estimate (about 20 fF each)
+CENB wenb 0 50f
+CENI weni 0 40f
+* line with its clamps off (CLAMP and CLAMPV low, as once the supplies are up)
+XWL  0 weni wenb 0 0 wwl vdd vwl 0 rd_line wpd=6 wnd=2
 CWWL wwl 0 15f
 
 * Cell under test

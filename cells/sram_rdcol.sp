@@ -12,10 +12,12 @@ XMPC RBL PCHB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435
 * about 0.7 uA at 0.3 V below VDD against about 2 nA of leakage from 16 cells, while at the
 * cold corners it gives nA against a read stack of 20 to 70 uA, so a read always wins (R12).
 XMPK RBL SO VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* MPI/MNI: PCN = not PCHB, gate of the sense header. Minimum; PCN falls through MNI when
-* PCHB rises, a read's first edge, well before the word line.
+* MPI/MNI: PCN = not PCHB, gate of the sense header. PCN falls through MNI when PCHB rises,
+* a read's first edge, well before the word line. MNI is lvt: a standard nfet at minimum
+* size is near its threshold at ss_cold, and in 2 of 50 mismatch samples PCN still stood at
+* 0.34 V when RBL fell, the header off and SO stuck (strobe bench, ss_cold and fs_cold).
 XMPI PCN PCHB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNI PCN PCHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNI PCN PCHB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * MPH: sense header, on only while PCHB = 1. In idle it stacks with the off lvt MPS, whose
 * own leakage (about 170 nA at ff_hot) would otherwise flow in every column: a column idles
 * at 0.3 nA (ff_hot). Standard pfet at L 0.16 (1.6 nA/um off against 5.2 at L 0.15, 2.7 uA/um

@@ -1,33 +1,5 @@
-* sram_rowdec: row decoder, 16 read and 16 write word lines plus one replica of each,
-* boosted by level-shifting drivers on a switched rail VWL (VDDB, or VDDS in screen mode).
-* Ports: A1..A4 row address (A1 = LSB, VDD level, true polarity), RDEN, WREN (VDD level,
-*   never high together), SCREEN (VDD level, latched, changes only between accesses),
-*   RWL0..RWL15, WWL0..WWL15, replicas RWLR (follows RDEN) and WWLR (follows WREN),
-*   supplies VDD, VDDB (= VDD + 0.3 V), VDDS (= VDD + 0.2 V), VSS.
-*
-* Structure
-*   VDD:  address inverters, 2-to-4 predecode of A2A1 (P0..P3) and A4A3 (Q0..Q3), one
-*         NAND2 per row (SELB, low = row selected; shared by the read and write line of the
-*         row and settled during address set-up), and one two-inverter buffer per enable
-*         (RENB/RENI, WENB/WENI).
-*   Line (rd_line, one per word line and per replica): a PMOS whose source is the buffered
-*         enable ENI and whose gate is SELB makes N = EN and SEL, so the 34 line selects draw
-*         nothing in idle (ENI = 0 V) and need no inverter whose pfet would leak; the
-*         cross-coupled level shifter on VWL, and an inverter driver on VWL.
-*   Replicas: the same rd_line with SELB tied to VSS (always selected), on the same VWL and
-*         the same ENI/ENB nets as the real lines, so they track a row within a few percent
-*         in both modes.
-*   VWL:  PMOS headers from VDDB (gate GB, well VDDB) and VDDS (gate GS, well VWELL, the
-*         higher of VDDB and VDDS, R9); GB and GS come from a level-shifted SCREEN through a
-*         cross-coupled NAND pair with a delay in each feedback (break-before-make); GS's
-*         NAND runs on VSUP (VDDB, or VDDS until VDDB is up), so the VDDS header is off
-*         whenever VDDB is absent. MOS decoupling on VWL. Line pfets have their wells on VWL.
-*   Clamps (R7): CLAMP, on VSUP, is high while VDD is below about 0.6 V: it turns both
-*         headers off, grounds VWL and holds every word line low, so no line or line well
-*         moves before VDD is present. CLAMPV, on VDD, is high while VWL is below about
-*         0.6 V and holds every word line low while VDDB ramps under a present VDD.
-*         In idle and active states both detectors are static CMOS with pA leakage.
-*
+* sram_rowdec: row decoder and boosted word-line drivers
+
 * Devices, per um at ss_cold (on, 0.9 V) and ff_hot (off, 1.1 V 70 C): pfet_01v8 L 0.15
 * 3.9 uA on, 5.2 nA off; at L 0.18 1.4 uA and 0.19 nA, so VDD-domain pfets that are off in
 * idle are L 0.18. pfet_01v8_hvt 12 uA at |Vgs| 1.2 V, 0.007 nA off: every VWL- and
@@ -47,11 +19,15 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} ad={wp*0.29} as={wp*0.2
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends rd_invl
 
-* VDD-domain NAND2 (predecode and row select; static during an access, so L = 0.18 pull-ups
-* of 0.84 um: 1.2 uA each at ss_cold, 0.16 nA each off at ff_hot).
+* VDD-domain NAND2 (predecode and row select). The old row's SELB must rise before the next
+* access's enable: after the address latches open, that is PB rise, P fall, SELB rise, each
+* through one pull-up when a single address bit changes. With 0.84 um at L 0.18 (1.2 uA at
+* ss_cold) it took 11.7 ns from A1 and two rows read at once at ss_cold (array bench); at
+* 1.26 um, L 0.15 it takes 5.0 ns (block run). Idle cost: the 3 gates whose output is low
+* leak through 2 pull-ups each, about 40 nA at ff_hot.
 .subckt rd_nand2 A B Y VDD VSS
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNA Y A M   VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNB M B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends rd_nand2
@@ -125,6 +101,8 @@ XIA4 A4 A4B VDD VSS rd_inv
 * at ff_hot). With 1.26 um at L 0.18 and the wire, a new row took over 10 ns at ss_cold, so
 * back-to-back writes to new rows raised WWL 8 ns after the replica WWLR and the write
 * pulse was cut short.
+* The inverters pull P down through a 1 um lvt nfet: the old row's P falls in 1.5 ns
+* (block run, ss_cold; 3.7 ns with 0.42 um).
 XPN0 A2B A1B PB0 VDD VSS rd_nand2
 XPN1 A2B A1  PB1 VDD VSS rd_nand2
 XPN2 A2  A1B PB2 VDD VSS rd_nand2
@@ -133,14 +111,14 @@ XQN0 A4B A3B QB0 VDD VSS rd_nand2
 XQN1 A4B A3  QB1 VDD VSS rd_nand2
 XQN2 A4  A3B QB2 VDD VSS rd_nand2
 XQN3 A4  A3  QB3 VDD VSS rd_nand2
-XPI0 PB0 P0 VDD VSS rd_inv wp=4 lp=0.15
-XPI1 PB1 P1 VDD VSS rd_inv wp=4 lp=0.15
-XPI2 PB2 P2 VDD VSS rd_inv wp=4 lp=0.15
-XPI3 PB3 P3 VDD VSS rd_inv wp=4 lp=0.15
-XQI0 QB0 Q0 VDD VSS rd_inv wp=4 lp=0.15
-XQI1 QB1 Q1 VDD VSS rd_inv wp=4 lp=0.15
-XQI2 QB2 Q2 VDD VSS rd_inv wp=4 lp=0.15
-XQI3 QB3 Q3 VDD VSS rd_inv wp=4 lp=0.15
+XPI0 PB0 P0 VDD VSS rd_inv wp=4 lp=0.15 wn=1
+XPI1 PB1 P1 VDD VSS rd_inv wp=4 lp=0.15 wn=1
+XPI2 PB2 P2 VDD VSS rd_inv wp=4 lp=0.15 wn=1
+XPI3 PB3 P3 VDD VSS rd_inv wp=4 lp=0.15 wn=1
+XQI0 QB0 Q0 VDD VSS rd_inv wp=4 lp=0.15 wn=1
+XQI1 QB1 Q1 VDD VSS rd_inv wp=4 lp=0.15 wn=1
+XQI2 QB2 Q2 VDD VSS rd_inv wp=4 lp=0.15 wn=1
+XQI3 QB3 Q3 VDD VSS rd_inv wp=4 lp=0.15 wn=1
 * row r = 4 A4A3 + A2A1: SELB[r] = NAND(P[r mod 4], Q[r div 4])
 XSEL0 P0 Q0 SELB0 VDD VSS rd_nand2
 XSEL1 P1 Q0 SELB1 VDD VSS rd_nand2

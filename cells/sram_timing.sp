@@ -66,10 +66,28 @@ XWRB WX WQB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.159
 * makes the replica slower than a real cell, the safe side.
 Xgi GEN GENB VDD VSS tim_inv
 XWR WQ GENB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* WDONE once WQB is low: a low-trip inverter (strong nfet, weak pfet), so the write pulse
+* WRD once WQB is low: a low-trip inverter (strong nfet, weak pfet), so the write pulse
 * lasts until the replica's QB is well down; minimum devices, so it loads WQB about as much
 * as a cell's own read buffer (a wide detector slowed the replica to 21 ns at fs_cold)
-Xwd1 WQB WDONE VDD VSS tim_lowtrip_s
+Xwd1 WQB WRD VDD VSS tim_lowtrip_s
+* ---- minimum write pulse ----
+* WDONE = WRD & TMD: the write ends once the replica cell has flipped and, at the earliest,
+* a fixed time after the replica word line has risen. The replica alone gave WWL pulses of
+* 15.5 ns at ss_cold, 12.5 at fs_cold and only 8.3 at sf_cold (array bench), where the
+* cell's write of 0 through the slow pfet, which the replica does not follow, sets the
+* margin; the wm bench's write margin holds with an 18 ns pulse at all three. TM charges
+* through a minimum lvt pfet into a 22 x 2 um MOS capacitor once WLOFF falls (WWLR up) and
+* is cleared at once when WLOFF rises. Block run from WLOFF to TMD: 23.0 ns ss_cold, 16.1
+* sf_cold, 13.3 fs_cold, 9.6 tt; lvt devices, well above threshold, keep the spread to the
+* on-current's (standard devices near threshold: 8 to over 55 ns). With 21 um the array's
+* shortest pulse at sf_cold was 17.9 ns.
+XTP TM WLOFF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTN TM WLOFF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTC VSS TM VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+Xtm1 TM TMB VDD VSS tim_inv
+Xtm2 TMB TMD VDD VSS tim_inv
+Xwd2 WRD TMD WDONEB VDD VSS tim_nand2
+Xwd3 WDONEB WDONE VDD VSS tim_inv2
 * ---- detectors of the replica lines (low trip: the line must be well down) ----
 * (one inverter each: its output rises once the line is below about a third of VDD)
 Xg1 G1R G1LOW VDD VSS tim_lowtrip

@@ -19,4 +19,138 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - Severity
      - Fix
      - Test or run, and state
-@ROWS@
+   * - R1
+     - A write of 1 left unfinished at the cold corners: Q rises only to VWL minus MNA's threshold and the QB inverter trips in weak inversion.
+     - high
+     - Footed cell with lvt access and a low-trip QB inverter; cell sizes of failure 19; a minimum write pulse (failure 20).
+     - Array bench: a read right after every write of ones, all five corners; wm bench at the cold corners, 50 samples, with ``write1_ns``. State: see V1.
+   * - R2
+     - End of write a race: WBL returns while WWL is still high and the footer still cut.
+     - high
+     - WLOFF (replica WWL sensed low) before G1 and WEN rise; G1LOW before WWL rises.
+     - Modes bench: ``end_of_write_gap`` and ``g1_lead_both_modes`` over both modes (tt, ss_cold, ff_hot); read bench: ``g1_lead``, ``g1_lag`` at five corners. Met in CI.
+   * - R3
+     - A runt clock after an idle edge fires a write of junk.
+     - high
+     - Latch-based clock gate, EN transparent while CLK is low.
+     - Array bench: an idle edge with EN = 0, WE = 1 and junk on A and D after every read-back; 0 errors is its row. Met in CI.
+   * - R4
+     - A fixed delay chain cannot hold the pulse window at every corner.
+     - high
+     - Replica read column ends reads, replica write cell ends writes; the watchdog only catches a stuck access. The minimum-pulse timer of failure 20 only lengthens a write whose replica is fast; a slower replica still ends it.
+     - Read bench prints ``rwl_pulse_ns``, ``strobe_ns`` and ``wwl_pulse_ns``; array bench counts watchdog pulses as errors and prints ``wwl_pulse_min_ns``. Met in CI.
+   * - R5
+     - An output latch open for the whole access shows the precharge value first.
+     - medium
+     - Output latch closed until the replica's strobe.
+     - Read bench: ``q_glitches`` on back-to-back reads of one value, row ``read_q_glitches`` at 0, five corners. Met in CI.
+   * - R6
+     - A DC word-line sweep with the footer cut measures leakage.
+     - high
+     - Both wm sweeps pulsed, with the macro's G1 and word-line order.
+     - wm bench; ``tests/test_margins.py`` on known curves. Met.
+   * - R7
+     - A brown-out of VDD under a live VDDB turns word lines on.
+     - high
+     - VDD-absent clamp on VSUP and a VWL-low clamp on VDD (sram_rowdec), failures 13, 24, 25.
+     - Ramp bench, six orders, rows ``ramp_word_lines`` (0.1 V) and ``ramp_rail_current`` (10 uA) at tt, ss_cold, ff_hot. Rail current met (nA); word lines 0.113 V at tt while VDD ramps first: pending with its attempts (failure 24).
+   * - R8
+     - Switching the word-line rail during an access leaves it floating.
+     - high
+     - SCREEN latched only at idle edges, two idle edges before the next access.
+     - Modes bench: ``screen_rail_settled`` (20 mV) on the first access after entry and after exit, tt, ss_cold, ff_hot. Met in CI.
+   * - R9
+     - VDDS above VDDB forward-biases the VDDS header's well.
+     - high
+     - The header's well on VWELL, the higher of VDDB and VDDS; its gate driver on VSUP (failure 25).
+     - Ramp bench: ``ramp_well_bias`` (0.3 V), tt, ss_cold, ff_hot. Met in CI.
+   * - R10
+     - A screen-only March misses weak half-selected cells.
+     - high
+     - The controller runs March C- with and without SCREEN.
+     - Not built yet: the controller is the next issue (``signoff/pending``: controller).
+   * - R11
+     - A replica on another rail strobes wrongly in screen mode.
+     - high
+     - Replica word lines on the switched VWL.
+     - Screen bench: checkerboard in screen mode, 0 errors over 512 bits (tt); modes bench: watchdog and read errors in both modes. Met in CI.
+   * - R12
+     - Keeper and latch sized at the wrong corner.
+     - high
+     - Keeper loses with margin at the skewed cold corner and holds at ff_hot.
+     - Read bench at five corners: ``read_keeper_false_trips`` 0, ``strobe_margin`` at least 0.2 ns. Met in CI.
+   * - R13
+     - Standard cells and a plain inverter sense too slow at 0.9 V.
+     - high
+     - Hand-drawn transistor front end, lvt where speed matters, high-skewed sense.
+     - Read bench per-stage delays at five corners (README); read access 12 ns at ss_cold. Met in CI.
+   * - R14
+     - CI's time budget counted short.
+     - medium
+     - Cycle per supply class, device bypass, saved nodes cut (failure 17); bench times printed.
+     - CI log: each bench's time (``analysis/bench_times.py``); README. State: see V7.
+   * - S1
+     - Second review, case 1: the input latches reopen when CLK falls before the access ends.
+     - high
+     - Latches open only while CLK = 0 and no access runs; LE from ACT0 (V5).
+     - Array bench with a 1.5 ns clock-high time and A, D, WE changing 1 ns after the fall; 0 errors at five corners in CI.
+   * - S2
+     - Second review, case 2: no strobe margin for a cell slower than the replica.
+     - high
+     - Replica bitline heavier than a real one; sense header's gate driver made lvt (failure 22).
+     - Strobe bench, 50 mismatch samples at ss_cold, sf_cold, fs_cold, row ``strobe_margin_mismatch`` (mean - 3 sigma at least 0). Met in CI.
+   * - S3
+     - Second review, case 3: the write pulse stretches in screen mode and gives back the margin drop.
+     - high
+     - Minimum-pulse timer on VDD, longer than the replica at tt in both modes (failures 20, 23).
+     - Screen bench: ``wm_drop_mv`` with each mode's own pulse from the macro, tt, row ``screen_margin_drop`` (80 mV). State in CI.
+   * - S4
+     - Second review, case 4: the watchdog can end a normal access.
+     - high
+     - Watchdog long against every replica-timed access (0.39 us at ff_hot, over 10 us at ss_cold, sf_cold).
+     - Modes bench: ``watchdog_headroom`` (its node's peak, 35% of VDD) and ``modes_wdog`` 0 in both modes; watchdog pulses counted as errors in the array, read and screen benches. Met in CI.
+   * - V1
+     - Write-1 limited by its pulse; the wm bench's pulse not the macro's.
+     - high
+     - Cell sizes and ``tpw`` = 18 ns (failure 19); the macro's pulse held to it by a minimum-pulse timer (failure 20).
+     - wm bench at the cold corners, 50 samples (``write_margin``, 100 mV); array bench ``wwl_pulse_min_ns``, row ``array_write_pulse`` (18 ns) at the cold corners. State in CI.
+   * - V2
+     - The array bench's worst read over the limit.
+     - high
+     - Mux selects buffered (A0N, A0P) so a change of word settles in the read cycle; decoder deselect faster (failure 21).
+     - Read bench and array bench at ss_cold, the same read (0x00 after 0xFF in the other word). State in CI.
+   * - V3
+     - Wire loads light; read bitlines may couple.
+     - medium
+     - Track plan VSS RBL G1 WBL, mirrored: no RBL beside an RBL; the drawn array is simulated as extracted; periphery lines from the macro's estimate.
+     - Every bench of ``signoff/sram.toml`` simulates the extracted array (RBL 14.9 fF, 4.2 fF of it to its own G1, 0.12 fF to the next RBL).
+   * - V4
+     - Pins and supplies from ideal sources.
+     - medium
+     - ``benches/pins.sp``: a kit-transistor buffer on every pin (0.3 to 0.6 ns edges), VDDB and VDDS through 4.7 ohm.
+     - Every bench. Built.
+   * - V5
+     - Input latches can reopen before ACT rises.
+     - high
+     - LE from ACT0, before ACT's buffer; minimum CLK high 1.5 ns stated in the README.
+     - Array bench at a 1.5 ns clock-high time, five corners in CI.
+   * - V6
+     - Protective figures judged by nothing.
+     - medium
+     - Project rows: read errors, Q glitches, keeper false trips, watchdog pulses, strobe margin, PCHB before RWL, G1 lead and lag, power read errors.
+     - Those rows in ``signoff/sram.toml``. Met in CI.
+   * - V7
+     - CI does not fit a small machine.
+     - medium
+     - Cycle per supply class, device bypass (figures within 1% at tt), fewer saved nodes, one read after each write of ones only.
+     - CI log's bench times and their sum (``analysis/bench_times.py``). State in the README.
+   * - V8
+     - The idle macro draws 17.9 uA at ff_hot.
+     - low
+     - Open: the lvt pull-ups of the logic that idle low.
+     - Standby bench (project stretch row). Missed, reported.
+   * - V9
+     - Two review tables; plan text in file headers.
+     - low
+     - One table (this file); ``docs/`` folded into ``doc/``; file headers cut to a title.
+     - Done.

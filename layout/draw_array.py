@@ -6,12 +6,12 @@ import sys
 import klayout.db as db
 
 # Device sizes (um) and flavours: edit these to resize the cell
-MPL = dict(w=0.42, l=0.15, flavour="hvt")       # pfet: hvt, standard or lvt
+MPL = dict(w=0.42, l=0.15, flavour="standard")  # pfet: hvt, standard or lvt
 MPR = dict(w=0.70, l=0.15, flavour="standard")
 MNL = dict(w=1.20, l=0.15, flavour="lvt")       # nfet: lvt or standard
 MNF = dict(w=1.20, l=0.15, flavour="lvt")
-MNR = dict(w=2.00, l=0.50, flavour="lvt")
-MNA = dict(w=0.42, l=1.00, flavour="lvt")
+MNR = dict(w=2.50, l=0.70, flavour="lvt")
+MNA = dict(w=0.42, l=0.50, flavour="lvt")
 MRA = dict(w=0.55, l=0.15, flavour="lvt")
 MRB = dict(w=0.55, l=0.15, flavour="lvt")
 # MNF and MNL share a strip, as do MRB and MRA: each pair takes one flavour. The kit's lvt

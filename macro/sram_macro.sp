@@ -1,31 +1,37 @@
 * sram_macro: MagazineSRAM, 32 words x 8 bits
 
-* Wire-load estimate. The array's lines are loaded here, never inside sram_array, whose
-* schematic must match its layout; they go once the extracted array is simulated. Change
-* the cell pitch or the capacitance per um here and every load below follows.
-* Cell 4 um wide and 5 um tall. Metal2 column tracks, mirrored in pairs about a shared VSS
-* rail: WBL G1 RBL VSS RBL G1 WBL, so each RBL lies between VSS and its own G1.
-* Word lines run in metal1 along the row. 0.2 fF/um a track, 0.05 fF/um of it to each
-* neighbouring track.
+* Wire-load estimate of the lines outside the drawn array. The array's own lines are in its
+* extracted netlist (the sign-off simulates the drawn sram_array), so here they get only
+* their stubs into the periphery; the replica lines, which are not drawn, get the drawn
+* lines' wiring. Change the pitch or the capacitance per um here and every load follows.
+* Drawn cell 4.96 um wide and 4.825 um tall (layout/draw_array.py). Metal2 column tracks,
+* mirrored in pairs about a shared VSS rail: VSS RBL G1 WBL, so no RBL lies next to another.
+* Word lines run in metal1 along the row. 0.2 fF/um a track.
 .param wire_fpu = 0.2f
-.param wire_cpl = 0.05f
-.param cell_w = 4
-.param cell_h = 5
+.param cell_w = 4.96
+.param cell_h = 4.825
+
+* Wiring of one line of the drawn array, from its extraction (signoff extract
+* signoff/array.toml, all capacitance on the net): WWL 25.3, RWL 19.8, G1 19.4, WBL 12.3 and
+* RBL 14.9 fF, of which 4.2 fF is RBL to its own G1 and 0.12 fF RBL to the next RBL.
+.param c_wwl_x = 25.3f
+.param c_rwl_x = 19.8f
+.param c_g1_x = 19.4f
+.param c_rbl_x = 14.9f
 
 * Lengths in um. Row decoder left of the array, column periphery below it, control in the
 * corner between them; the replica column beside the decoder, the replica row below row 0.
-* Column lines run into the periphery, decoder lines pass 17 lines, periphery lines pass 17
-* columns, and control lines only cross the corner.
-.param len_col = {16*cell_h + 10}
-.param len_row = {16*cell_w + 6}
+* Column lines run 10 um into the periphery and word lines 6 um from the decoder; decoder
+* lines pass 17 lines, periphery lines pass 17 columns, control lines only cross the corner.
+.param len_stub_col = 10
+.param len_stub_row = 6
 .param len_dec = {17*cell_h + 15}
 .param len_per = {17*cell_w + 20}
 .param len_ctl = 20
 
-.param c_col = {wire_fpu*len_col}
-.param c_rbl_g1 = {wire_cpl*len_col}
-.param c_rbl = {c_col - c_rbl_g1}
-.param c_row = {wire_fpu*len_row}
+.param c_stub_col = {wire_fpu*len_stub_col}
+.param c_stub_row = {wire_fpu*len_stub_row}
+.param c_col = {c_rbl_x + c_stub_col}
 .param c_dec = {wire_fpu*len_dec}
 .param c_per = {wire_fpu*len_per}
 .param c_ctl = {wire_fpu*len_ctl}
@@ -44,7 +50,7 @@ Xrow AL1 AL2 AL3 AL4 RDEN WREN SCRL
 Xcol AL0 GEN WLOFF
 + G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G1_8 G1_9 G1_10 G1_11 G1_12 G1_13 G1_14 G1_15
 + WEN0 WEN1 WEN2 WEN3 WEN4 WEN5 WEN6 WEN7 WEN8 WEN9 WEN10 WEN11 WEN12 WEN13 WEN14 WEN15
-+ G1R VDD VSS sram_colctrl cpre={c_row}
++ G1R VDD VSS sram_colctrl cpre={c_per}
 Xwbl DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7
 + WEN0 WEN1 WEN2 WEN3 WEN4 WEN5 WEN6 WEN7 WEN8 WEN9 WEN10 WEN11 WEN12 WEN13 WEN14 WEN15
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
@@ -59,108 +65,92 @@ Xrd RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RB
 + PCHB AL0 STROBE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS sram_readpath cper={c_per}
 Xtim RWLR WWLR G1R PCHB GEN ACT RDONE WDONE G1LOW RLOFF WLOFF WDOG VDD VSS sram_timing
 + crbl={c_col}
-* array lines; an RBL couples to its own G1 and to the VSS rail (counted to VSS)
-CWWL0 WWL0 VSS {c_row}
-CRWL0 RWL0 VSS {c_row}
-CG1_0 G1_0 VSS {c_col - c_rbl_g1}
-CWBL0 WBL0 VSS {c_col}
-CRBL0 RBL0 VSS {c_rbl}
-CRG0 RBL0 G1_0 {c_rbl_g1}
-CWWL1 WWL1 VSS {c_row}
-CRWL1 RWL1 VSS {c_row}
-CG1_1 G1_1 VSS {c_col - c_rbl_g1}
-CWBL1 WBL1 VSS {c_col}
-CRBL1 RBL1 VSS {c_rbl}
-CRG1 RBL1 G1_1 {c_rbl_g1}
-CWWL2 WWL2 VSS {c_row}
-CRWL2 RWL2 VSS {c_row}
-CG1_2 G1_2 VSS {c_col - c_rbl_g1}
-CWBL2 WBL2 VSS {c_col}
-CRBL2 RBL2 VSS {c_rbl}
-CRG2 RBL2 G1_2 {c_rbl_g1}
-CWWL3 WWL3 VSS {c_row}
-CRWL3 RWL3 VSS {c_row}
-CG1_3 G1_3 VSS {c_col - c_rbl_g1}
-CWBL3 WBL3 VSS {c_col}
-CRBL3 RBL3 VSS {c_rbl}
-CRG3 RBL3 G1_3 {c_rbl_g1}
-CWWL4 WWL4 VSS {c_row}
-CRWL4 RWL4 VSS {c_row}
-CG1_4 G1_4 VSS {c_col - c_rbl_g1}
-CWBL4 WBL4 VSS {c_col}
-CRBL4 RBL4 VSS {c_rbl}
-CRG4 RBL4 G1_4 {c_rbl_g1}
-CWWL5 WWL5 VSS {c_row}
-CRWL5 RWL5 VSS {c_row}
-CG1_5 G1_5 VSS {c_col - c_rbl_g1}
-CWBL5 WBL5 VSS {c_col}
-CRBL5 RBL5 VSS {c_rbl}
-CRG5 RBL5 G1_5 {c_rbl_g1}
-CWWL6 WWL6 VSS {c_row}
-CRWL6 RWL6 VSS {c_row}
-CG1_6 G1_6 VSS {c_col - c_rbl_g1}
-CWBL6 WBL6 VSS {c_col}
-CRBL6 RBL6 VSS {c_rbl}
-CRG6 RBL6 G1_6 {c_rbl_g1}
-CWWL7 WWL7 VSS {c_row}
-CRWL7 RWL7 VSS {c_row}
-CG1_7 G1_7 VSS {c_col - c_rbl_g1}
-CWBL7 WBL7 VSS {c_col}
-CRBL7 RBL7 VSS {c_rbl}
-CRG7 RBL7 G1_7 {c_rbl_g1}
-CWWL8 WWL8 VSS {c_row}
-CRWL8 RWL8 VSS {c_row}
-CG1_8 G1_8 VSS {c_col - c_rbl_g1}
-CWBL8 WBL8 VSS {c_col}
-CRBL8 RBL8 VSS {c_rbl}
-CRG8 RBL8 G1_8 {c_rbl_g1}
-CWWL9 WWL9 VSS {c_row}
-CRWL9 RWL9 VSS {c_row}
-CG1_9 G1_9 VSS {c_col - c_rbl_g1}
-CWBL9 WBL9 VSS {c_col}
-CRBL9 RBL9 VSS {c_rbl}
-CRG9 RBL9 G1_9 {c_rbl_g1}
-CWWL10 WWL10 VSS {c_row}
-CRWL10 RWL10 VSS {c_row}
-CG1_10 G1_10 VSS {c_col - c_rbl_g1}
-CWBL10 WBL10 VSS {c_col}
-CRBL10 RBL10 VSS {c_rbl}
-CRG10 RBL10 G1_10 {c_rbl_g1}
-CWWL11 WWL11 VSS {c_row}
-CRWL11 RWL11 VSS {c_row}
-CG1_11 G1_11 VSS {c_col - c_rbl_g1}
-CWBL11 WBL11 VSS {c_col}
-CRBL11 RBL11 VSS {c_rbl}
-CRG11 RBL11 G1_11 {c_rbl_g1}
-CWWL12 WWL12 VSS {c_row}
-CRWL12 RWL12 VSS {c_row}
-CG1_12 G1_12 VSS {c_col - c_rbl_g1}
-CWBL12 WBL12 VSS {c_col}
-CRBL12 RBL12 VSS {c_rbl}
-CRG12 RBL12 G1_12 {c_rbl_g1}
-CWWL13 WWL13 VSS {c_row}
-CRWL13 RWL13 VSS {c_row}
-CG1_13 G1_13 VSS {c_col - c_rbl_g1}
-CWBL13 WBL13 VSS {c_col}
-CRBL13 RBL13 VSS {c_rbl}
-CRG13 RBL13 G1_13 {c_rbl_g1}
-CWWL14 WWL14 VSS {c_row}
-CRWL14 RWL14 VSS {c_row}
-CG1_14 G1_14 VSS {c_col - c_rbl_g1}
-CWBL14 WBL14 VSS {c_col}
-CRBL14 RBL14 VSS {c_rbl}
-CRG14 RBL14 G1_14 {c_rbl_g1}
-CWWL15 WWL15 VSS {c_row}
-CRWL15 RWL15 VSS {c_row}
-CG1_15 G1_15 VSS {c_col - c_rbl_g1}
-CWBL15 WBL15 VSS {c_col}
-CRBL15 RBL15 VSS {c_rbl}
-CRG15 RBL15 G1_15 {c_rbl_g1}
+* stubs of the array lines into the decoder and the column periphery
+CWWL0 WWL0 VSS {c_stub_row}
+CRWL0 RWL0 VSS {c_stub_row}
+CG1_0 G1_0 VSS {c_stub_col}
+CWBL0 WBL0 VSS {c_stub_col}
+CRBL0 RBL0 VSS {c_stub_col}
+CWWL1 WWL1 VSS {c_stub_row}
+CRWL1 RWL1 VSS {c_stub_row}
+CG1_1 G1_1 VSS {c_stub_col}
+CWBL1 WBL1 VSS {c_stub_col}
+CRBL1 RBL1 VSS {c_stub_col}
+CWWL2 WWL2 VSS {c_stub_row}
+CRWL2 RWL2 VSS {c_stub_row}
+CG1_2 G1_2 VSS {c_stub_col}
+CWBL2 WBL2 VSS {c_stub_col}
+CRBL2 RBL2 VSS {c_stub_col}
+CWWL3 WWL3 VSS {c_stub_row}
+CRWL3 RWL3 VSS {c_stub_row}
+CG1_3 G1_3 VSS {c_stub_col}
+CWBL3 WBL3 VSS {c_stub_col}
+CRBL3 RBL3 VSS {c_stub_col}
+CWWL4 WWL4 VSS {c_stub_row}
+CRWL4 RWL4 VSS {c_stub_row}
+CG1_4 G1_4 VSS {c_stub_col}
+CWBL4 WBL4 VSS {c_stub_col}
+CRBL4 RBL4 VSS {c_stub_col}
+CWWL5 WWL5 VSS {c_stub_row}
+CRWL5 RWL5 VSS {c_stub_row}
+CG1_5 G1_5 VSS {c_stub_col}
+CWBL5 WBL5 VSS {c_stub_col}
+CRBL5 RBL5 VSS {c_stub_col}
+CWWL6 WWL6 VSS {c_stub_row}
+CRWL6 RWL6 VSS {c_stub_row}
+CG1_6 G1_6 VSS {c_stub_col}
+CWBL6 WBL6 VSS {c_stub_col}
+CRBL6 RBL6 VSS {c_stub_col}
+CWWL7 WWL7 VSS {c_stub_row}
+CRWL7 RWL7 VSS {c_stub_row}
+CG1_7 G1_7 VSS {c_stub_col}
+CWBL7 WBL7 VSS {c_stub_col}
+CRBL7 RBL7 VSS {c_stub_col}
+CWWL8 WWL8 VSS {c_stub_row}
+CRWL8 RWL8 VSS {c_stub_row}
+CG1_8 G1_8 VSS {c_stub_col}
+CWBL8 WBL8 VSS {c_stub_col}
+CRBL8 RBL8 VSS {c_stub_col}
+CWWL9 WWL9 VSS {c_stub_row}
+CRWL9 RWL9 VSS {c_stub_row}
+CG1_9 G1_9 VSS {c_stub_col}
+CWBL9 WBL9 VSS {c_stub_col}
+CRBL9 RBL9 VSS {c_stub_col}
+CWWL10 WWL10 VSS {c_stub_row}
+CRWL10 RWL10 VSS {c_stub_row}
+CG1_10 G1_10 VSS {c_stub_col}
+CWBL10 WBL10 VSS {c_stub_col}
+CRBL10 RBL10 VSS {c_stub_col}
+CWWL11 WWL11 VSS {c_stub_row}
+CRWL11 RWL11 VSS {c_stub_row}
+CG1_11 G1_11 VSS {c_stub_col}
+CWBL11 WBL11 VSS {c_stub_col}
+CRBL11 RBL11 VSS {c_stub_col}
+CWWL12 WWL12 VSS {c_stub_row}
+CRWL12 RWL12 VSS {c_stub_row}
+CG1_12 G1_12 VSS {c_stub_col}
+CWBL12 WBL12 VSS {c_stub_col}
+CRBL12 RBL12 VSS {c_stub_col}
+CWWL13 WWL13 VSS {c_stub_row}
+CRWL13 RWL13 VSS {c_stub_row}
+CG1_13 G1_13 VSS {c_stub_col}
+CWBL13 WBL13 VSS {c_stub_col}
+CRBL13 RBL13 VSS {c_stub_col}
+CWWL14 WWL14 VSS {c_stub_row}
+CRWL14 RWL14 VSS {c_stub_row}
+CG1_14 G1_14 VSS {c_stub_col}
+CWBL14 WBL14 VSS {c_stub_col}
+CRBL14 RBL14 VSS {c_stub_col}
+CWWL15 WWL15 VSS {c_stub_row}
+CRWL15 RWL15 VSS {c_stub_row}
+CG1_15 G1_15 VSS {c_stub_col}
+CWBL15 WBL15 VSS {c_stub_col}
+CRBL15 RBL15 VSS {c_stub_col}
 
 * replica lines, placed and loaded as the lines they stand for
-CWWLR WWLR VSS {c_row}
-CRWLR RWLR VSS {c_row}
-CG1R G1R VSS {c_col}
+CWWLR WWLR VSS {c_wwl_x + c_stub_row}
+CRWLR RWLR VSS {c_rwl_x + c_stub_row}
+CG1R G1R VSS {c_g1_x + c_stub_col}
 
 * periphery lines across the column periphery
 CPCHB PCHB VSS {c_per}

@@ -180,3 +180,121 @@ written again.
   (11.6 ns) leaves little room for slower pull-ups.
 - Run: `signoff sim signoff/sram.toml standby --corner ff_hot`; device currents from scratch
   deck `ioffp.sp`.
+
+## Corners and mismatch of the whole macro, and the drawn array
+
+### 19. Write-1 margin under 100 mV at the cold corners (V1): three attempts
+- Symptom: mean - 3 sigma of the write margin 32.9 mV at ss_cold with the first cell and
+  the wm bench's 10 ns pulse (failure 1), against 100 mV.
+- Cause: write-1 is limited by time: Q rises through MNA as a source follower and the QB
+  inverter trips in weak inversion, so WM1 grows with the pulse (about 6 mV/ns near 16 ns
+  at ss_cold).
+- Attempt 1: the wm bench tied to the macro (word line through the real `rd_line` on the
+  swept VWL, G1 through the real column driver, fixed pulse `tpw`). At a 15 ns pulse the
+  nominal WM1 at ss_cold was 121 mV, under 100 mV once 3 sigma (about 11 mV) is taken off.
+- Attempt 2: cell sizing, one lever at a time (wm, nominal cell, ss_cold): MPL a standard
+  pfet, 4 to 10 mV more WM1 than hvt or L = 0.18, as it pulls Q up as soon as QB starts to
+  fall; MNA at L = 0.5, 5 to 9 mV more than L = 0.35, 0.7 or 1.0 (less gate charge kicked
+  into Q than at 1.0, a lower threshold than at 0.35); MNR 2.5/0.7, 3 to 5 mV more than
+  L = 0.5 or 1.0; MNA 0.6 um wide took the half-select excursion to 32% of VDD and was not
+  taken.
+- Attempt 3: the pulse: `tpw` = 18 ns, with the cell of attempt 2. Mean - 3 sigma over 50
+  samples: 109.8 mV at ss_cold, 127.2 mV at sf_cold (WM0 the low side there), 111.5 mV at
+  fs_cold. Met; under the 130 mV aim. The macro must then give 18 ns (failure 20).
+- Run: `signoff sim signoff/sram.toml wm --corner ss_cold` (and sf_cold, fs_cold).
+
+### 20. The replica-timed write pulse was shorter than the wm bench's at the cold corners
+- Symptom: the array bench's shortest WWL pulse was 15.5 ns at ss_cold, 12.5 ns at fs_cold
+  and 8.3 ns at sf_cold, against the 18 ns of the write-margin row (array_write_pulse).
+- Cause: the pulse ends when the replica cell has written a 1, which is fast at sf_cold
+  (fast nfet); the write of 0 there, through the slow pfet MPR, is what sets the margin,
+  and the replica does not follow it.
+- Fix: a minimum-pulse timer in sram_timing: WDONE needs both the replica and a fixed time
+  from WWLR's rise (a minimum lvt pfet charging a 21 x 2 um MOS capacitor). The read bench's
+  write pulse became 33.5 ns at ss_cold, 23.1 at sf_cold, 20.4 at fs_cold and 12.5 at tt;
+  the write cycle of the benches became 60 ns at 0.9 V and 25 ns at 1.0 V and above, and
+  the disturb bench judges a 35 ns write (21.3% of VDD at fs_cold, 15.0% at ss_cold).
+- Timers tried before it (block runs, WLOFF to the timer's output): a poly resistor
+  charging a MIM capacitor, 16 to 36 ns over the cold corners, since the detector's trip
+  (50% of VDD at one corner, 79% at another) dominates a slow ramp; standard devices near
+  threshold, 8 ns to over 55 ns; two starved stages in series, 8.4 to 15 ns.
+- Run: `signoff sim signoff/sram.toml array --corner sf_cold` (and ss_cold, fs_cold), read
+  at the same corners; scratch decks `tmr*.sp`, `rc.sp`, `t3.sp`, `t4.sp`.
+
+### 21. Two rows read at once at ss_cold
+- Symptom: array bench at ss_cold, 64 errors: a read of word 3 right after word 1 (row 1
+  after row 0, only A1 changing) returned row 0's 0x00 as well as row 1's 0xFF.
+- Cause: the old row's SELB rose 11.7 ns after A1 (PB rise, P fall and SELB rise, each
+  through one 0.84 um pull-up at L = 0.18, 1.2 uA at ss_cold), later than the next access's
+  read enable at a 25 ns read cycle; both word lines rose and a stored 0 of either row
+  pulled the bitline.
+- Fix: the decoder's NAND2 pull-ups 1.26 um at L = 0.15 and the predecode inverters' pull-
+  downs 1 um: deselect 5.0 ns after A1 (block run, ss_cold), ahead of the new row's select
+  (5.6 ns). About 40 nA more idle current at ff_hot.
+- Run: `signoff sim signoff/sram.toml array --corner ss_cold`; scratch deck `dec.sp`.
+
+### 22. The sense header stayed off in 2 of 50 mismatch samples at the cold corners
+- Symptom: strobe bench, 50 samples: at ss_cold and fs_cold two samples never tripped the
+  replica (no strobe margin figure).
+- Cause: PCN, the sense header's gate, falls through MNI, a minimum standard nfet that is
+  near its threshold at 0.9 V, 0 C; with mismatch PCN still stood at 0.34 V when RBL fell,
+  the header was off and SO stuck at 0.33 V.
+- Fix: MNI lvt (same size).
+- Run: `signoff sim signoff/sram.toml strobe --corner ss_cold --samples 50`; one sample
+  rerun with its seed to read PCN.
+
+### 23. The screen-mode margin drop was 76.7 mV at tt, under 80 mV
+- Symptom: screen bench at tt: WM1 240.4 mV in normal mode at its 4.7 ns pulse, 163.6 mV in
+  screen mode at its 6.1 ns pulse.
+- Cause: the replica write cell is on the same rail VWL as the word lines (R11), so in
+  screen mode it writes more slowly and stretches the pulse, and the longer pulse gives
+  back a quarter of the 100 mV lower rail (second review, case 3).
+- Fix: the minimum-pulse timer of failure 20 runs on VDD, not on VWL; at tt it is longer
+  than the replica in both modes, so both modes write with the same pulse.
+- Run: `signoff sim signoff/sram.toml screen --corner tt`.
+
+### 24. Word lines reach 0.113 V while VDD ramps first (R7)
+- Symptom: ramp bench at tt, orders with VDD first: RWL0 peaks at 0.113 V (WWL 0.069 V)
+  when VDD passes 0.5 V during its 100 ns ramp; 0.04 V or less in the other orders.
+- Cause: the bitlines follow VDD (precharged RBL, WBL, G1) and couple into the word lines
+  through the 16 cells' access and read devices, 22% of VDD's ramp, before any clamp is on:
+  the CLAMPV clamps (lvt, gate on VDD) conduct only once VDD is above about 0.45 V. With the
+  bitlines held at 0 V the peak was 15 mV.
+- Attempts: (1) CLAMPV clamp twice as wide: 0.1129 V, no change (its own gate overlap
+  couples in as much as it removes); (2) a native nfet clamp (nfet_03v3_nvt, on at 0 V):
+  0.7 mV, but it conducts 25 to 40 uA from the selected word line in every access, so it
+  was not taken.
+- State: pending (ramp_word_lines); the earlier rise of 0.12 V while VDDB ramps under a
+  present VDD (failure 13) is gone with the CLAMPV detector.
+- Run: `signoff sim signoff/sram.toml ramp --corner tt`; scratch decks `ramp0.sp`,
+  `ramp0b.sp` (bitlines at 0 V), `rampop.sp` (operating point at VDD = 0.5 V).
+
+### 25. 8 mA from VDDS into VDDB while VDDS is up before VDDB (R7, R9)
+- Symptom: ramp bench, orders with VDDS before VDDB: 8 mA from VDDS into VDDB and a forward
+  bias of 1.126 V on the VDDS header's well.
+- Cause: the VDDS header's well was VDDB, and its gate came from VDDB, so with VDDB down
+  the header was on and its source junction forward-biased.
+- Fix: the header's well on VWELL (the higher of VDDB and VDDS, a cross-coupled pair), its
+  gate driver on VSUP (VDDB, or VDDS until VDDB is up), and the VDD-absent clamp on VSUP
+  with a coupling capacitor. Rail current now 6 nA, largest forward bias 0.254 V (tt).
+- Run: `signoff sim signoff/sram.toml ramp --corner tt`.
+
+### 26. Two benches broke when their parts changed
+- The ramp bench still judged the VDDS header's source against VDDB, a well that the fix
+  of failure 25 replaced, and printed 1.2 V; it now takes every p+ diffusion of the
+  headers and well switches against its own well.
+- The wm bench kept the old port list of `rd_line`, so after the clamps were added its word
+  line never rose: all 50 runs failed with "the word line never reached 50% of VDDB".
+- With the drawn array simulated as extracted (flat), the disturb bench's probes built in
+  a loop (`xc{$r}_{$c}.q`) were not renamed and every let failed, and the screen bench's
+  decks lost `sram_bitcell`, which the replica column uses. The probes are now literal and
+  the bitcell's schematic is included.
+- Run: `signoff sim signoff/sram.toml ramp|wm|disturb|screen` at tt, ss_cold or fs_cold.
+
+### 27. Layout of the bitcell
+- Poly of two gates with a notch between them (poly.2); licon to p+ diffusion at 0.19 um
+  where 0.235 um is needed (licon.9, psdm.5a); a corner step in li (li.1); MPR and MNR
+  drawn with their gates offset, so Magic extracted them as other devices than the
+  schematic's (LVS); an lvt pfet at L = 0.15, under the kit's 0.35 um (poly.1b). Each was
+  found by `signoff run signoff/array.toml` (Magic and KLayout DRC, Netgen LVS) and fixed
+  in `layout/draw_array.py`.
