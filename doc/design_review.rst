@@ -28,22 +28,22 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - End of write a race: WBL returns while WWL is still high and the footer still cut.
      - high
      - WLOFF (replica WWL sensed low) before G1 and WEN rise; G1LOW before WWL rises.
-     - Modes bench: ``end_of_write_gap`` and ``g1_lead_both_modes`` over both modes (tt, ss_cold, ff_hot); read bench: ``g1_lead``, ``g1_lag`` at five corners. Met in CI.
+     - Modes bench: ``end_of_write_gap`` and ``g1_lead_both_modes`` over both modes (tt, ss_cold, ff_hot); read bench: ``g1_lead``, ``g1_lag`` at five corners. State: the README's table of the last CI run.
    * - R3
      - A runt clock after an idle edge fires a write of junk.
      - high
      - Latch-based clock gate, EN transparent while CLK is low.
-     - Array bench: an idle edge with EN = 0, WE = 1 and junk on A and D after every read-back; 0 errors is its row. Met in CI.
+     - Array bench: an idle edge with EN = 0, WE = 1 and junk on A and D after every read-back; 0 errors is its row. State: the README's table of the last CI run.
    * - R4
      - A fixed delay chain cannot hold the pulse window at every corner.
      - high
      - Replica read column ends reads, replica write cell ends writes; the watchdog only catches a stuck access. The minimum-pulse timer of failure 20 only lengthens a write whose replica is fast; a slower replica still ends it.
-     - Read bench prints ``rwl_pulse_ns``, ``strobe_ns`` and ``wwl_pulse_ns``; array bench counts watchdog pulses as errors and prints ``wwl_pulse_min_ns``. Met in CI.
+     - Read bench prints ``rwl_pulse_ns``, ``strobe_ns`` and ``wwl_pulse_ns``; array bench counts watchdog pulses as errors and prints ``wwl_pulse_min_ns``. State: the README's table of the last CI run.
    * - R5
      - An output latch open for the whole access shows the precharge value first.
      - medium
      - Output latch closed until the replica's strobe.
-     - Read bench: ``q_glitches`` on back-to-back reads of one value, row ``read_q_glitches`` at 0, five corners. Met in CI.
+     - Read bench: ``q_glitches`` on back-to-back reads of one value, row ``read_q_glitches`` at 0, five corners. State: the README's table of the last CI run.
    * - R6
      - A DC word-line sweep with the footer cut measures leakage.
      - high
@@ -53,17 +53,17 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - A brown-out of VDD under a live VDDB turns word lines on.
      - high
      - VDD-absent clamp on VSUP and a VWL-low clamp on VDD (sram_rowdec), failures 13, 24, 25.
-     - Ramp bench, six orders, rows ``ramp_word_lines`` (0.1 V) and ``ramp_rail_current`` (10 uA) at tt, ss_cold, ff_hot. Rail current met (nA); word lines 0.113 V at tt while VDD ramps first: pending with its attempts (failure 24).
+     - Ramp bench, six orders, rows ``ramp_word_lines`` (0.1 V) and ``ramp_rail_current`` (10 uA) at tt, ss_cold, ff_hot. Last CI run: rail current met (0.47 uA); word lines 0.170 V at ss_cold while VDD ramps first: pending with its attempts (failure 24).
    * - R8
      - Switching the word-line rail during an access leaves it floating.
      - high
      - SCREEN latched only at idle edges, two idle edges before the next access.
-     - Modes bench: ``screen_rail_settled`` (20 mV) on the first access after entry and after exit, tt, ss_cold, ff_hot. Met in CI.
+     - Modes bench: ``screen_rail_settled`` (20 mV) on the first access after entry and after exit, tt, ss_cold, ff_hot. State: the README's table of the last CI run.
    * - R9
      - VDDS above VDDB forward-biases the VDDS header's well.
      - high
      - The header's well on VWELL, the higher of VDDB and VDDS; its gate driver on VSUP (failure 25).
-     - Ramp bench: ``ramp_well_bias`` (0.3 V), tt, ss_cold, ff_hot. Met in CI.
+     - Ramp bench: ``ramp_well_bias`` (0.3 V), tt, ss_cold, ff_hot. State: the README's table of the last CI run.
    * - R10
      - A screen-only March misses weak half-selected cells.
      - high
@@ -73,17 +73,17 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - A replica on another rail strobes wrongly in screen mode.
      - high
      - Replica word lines on the switched VWL.
-     - Screen bench: checkerboard in screen mode, 0 errors over 512 bits (tt); modes bench: watchdog and read errors in both modes. Met in CI.
+     - Screen bench: checkerboard in screen mode, 0 errors over 512 bits (tt); modes bench: watchdog and read errors in both modes. State: the README's table of the last CI run.
    * - R12
      - Keeper and latch sized at the wrong corner.
      - high
      - Keeper loses with margin at the skewed cold corner and holds at ff_hot.
-     - Read bench at five corners: ``read_keeper_false_trips`` 0, ``strobe_margin`` at least 0.2 ns. Met in CI.
+     - Read bench at five corners: ``read_keeper_false_trips`` 0, ``strobe_margin`` at least 0.2 ns. State: the README's table of the last CI run.
    * - R13
      - Standard cells and a plain inverter sense too slow at 0.9 V.
      - high
      - Hand-drawn transistor front end, lvt where speed matters, high-skewed sense.
-     - Read bench per-stage delays at five corners (README); read access 12 ns at ss_cold. Met in CI.
+     - Read bench per-stage delays at five corners (README); read access 12 ns at ss_cold. State: the README's table of the last CI run.
    * - R14
      - CI's time budget counted short.
      - medium
@@ -93,32 +93,32 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - Second review, case 1: the input latches reopen when CLK falls before the access ends.
      - high
      - Latches open only while CLK = 0 and no access runs; LE from ACT0 (V5).
-     - Array bench with a 1.5 ns clock-high time and A, D, WE changing 1 ns after the fall; 0 errors at five corners in CI.
+     - Array bench with a 1.5 ns clock-high time and A, D, WE changing 1 ns after the fall; state: the README's table of the last CI run (errors at tt, ss_cold, ff_hot, open).
    * - S2
      - Second review, case 2: no strobe margin for a cell slower than the replica.
      - high
      - Replica bitline heavier than a real one; sense header's gate driver made lvt (failure 22).
-     - Strobe bench, 50 mismatch samples at ss_cold, sf_cold, fs_cold, row ``strobe_margin_mismatch`` (mean - 3 sigma at least 0). Met in CI.
+     - Strobe bench, 50 mismatch samples at ss_cold, sf_cold, fs_cold, row ``strobe_margin_mismatch`` (mean - 3 sigma at least 0). State: the README's table of the last CI run.
    * - S3
      - Second review, case 3: the write pulse stretches in screen mode and gives back the margin drop.
      - high
      - Minimum-pulse timer on VDD, longer than the replica at tt in both modes (failures 20, 23).
-     - Screen bench: ``wm_drop_mv`` with each mode's own pulse from the macro, tt, row ``screen_margin_drop`` (80 mV). State in CI.
+     - Screen bench: ``wm_drop_mv`` with each mode's own pulse from the macro, tt, row ``screen_margin_drop`` (80 mV). State: the README's table of the last CI run.
    * - S4
      - Second review, case 4: the watchdog can end a normal access.
      - high
      - Watchdog long against every replica-timed access (0.39 us at ff_hot, over 10 us at ss_cold, sf_cold).
-     - Modes bench: ``watchdog_headroom`` (its node's peak, 35% of VDD) and ``modes_wdog`` 0 in both modes; watchdog pulses counted as errors in the array, read and screen benches. Met in CI.
+     - Modes bench: ``watchdog_headroom`` (its node's peak, 35% of VDD) and ``modes_wdog`` 0 in both modes; watchdog pulses counted as errors in the array, read and screen benches. State: the README's table of the last CI run.
    * - V1
      - Write-1 limited by its pulse; the wm bench's pulse not the macro's.
      - high
      - Cell sizes and ``tpw`` = 18 ns (failure 19); the macro's pulse held to it by a minimum-pulse timer (failure 20).
-     - wm bench at the cold corners, 50 samples (``write_margin``, 100 mV); array bench ``wwl_pulse_min_ns``, row ``array_write_pulse`` (18 ns) at the cold corners. State in CI.
+     - wm bench at the cold corners, 50 samples (``write_margin``, 100 mV); array bench ``wwl_pulse_min_ns``, row ``array_write_pulse`` (18 ns) at the cold corners. State: the README's table of the last CI run.
    * - V2
      - The array bench's worst read over the limit.
      - high
      - Mux selects buffered (A0N, A0P) so a change of word settles in the read cycle; decoder deselect faster (failure 21).
-     - Read bench and array bench at ss_cold, the same read (0x00 after 0xFF in the other word). State in CI.
+     - Read bench and array bench at ss_cold, the same read (0x00 after 0xFF in the other word). State: the README's table of the last CI run.
    * - V3
      - Wire loads light; read bitlines may couple.
      - medium
@@ -133,12 +133,12 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - Input latches can reopen before ACT rises.
      - high
      - LE from ACT0, before ACT's buffer; minimum CLK high 1.5 ns stated in the README.
-     - Array bench at a 1.5 ns clock-high time, five corners in CI.
+     - Array bench at a 1.5 ns clock-high time, five corners; state: the README's table of the last CI run (errors at tt, ss_cold, ff_hot, open).
    * - V6
      - Protective figures judged by nothing.
      - medium
      - Project rows: read errors, Q glitches, keeper false trips, watchdog pulses, strobe margin, PCHB before RWL, G1 lead and lag, power read errors.
-     - Those rows in ``signoff/sram.toml``. Met in CI.
+     - Those rows in ``signoff/sram.toml``. State: the README's table of the last CI run.
    * - V7
      - CI does not fit a small machine.
      - medium

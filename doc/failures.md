@@ -298,3 +298,15 @@ written again.
   schematic's (LVS); an lvt pfet at L = 0.15, under the kit's 0.35 um (poly.1b). Each was
   found by `signoff run signoff/array.toml` (Magic and KLayout DRC, Netgen LVS) and fixed
   in `layout/draw_array.py`.
+
+### 28. The whole CI run of 31e047e: errors the corner runs before it had not shown (open)
+- Symptom: `.ci/run` on a clean clone: checkerboard 16 errors at tt, 24 at ss_cold and 16
+  at ff_hot (single words read 0x00 where 0xFF was written); a 0.26 ns WWL runt at ff_hot;
+  screen checkerboard 8 errors; active power 61.4 uW at tt; ramp word lines 0.170 V and
+  well bias 0.307 V at ss_cold; the standby and the planted disturb fault's runs stopped on
+  `.ic` lines for the extracted array.
+- Cause: not yet found. The runs before (same design with a 21 um timer capacitor, 25 ns
+  fast write cycle and a 20 ns start) gave 0 errors at ss_cold, sf_cold and fs_cold; the
+  tt run of that design lost one write to a set-up of about 3 ns after a write (word 2).
+- Fix: open (signoff/pending).
+- Run: `.ci/run` on a clean clone of 31e047e, 2026-12-24.
