@@ -308,5 +308,12 @@ written again.
 - Cause: not yet found. The runs before (same design with a 21 um timer capacitor, 25 ns
   fast write cycle and a 20 ns start) gave 0 errors at ss_cold, sf_cold and fs_cold; the
   tt run of that design lost one write to a set-up of about 3 ns after a write (word 2).
+- Lead: at tt the failing word is written right after a write of the other word of the same
+  row (word 13, 0xFF, A0 = 1, after word 12, 0x00, A0 = 0: WWL6 rose for both, 555.7 to
+  568.7 ns and 585.5 to 599.2 ns, yet word 13 read 0x00 at 610 ns); the tt run before failed
+  the same way (word 2 after word 3). The address and data latches open only when the first
+  write ends, about 8 ns before the next clock at the 30 ns write cycle, so A0's path into
+  the column control (G1, WEN) or the data path into the WBL drivers may not settle in time;
+  the read path's A0 was buffered in this commit, the column control's was not.
 - Fix: open (signoff/pending).
-- Run: `.ci/run` on a clean clone of 31e047e, 2026-12-24.
+- Run: `.ci/run` on a clean clone of 31e047e, 2026-12-24; its `spec/array/tt` folder.
