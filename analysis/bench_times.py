@@ -6,12 +6,17 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    """Seconds from the deck's writing to the last file of a run folder, or None."""
-    deck = folder / "run.sp"
-    files = [f for f in folder.iterdir() if f.is_file()]
-    if not deck.exists() or not files:
+    """Seconds from the start of a run folder to its last file, or None.
+
+    A deck's run starts with its run.sp; a command bench's with its command.log.cmd, and
+    its decks write into subfolders, so every file below the folder counts.
+    """
+    starts = [folder / "run.sp", folder / "command.log.cmd"]
+    start = next((f for f in starts if f.exists()), None)
+    files = [f for f in folder.rglob("*") if f.is_file()]
+    if start is None or not files:
         return None
-    return max(f.stat().st_mtime for f in files) - deck.stat().st_mtime
+    return max(f.stat().st_mtime for f in files) - start.stat().st_mtime
 
 
 def collect(spec_folder):

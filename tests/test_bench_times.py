@@ -38,3 +38,14 @@ def test_an_unfinished_run_is_refused(tmp_path):
 
 def test_a_missing_folder_fails(tmp_path):
     assert bench_times.main(["bench_times", str(tmp_path / "none")]) == 1
+
+
+def test_a_command_bench_counts_its_subfolders(tmp_path):
+    run = tmp_path / "screen" / "tt"
+    (run / "checkerboard").mkdir(parents=True)
+    cmd, log = run / "command.log.cmd", run / "checkerboard" / "screen.log"
+    cmd.write_text("command\n")
+    log.write_text("log\n")
+    os.utime(cmd, (1000, 1000))
+    os.utime(log, (2465, 2465))
+    assert bench_times.collect(tmp_path)["screen"]["tt"] == pytest.approx(1465)

@@ -65,7 +65,10 @@ The last CI run (`.ci/run` on a clean clone of commit 31e047e, 2026-12-24, 8 cor
 **SIGNOFF FAIL** for `signoff/sram.toml`: rows missed that were not yet on the pending list
 (they are now, with their figures; doc/failures.md 28). `signoff/array.toml` ended SIGNOFF
 PASS. The sign-off's spec check took 2549 s; per-bench times were not printed (the times
-script stopped on the screen bench; pending `ci_bench_times`). Figures of that run, worst
+script stopped on the screen bench, since mended). Read afterwards from that run's folders
+by `analysis/bench_times.py`, the benches add up to 261.8 core-minutes (array 26 to 28
+minutes a corner, screen 24.4, retention 11.6), against the 150 of the budget (pending
+`ci_time`). Figures of that run, worst
 over the corners named; "extracted" where the bench simulates the drawn array as
 extracted, "schematic" where it holds no array:
 
