@@ -2,9 +2,10 @@
 
 * Devices, per um at ss_cold (on, 0.9 V) and ff_hot (off, 1.1 V 70 C): pfet_01v8 L 0.15
 * 3.9 uA on, 5.2 nA off; at L 0.18 1.4 uA and 0.19 nA, so VDD-domain pfets that are off in
-* idle are L 0.18 unless a speed path needs L 0.15 (said at the device). pfet_01v8_hvt 12 uA at |Vgs| 1.2 V, 0.007 nA off: every VWL- and
-* VDDB-domain pfet that is off in idle. nfet_01v8_lvt 47 uA on, 0.08 nA off: every nfet on
-* a speed path. Junctions ad/as = W x 0.29 um, pd/ps = 2 W + 0.58 um.
+* idle are L 0.18 unless a speed path needs L 0.15 (said at the device). pfet_01v8_hvt 12
+* uA at |Vgs| 1.2 V, 0.007 nA off: every VWL- and VDDB-domain pfet that is off in idle.
+* nfet_01v8_lvt 47 uA on, 0.08 nA off: every nfet on a speed path. Junctions ad/as = W x
+* 0.29 um, pd/ps = 2 W + 0.58 um.
 
 * ---------------------------------------------------------------------------------------
 * VDD-domain inverter. wp, lp: pull-up; wn: lvt pull-down.
