@@ -199,10 +199,12 @@ def deck(kind="array"):
     lines += [f"CQ{b} q{b} 0 10f" for b in range(8)]
     vectors = ("v(clk) " + " ".join(f"v(q{b})" for b in range(8)) + " v(x1.wdog) v(vdd) "
                + " ".join(f"v(x1.wwl{r})" for r in range(16)))
-    # Device bypass cut the array deck's time at tt from 28.5 to 21 minutes (with the 4 ns
-    # step cap, which left the time points as they were); every read's access moved by at
-    # most 10 ps, and errors and the write pulse were unchanged.
-    lines += ["", ".option bypass=1", f".tran 1n {t_end.spice()} 0 4n", ".control",
+    # Device bypass is off and the step is capped at 0.5 ns. With bypass=1 and a 4 ns cap the
+    # same deck lost a different word with each change of its saved vectors (16 errors at tt,
+    # 24 at ss_cold and 16 at ff_hot in CI); with bypass=0 and the 4 ns cap tt was clean, but at
+    # ss_cold an address latch flipped inside one 3.5 ns step during a write, which no
+    # waveform of the circuit explains (doc/failures.md 28).
+    lines += ["", ".option bypass=0", f".tran 1n {t_end.spice()} 0 0.5n", ".control",
               f"save {vectors}", "run",
               f"wrdata checkerboard_q.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
