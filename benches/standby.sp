@@ -11,7 +11,7 @@ MagazineSRAM standby: current of the idle macro from VDD, VDDB and VDDS, clock r
 * Each .ic line sets eight cells; they were written out by this Python, kept as their generator:
 *   for r in range(16):
 *     for h in (0, 1):
-*       print('.ic ' + ' '.join('v(x1.xarr.xc%d_%d.q)={vdd} v(x1.xarr.xc%d_%d.qb)=0'
+*       print('.ic ' + ' '.join('v(x1.xarr.xc%d_%d_q)={vdd} v(x1.xarr.xc%d_%d_qb)=0'
 *             % (r, c, r, c) for c in range(8*h, 8*h+8)))
 * Figures (uA, current delivered by each supply, averaged over the window):
 *   standby_ua = vdd_ua + vddb_ua + vdds_ua; the input pins' ideal sources are not counted.
@@ -59,38 +59,38 @@ CQ5 q5 0 10f
 CQ6 q6 0 10f
 CQ7 q7 0 10f
 
-.ic v(x1.xarr.xc0_0.q)={vdd} v(x1.xarr.xc0_0.qb)=0 v(x1.xarr.xc0_1.q)={vdd} v(x1.xarr.xc0_1.qb)=0 v(x1.xarr.xc0_2.q)={vdd} v(x1.xarr.xc0_2.qb)=0 v(x1.xarr.xc0_3.q)={vdd} v(x1.xarr.xc0_3.qb)=0 v(x1.xarr.xc0_4.q)={vdd} v(x1.xarr.xc0_4.qb)=0 v(x1.xarr.xc0_5.q)={vdd} v(x1.xarr.xc0_5.qb)=0 v(x1.xarr.xc0_6.q)={vdd} v(x1.xarr.xc0_6.qb)=0 v(x1.xarr.xc0_7.q)={vdd} v(x1.xarr.xc0_7.qb)=0
-.ic v(x1.xarr.xc0_8.q)={vdd} v(x1.xarr.xc0_8.qb)=0 v(x1.xarr.xc0_9.q)={vdd} v(x1.xarr.xc0_9.qb)=0 v(x1.xarr.xc0_10.q)={vdd} v(x1.xarr.xc0_10.qb)=0 v(x1.xarr.xc0_11.q)={vdd} v(x1.xarr.xc0_11.qb)=0 v(x1.xarr.xc0_12.q)={vdd} v(x1.xarr.xc0_12.qb)=0 v(x1.xarr.xc0_13.q)={vdd} v(x1.xarr.xc0_13.qb)=0 v(x1.xarr.xc0_14.q)={vdd} v(x1.xarr.xc0_14.qb)=0 v(x1.xarr.xc0_15.q)={vdd} v(x1.xarr.xc0_15.qb)=0
-.ic v(x1.xarr.xc1_0.q)={vdd} v(x1.xarr.xc1_0.qb)=0 v(x1.xarr.xc1_1.q)={vdd} v(x1.xarr.xc1_1.qb)=0 v(x1.xarr.xc1_2.q)={vdd} v(x1.xarr.xc1_2.qb)=0 v(x1.xarr.xc1_3.q)={vdd} v(x1.xarr.xc1_3.qb)=0 v(x1.xarr.xc1_4.q)={vdd} v(x1.xarr.xc1_4.qb)=0 v(x1.xarr.xc1_5.q)={vdd} v(x1.xarr.xc1_5.qb)=0 v(x1.xarr.xc1_6.q)={vdd} v(x1.xarr.xc1_6.qb)=0 v(x1.xarr.xc1_7.q)={vdd} v(x1.xarr.xc1_7.qb)=0
-.ic v(x1.xarr.xc1_8.q)={vdd} v(x1.xarr.xc1_8.qb)=0 v(x1.xarr.xc1_9.q)={vdd} v(x1.xarr.xc1_9.qb)=0 v(x1.xarr.xc1_10.q)={vdd} v(x1.xarr.xc1_10.qb)=0 v(x1.xarr.xc1_11.q)={vdd} v(x1.xarr.xc1_11.qb)=0 v(x1.xarr.xc1_12.q)={vdd} v(x1.xarr.xc1_12.qb)=0 v(x1.xarr.xc1_13.q)={vdd} v(x1.xarr.xc1_13.qb)=0 v(x1.xarr.xc1_14.q)={vdd} v(x1.xarr.xc1_14.qb)=0 v(x1.xarr.xc1_15.q)={vdd} v(x1.xarr.xc1_15.qb)=0
-.ic v(x1.xarr.xc2_0.q)={vdd} v(x1.xarr.xc2_0.qb)=0 v(x1.xarr.xc2_1.q)={vdd} v(x1.xarr.xc2_1.qb)=0 v(x1.xarr.xc2_2.q)={vdd} v(x1.xarr.xc2_2.qb)=0 v(x1.xarr.xc2_3.q)={vdd} v(x1.xarr.xc2_3.qb)=0 v(x1.xarr.xc2_4.q)={vdd} v(x1.xarr.xc2_4.qb)=0 v(x1.xarr.xc2_5.q)={vdd} v(x1.xarr.xc2_5.qb)=0 v(x1.xarr.xc2_6.q)={vdd} v(x1.xarr.xc2_6.qb)=0 v(x1.xarr.xc2_7.q)={vdd} v(x1.xarr.xc2_7.qb)=0
-.ic v(x1.xarr.xc2_8.q)={vdd} v(x1.xarr.xc2_8.qb)=0 v(x1.xarr.xc2_9.q)={vdd} v(x1.xarr.xc2_9.qb)=0 v(x1.xarr.xc2_10.q)={vdd} v(x1.xarr.xc2_10.qb)=0 v(x1.xarr.xc2_11.q)={vdd} v(x1.xarr.xc2_11.qb)=0 v(x1.xarr.xc2_12.q)={vdd} v(x1.xarr.xc2_12.qb)=0 v(x1.xarr.xc2_13.q)={vdd} v(x1.xarr.xc2_13.qb)=0 v(x1.xarr.xc2_14.q)={vdd} v(x1.xarr.xc2_14.qb)=0 v(x1.xarr.xc2_15.q)={vdd} v(x1.xarr.xc2_15.qb)=0
-.ic v(x1.xarr.xc3_0.q)={vdd} v(x1.xarr.xc3_0.qb)=0 v(x1.xarr.xc3_1.q)={vdd} v(x1.xarr.xc3_1.qb)=0 v(x1.xarr.xc3_2.q)={vdd} v(x1.xarr.xc3_2.qb)=0 v(x1.xarr.xc3_3.q)={vdd} v(x1.xarr.xc3_3.qb)=0 v(x1.xarr.xc3_4.q)={vdd} v(x1.xarr.xc3_4.qb)=0 v(x1.xarr.xc3_5.q)={vdd} v(x1.xarr.xc3_5.qb)=0 v(x1.xarr.xc3_6.q)={vdd} v(x1.xarr.xc3_6.qb)=0 v(x1.xarr.xc3_7.q)={vdd} v(x1.xarr.xc3_7.qb)=0
-.ic v(x1.xarr.xc3_8.q)={vdd} v(x1.xarr.xc3_8.qb)=0 v(x1.xarr.xc3_9.q)={vdd} v(x1.xarr.xc3_9.qb)=0 v(x1.xarr.xc3_10.q)={vdd} v(x1.xarr.xc3_10.qb)=0 v(x1.xarr.xc3_11.q)={vdd} v(x1.xarr.xc3_11.qb)=0 v(x1.xarr.xc3_12.q)={vdd} v(x1.xarr.xc3_12.qb)=0 v(x1.xarr.xc3_13.q)={vdd} v(x1.xarr.xc3_13.qb)=0 v(x1.xarr.xc3_14.q)={vdd} v(x1.xarr.xc3_14.qb)=0 v(x1.xarr.xc3_15.q)={vdd} v(x1.xarr.xc3_15.qb)=0
-.ic v(x1.xarr.xc4_0.q)={vdd} v(x1.xarr.xc4_0.qb)=0 v(x1.xarr.xc4_1.q)={vdd} v(x1.xarr.xc4_1.qb)=0 v(x1.xarr.xc4_2.q)={vdd} v(x1.xarr.xc4_2.qb)=0 v(x1.xarr.xc4_3.q)={vdd} v(x1.xarr.xc4_3.qb)=0 v(x1.xarr.xc4_4.q)={vdd} v(x1.xarr.xc4_4.qb)=0 v(x1.xarr.xc4_5.q)={vdd} v(x1.xarr.xc4_5.qb)=0 v(x1.xarr.xc4_6.q)={vdd} v(x1.xarr.xc4_6.qb)=0 v(x1.xarr.xc4_7.q)={vdd} v(x1.xarr.xc4_7.qb)=0
-.ic v(x1.xarr.xc4_8.q)={vdd} v(x1.xarr.xc4_8.qb)=0 v(x1.xarr.xc4_9.q)={vdd} v(x1.xarr.xc4_9.qb)=0 v(x1.xarr.xc4_10.q)={vdd} v(x1.xarr.xc4_10.qb)=0 v(x1.xarr.xc4_11.q)={vdd} v(x1.xarr.xc4_11.qb)=0 v(x1.xarr.xc4_12.q)={vdd} v(x1.xarr.xc4_12.qb)=0 v(x1.xarr.xc4_13.q)={vdd} v(x1.xarr.xc4_13.qb)=0 v(x1.xarr.xc4_14.q)={vdd} v(x1.xarr.xc4_14.qb)=0 v(x1.xarr.xc4_15.q)={vdd} v(x1.xarr.xc4_15.qb)=0
-.ic v(x1.xarr.xc5_0.q)={vdd} v(x1.xarr.xc5_0.qb)=0 v(x1.xarr.xc5_1.q)={vdd} v(x1.xarr.xc5_1.qb)=0 v(x1.xarr.xc5_2.q)={vdd} v(x1.xarr.xc5_2.qb)=0 v(x1.xarr.xc5_3.q)={vdd} v(x1.xarr.xc5_3.qb)=0 v(x1.xarr.xc5_4.q)={vdd} v(x1.xarr.xc5_4.qb)=0 v(x1.xarr.xc5_5.q)={vdd} v(x1.xarr.xc5_5.qb)=0 v(x1.xarr.xc5_6.q)={vdd} v(x1.xarr.xc5_6.qb)=0 v(x1.xarr.xc5_7.q)={vdd} v(x1.xarr.xc5_7.qb)=0
-.ic v(x1.xarr.xc5_8.q)={vdd} v(x1.xarr.xc5_8.qb)=0 v(x1.xarr.xc5_9.q)={vdd} v(x1.xarr.xc5_9.qb)=0 v(x1.xarr.xc5_10.q)={vdd} v(x1.xarr.xc5_10.qb)=0 v(x1.xarr.xc5_11.q)={vdd} v(x1.xarr.xc5_11.qb)=0 v(x1.xarr.xc5_12.q)={vdd} v(x1.xarr.xc5_12.qb)=0 v(x1.xarr.xc5_13.q)={vdd} v(x1.xarr.xc5_13.qb)=0 v(x1.xarr.xc5_14.q)={vdd} v(x1.xarr.xc5_14.qb)=0 v(x1.xarr.xc5_15.q)={vdd} v(x1.xarr.xc5_15.qb)=0
-.ic v(x1.xarr.xc6_0.q)={vdd} v(x1.xarr.xc6_0.qb)=0 v(x1.xarr.xc6_1.q)={vdd} v(x1.xarr.xc6_1.qb)=0 v(x1.xarr.xc6_2.q)={vdd} v(x1.xarr.xc6_2.qb)=0 v(x1.xarr.xc6_3.q)={vdd} v(x1.xarr.xc6_3.qb)=0 v(x1.xarr.xc6_4.q)={vdd} v(x1.xarr.xc6_4.qb)=0 v(x1.xarr.xc6_5.q)={vdd} v(x1.xarr.xc6_5.qb)=0 v(x1.xarr.xc6_6.q)={vdd} v(x1.xarr.xc6_6.qb)=0 v(x1.xarr.xc6_7.q)={vdd} v(x1.xarr.xc6_7.qb)=0
-.ic v(x1.xarr.xc6_8.q)={vdd} v(x1.xarr.xc6_8.qb)=0 v(x1.xarr.xc6_9.q)={vdd} v(x1.xarr.xc6_9.qb)=0 v(x1.xarr.xc6_10.q)={vdd} v(x1.xarr.xc6_10.qb)=0 v(x1.xarr.xc6_11.q)={vdd} v(x1.xarr.xc6_11.qb)=0 v(x1.xarr.xc6_12.q)={vdd} v(x1.xarr.xc6_12.qb)=0 v(x1.xarr.xc6_13.q)={vdd} v(x1.xarr.xc6_13.qb)=0 v(x1.xarr.xc6_14.q)={vdd} v(x1.xarr.xc6_14.qb)=0 v(x1.xarr.xc6_15.q)={vdd} v(x1.xarr.xc6_15.qb)=0
-.ic v(x1.xarr.xc7_0.q)={vdd} v(x1.xarr.xc7_0.qb)=0 v(x1.xarr.xc7_1.q)={vdd} v(x1.xarr.xc7_1.qb)=0 v(x1.xarr.xc7_2.q)={vdd} v(x1.xarr.xc7_2.qb)=0 v(x1.xarr.xc7_3.q)={vdd} v(x1.xarr.xc7_3.qb)=0 v(x1.xarr.xc7_4.q)={vdd} v(x1.xarr.xc7_4.qb)=0 v(x1.xarr.xc7_5.q)={vdd} v(x1.xarr.xc7_5.qb)=0 v(x1.xarr.xc7_6.q)={vdd} v(x1.xarr.xc7_6.qb)=0 v(x1.xarr.xc7_7.q)={vdd} v(x1.xarr.xc7_7.qb)=0
-.ic v(x1.xarr.xc7_8.q)={vdd} v(x1.xarr.xc7_8.qb)=0 v(x1.xarr.xc7_9.q)={vdd} v(x1.xarr.xc7_9.qb)=0 v(x1.xarr.xc7_10.q)={vdd} v(x1.xarr.xc7_10.qb)=0 v(x1.xarr.xc7_11.q)={vdd} v(x1.xarr.xc7_11.qb)=0 v(x1.xarr.xc7_12.q)={vdd} v(x1.xarr.xc7_12.qb)=0 v(x1.xarr.xc7_13.q)={vdd} v(x1.xarr.xc7_13.qb)=0 v(x1.xarr.xc7_14.q)={vdd} v(x1.xarr.xc7_14.qb)=0 v(x1.xarr.xc7_15.q)={vdd} v(x1.xarr.xc7_15.qb)=0
-.ic v(x1.xarr.xc8_0.q)={vdd} v(x1.xarr.xc8_0.qb)=0 v(x1.xarr.xc8_1.q)={vdd} v(x1.xarr.xc8_1.qb)=0 v(x1.xarr.xc8_2.q)={vdd} v(x1.xarr.xc8_2.qb)=0 v(x1.xarr.xc8_3.q)={vdd} v(x1.xarr.xc8_3.qb)=0 v(x1.xarr.xc8_4.q)={vdd} v(x1.xarr.xc8_4.qb)=0 v(x1.xarr.xc8_5.q)={vdd} v(x1.xarr.xc8_5.qb)=0 v(x1.xarr.xc8_6.q)={vdd} v(x1.xarr.xc8_6.qb)=0 v(x1.xarr.xc8_7.q)={vdd} v(x1.xarr.xc8_7.qb)=0
-.ic v(x1.xarr.xc8_8.q)={vdd} v(x1.xarr.xc8_8.qb)=0 v(x1.xarr.xc8_9.q)={vdd} v(x1.xarr.xc8_9.qb)=0 v(x1.xarr.xc8_10.q)={vdd} v(x1.xarr.xc8_10.qb)=0 v(x1.xarr.xc8_11.q)={vdd} v(x1.xarr.xc8_11.qb)=0 v(x1.xarr.xc8_12.q)={vdd} v(x1.xarr.xc8_12.qb)=0 v(x1.xarr.xc8_13.q)={vdd} v(x1.xarr.xc8_13.qb)=0 v(x1.xarr.xc8_14.q)={vdd} v(x1.xarr.xc8_14.qb)=0 v(x1.xarr.xc8_15.q)={vdd} v(x1.xarr.xc8_15.qb)=0
-.ic v(x1.xarr.xc9_0.q)={vdd} v(x1.xarr.xc9_0.qb)=0 v(x1.xarr.xc9_1.q)={vdd} v(x1.xarr.xc9_1.qb)=0 v(x1.xarr.xc9_2.q)={vdd} v(x1.xarr.xc9_2.qb)=0 v(x1.xarr.xc9_3.q)={vdd} v(x1.xarr.xc9_3.qb)=0 v(x1.xarr.xc9_4.q)={vdd} v(x1.xarr.xc9_4.qb)=0 v(x1.xarr.xc9_5.q)={vdd} v(x1.xarr.xc9_5.qb)=0 v(x1.xarr.xc9_6.q)={vdd} v(x1.xarr.xc9_6.qb)=0 v(x1.xarr.xc9_7.q)={vdd} v(x1.xarr.xc9_7.qb)=0
-.ic v(x1.xarr.xc9_8.q)={vdd} v(x1.xarr.xc9_8.qb)=0 v(x1.xarr.xc9_9.q)={vdd} v(x1.xarr.xc9_9.qb)=0 v(x1.xarr.xc9_10.q)={vdd} v(x1.xarr.xc9_10.qb)=0 v(x1.xarr.xc9_11.q)={vdd} v(x1.xarr.xc9_11.qb)=0 v(x1.xarr.xc9_12.q)={vdd} v(x1.xarr.xc9_12.qb)=0 v(x1.xarr.xc9_13.q)={vdd} v(x1.xarr.xc9_13.qb)=0 v(x1.xarr.xc9_14.q)={vdd} v(x1.xarr.xc9_14.qb)=0 v(x1.xarr.xc9_15.q)={vdd} v(x1.xarr.xc9_15.qb)=0
-.ic v(x1.xarr.xc10_0.q)={vdd} v(x1.xarr.xc10_0.qb)=0 v(x1.xarr.xc10_1.q)={vdd} v(x1.xarr.xc10_1.qb)=0 v(x1.xarr.xc10_2.q)={vdd} v(x1.xarr.xc10_2.qb)=0 v(x1.xarr.xc10_3.q)={vdd} v(x1.xarr.xc10_3.qb)=0 v(x1.xarr.xc10_4.q)={vdd} v(x1.xarr.xc10_4.qb)=0 v(x1.xarr.xc10_5.q)={vdd} v(x1.xarr.xc10_5.qb)=0 v(x1.xarr.xc10_6.q)={vdd} v(x1.xarr.xc10_6.qb)=0 v(x1.xarr.xc10_7.q)={vdd} v(x1.xarr.xc10_7.qb)=0
-.ic v(x1.xarr.xc10_8.q)={vdd} v(x1.xarr.xc10_8.qb)=0 v(x1.xarr.xc10_9.q)={vdd} v(x1.xarr.xc10_9.qb)=0 v(x1.xarr.xc10_10.q)={vdd} v(x1.xarr.xc10_10.qb)=0 v(x1.xarr.xc10_11.q)={vdd} v(x1.xarr.xc10_11.qb)=0 v(x1.xarr.xc10_12.q)={vdd} v(x1.xarr.xc10_12.qb)=0 v(x1.xarr.xc10_13.q)={vdd} v(x1.xarr.xc10_13.qb)=0 v(x1.xarr.xc10_14.q)={vdd} v(x1.xarr.xc10_14.qb)=0 v(x1.xarr.xc10_15.q)={vdd} v(x1.xarr.xc10_15.qb)=0
-.ic v(x1.xarr.xc11_0.q)={vdd} v(x1.xarr.xc11_0.qb)=0 v(x1.xarr.xc11_1.q)={vdd} v(x1.xarr.xc11_1.qb)=0 v(x1.xarr.xc11_2.q)={vdd} v(x1.xarr.xc11_2.qb)=0 v(x1.xarr.xc11_3.q)={vdd} v(x1.xarr.xc11_3.qb)=0 v(x1.xarr.xc11_4.q)={vdd} v(x1.xarr.xc11_4.qb)=0 v(x1.xarr.xc11_5.q)={vdd} v(x1.xarr.xc11_5.qb)=0 v(x1.xarr.xc11_6.q)={vdd} v(x1.xarr.xc11_6.qb)=0 v(x1.xarr.xc11_7.q)={vdd} v(x1.xarr.xc11_7.qb)=0
-.ic v(x1.xarr.xc11_8.q)={vdd} v(x1.xarr.xc11_8.qb)=0 v(x1.xarr.xc11_9.q)={vdd} v(x1.xarr.xc11_9.qb)=0 v(x1.xarr.xc11_10.q)={vdd} v(x1.xarr.xc11_10.qb)=0 v(x1.xarr.xc11_11.q)={vdd} v(x1.xarr.xc11_11.qb)=0 v(x1.xarr.xc11_12.q)={vdd} v(x1.xarr.xc11_12.qb)=0 v(x1.xarr.xc11_13.q)={vdd} v(x1.xarr.xc11_13.qb)=0 v(x1.xarr.xc11_14.q)={vdd} v(x1.xarr.xc11_14.qb)=0 v(x1.xarr.xc11_15.q)={vdd} v(x1.xarr.xc11_15.qb)=0
-.ic v(x1.xarr.xc12_0.q)={vdd} v(x1.xarr.xc12_0.qb)=0 v(x1.xarr.xc12_1.q)={vdd} v(x1.xarr.xc12_1.qb)=0 v(x1.xarr.xc12_2.q)={vdd} v(x1.xarr.xc12_2.qb)=0 v(x1.xarr.xc12_3.q)={vdd} v(x1.xarr.xc12_3.qb)=0 v(x1.xarr.xc12_4.q)={vdd} v(x1.xarr.xc12_4.qb)=0 v(x1.xarr.xc12_5.q)={vdd} v(x1.xarr.xc12_5.qb)=0 v(x1.xarr.xc12_6.q)={vdd} v(x1.xarr.xc12_6.qb)=0 v(x1.xarr.xc12_7.q)={vdd} v(x1.xarr.xc12_7.qb)=0
-.ic v(x1.xarr.xc12_8.q)={vdd} v(x1.xarr.xc12_8.qb)=0 v(x1.xarr.xc12_9.q)={vdd} v(x1.xarr.xc12_9.qb)=0 v(x1.xarr.xc12_10.q)={vdd} v(x1.xarr.xc12_10.qb)=0 v(x1.xarr.xc12_11.q)={vdd} v(x1.xarr.xc12_11.qb)=0 v(x1.xarr.xc12_12.q)={vdd} v(x1.xarr.xc12_12.qb)=0 v(x1.xarr.xc12_13.q)={vdd} v(x1.xarr.xc12_13.qb)=0 v(x1.xarr.xc12_14.q)={vdd} v(x1.xarr.xc12_14.qb)=0 v(x1.xarr.xc12_15.q)={vdd} v(x1.xarr.xc12_15.qb)=0
-.ic v(x1.xarr.xc13_0.q)={vdd} v(x1.xarr.xc13_0.qb)=0 v(x1.xarr.xc13_1.q)={vdd} v(x1.xarr.xc13_1.qb)=0 v(x1.xarr.xc13_2.q)={vdd} v(x1.xarr.xc13_2.qb)=0 v(x1.xarr.xc13_3.q)={vdd} v(x1.xarr.xc13_3.qb)=0 v(x1.xarr.xc13_4.q)={vdd} v(x1.xarr.xc13_4.qb)=0 v(x1.xarr.xc13_5.q)={vdd} v(x1.xarr.xc13_5.qb)=0 v(x1.xarr.xc13_6.q)={vdd} v(x1.xarr.xc13_6.qb)=0 v(x1.xarr.xc13_7.q)={vdd} v(x1.xarr.xc13_7.qb)=0
-.ic v(x1.xarr.xc13_8.q)={vdd} v(x1.xarr.xc13_8.qb)=0 v(x1.xarr.xc13_9.q)={vdd} v(x1.xarr.xc13_9.qb)=0 v(x1.xarr.xc13_10.q)={vdd} v(x1.xarr.xc13_10.qb)=0 v(x1.xarr.xc13_11.q)={vdd} v(x1.xarr.xc13_11.qb)=0 v(x1.xarr.xc13_12.q)={vdd} v(x1.xarr.xc13_12.qb)=0 v(x1.xarr.xc13_13.q)={vdd} v(x1.xarr.xc13_13.qb)=0 v(x1.xarr.xc13_14.q)={vdd} v(x1.xarr.xc13_14.qb)=0 v(x1.xarr.xc13_15.q)={vdd} v(x1.xarr.xc13_15.qb)=0
-.ic v(x1.xarr.xc14_0.q)={vdd} v(x1.xarr.xc14_0.qb)=0 v(x1.xarr.xc14_1.q)={vdd} v(x1.xarr.xc14_1.qb)=0 v(x1.xarr.xc14_2.q)={vdd} v(x1.xarr.xc14_2.qb)=0 v(x1.xarr.xc14_3.q)={vdd} v(x1.xarr.xc14_3.qb)=0 v(x1.xarr.xc14_4.q)={vdd} v(x1.xarr.xc14_4.qb)=0 v(x1.xarr.xc14_5.q)={vdd} v(x1.xarr.xc14_5.qb)=0 v(x1.xarr.xc14_6.q)={vdd} v(x1.xarr.xc14_6.qb)=0 v(x1.xarr.xc14_7.q)={vdd} v(x1.xarr.xc14_7.qb)=0
-.ic v(x1.xarr.xc14_8.q)={vdd} v(x1.xarr.xc14_8.qb)=0 v(x1.xarr.xc14_9.q)={vdd} v(x1.xarr.xc14_9.qb)=0 v(x1.xarr.xc14_10.q)={vdd} v(x1.xarr.xc14_10.qb)=0 v(x1.xarr.xc14_11.q)={vdd} v(x1.xarr.xc14_11.qb)=0 v(x1.xarr.xc14_12.q)={vdd} v(x1.xarr.xc14_12.qb)=0 v(x1.xarr.xc14_13.q)={vdd} v(x1.xarr.xc14_13.qb)=0 v(x1.xarr.xc14_14.q)={vdd} v(x1.xarr.xc14_14.qb)=0 v(x1.xarr.xc14_15.q)={vdd} v(x1.xarr.xc14_15.qb)=0
-.ic v(x1.xarr.xc15_0.q)={vdd} v(x1.xarr.xc15_0.qb)=0 v(x1.xarr.xc15_1.q)={vdd} v(x1.xarr.xc15_1.qb)=0 v(x1.xarr.xc15_2.q)={vdd} v(x1.xarr.xc15_2.qb)=0 v(x1.xarr.xc15_3.q)={vdd} v(x1.xarr.xc15_3.qb)=0 v(x1.xarr.xc15_4.q)={vdd} v(x1.xarr.xc15_4.qb)=0 v(x1.xarr.xc15_5.q)={vdd} v(x1.xarr.xc15_5.qb)=0 v(x1.xarr.xc15_6.q)={vdd} v(x1.xarr.xc15_6.qb)=0 v(x1.xarr.xc15_7.q)={vdd} v(x1.xarr.xc15_7.qb)=0
-.ic v(x1.xarr.xc15_8.q)={vdd} v(x1.xarr.xc15_8.qb)=0 v(x1.xarr.xc15_9.q)={vdd} v(x1.xarr.xc15_9.qb)=0 v(x1.xarr.xc15_10.q)={vdd} v(x1.xarr.xc15_10.qb)=0 v(x1.xarr.xc15_11.q)={vdd} v(x1.xarr.xc15_11.qb)=0 v(x1.xarr.xc15_12.q)={vdd} v(x1.xarr.xc15_12.qb)=0 v(x1.xarr.xc15_13.q)={vdd} v(x1.xarr.xc15_13.qb)=0 v(x1.xarr.xc15_14.q)={vdd} v(x1.xarr.xc15_14.qb)=0 v(x1.xarr.xc15_15.q)={vdd} v(x1.xarr.xc15_15.qb)=0
+.ic v(x1.xarr.xc0_0_q)={vdd} v(x1.xarr.xc0_0_qb)=0 v(x1.xarr.xc0_1_q)={vdd} v(x1.xarr.xc0_1_qb)=0 v(x1.xarr.xc0_2_q)={vdd} v(x1.xarr.xc0_2_qb)=0 v(x1.xarr.xc0_3_q)={vdd} v(x1.xarr.xc0_3_qb)=0 v(x1.xarr.xc0_4_q)={vdd} v(x1.xarr.xc0_4_qb)=0 v(x1.xarr.xc0_5_q)={vdd} v(x1.xarr.xc0_5_qb)=0 v(x1.xarr.xc0_6_q)={vdd} v(x1.xarr.xc0_6_qb)=0 v(x1.xarr.xc0_7_q)={vdd} v(x1.xarr.xc0_7_qb)=0
+.ic v(x1.xarr.xc0_8_q)={vdd} v(x1.xarr.xc0_8_qb)=0 v(x1.xarr.xc0_9_q)={vdd} v(x1.xarr.xc0_9_qb)=0 v(x1.xarr.xc0_10_q)={vdd} v(x1.xarr.xc0_10_qb)=0 v(x1.xarr.xc0_11_q)={vdd} v(x1.xarr.xc0_11_qb)=0 v(x1.xarr.xc0_12_q)={vdd} v(x1.xarr.xc0_12_qb)=0 v(x1.xarr.xc0_13_q)={vdd} v(x1.xarr.xc0_13_qb)=0 v(x1.xarr.xc0_14_q)={vdd} v(x1.xarr.xc0_14_qb)=0 v(x1.xarr.xc0_15_q)={vdd} v(x1.xarr.xc0_15_qb)=0
+.ic v(x1.xarr.xc1_0_q)={vdd} v(x1.xarr.xc1_0_qb)=0 v(x1.xarr.xc1_1_q)={vdd} v(x1.xarr.xc1_1_qb)=0 v(x1.xarr.xc1_2_q)={vdd} v(x1.xarr.xc1_2_qb)=0 v(x1.xarr.xc1_3_q)={vdd} v(x1.xarr.xc1_3_qb)=0 v(x1.xarr.xc1_4_q)={vdd} v(x1.xarr.xc1_4_qb)=0 v(x1.xarr.xc1_5_q)={vdd} v(x1.xarr.xc1_5_qb)=0 v(x1.xarr.xc1_6_q)={vdd} v(x1.xarr.xc1_6_qb)=0 v(x1.xarr.xc1_7_q)={vdd} v(x1.xarr.xc1_7_qb)=0
+.ic v(x1.xarr.xc1_8_q)={vdd} v(x1.xarr.xc1_8_qb)=0 v(x1.xarr.xc1_9_q)={vdd} v(x1.xarr.xc1_9_qb)=0 v(x1.xarr.xc1_10_q)={vdd} v(x1.xarr.xc1_10_qb)=0 v(x1.xarr.xc1_11_q)={vdd} v(x1.xarr.xc1_11_qb)=0 v(x1.xarr.xc1_12_q)={vdd} v(x1.xarr.xc1_12_qb)=0 v(x1.xarr.xc1_13_q)={vdd} v(x1.xarr.xc1_13_qb)=0 v(x1.xarr.xc1_14_q)={vdd} v(x1.xarr.xc1_14_qb)=0 v(x1.xarr.xc1_15_q)={vdd} v(x1.xarr.xc1_15_qb)=0
+.ic v(x1.xarr.xc2_0_q)={vdd} v(x1.xarr.xc2_0_qb)=0 v(x1.xarr.xc2_1_q)={vdd} v(x1.xarr.xc2_1_qb)=0 v(x1.xarr.xc2_2_q)={vdd} v(x1.xarr.xc2_2_qb)=0 v(x1.xarr.xc2_3_q)={vdd} v(x1.xarr.xc2_3_qb)=0 v(x1.xarr.xc2_4_q)={vdd} v(x1.xarr.xc2_4_qb)=0 v(x1.xarr.xc2_5_q)={vdd} v(x1.xarr.xc2_5_qb)=0 v(x1.xarr.xc2_6_q)={vdd} v(x1.xarr.xc2_6_qb)=0 v(x1.xarr.xc2_7_q)={vdd} v(x1.xarr.xc2_7_qb)=0
+.ic v(x1.xarr.xc2_8_q)={vdd} v(x1.xarr.xc2_8_qb)=0 v(x1.xarr.xc2_9_q)={vdd} v(x1.xarr.xc2_9_qb)=0 v(x1.xarr.xc2_10_q)={vdd} v(x1.xarr.xc2_10_qb)=0 v(x1.xarr.xc2_11_q)={vdd} v(x1.xarr.xc2_11_qb)=0 v(x1.xarr.xc2_12_q)={vdd} v(x1.xarr.xc2_12_qb)=0 v(x1.xarr.xc2_13_q)={vdd} v(x1.xarr.xc2_13_qb)=0 v(x1.xarr.xc2_14_q)={vdd} v(x1.xarr.xc2_14_qb)=0 v(x1.xarr.xc2_15_q)={vdd} v(x1.xarr.xc2_15_qb)=0
+.ic v(x1.xarr.xc3_0_q)={vdd} v(x1.xarr.xc3_0_qb)=0 v(x1.xarr.xc3_1_q)={vdd} v(x1.xarr.xc3_1_qb)=0 v(x1.xarr.xc3_2_q)={vdd} v(x1.xarr.xc3_2_qb)=0 v(x1.xarr.xc3_3_q)={vdd} v(x1.xarr.xc3_3_qb)=0 v(x1.xarr.xc3_4_q)={vdd} v(x1.xarr.xc3_4_qb)=0 v(x1.xarr.xc3_5_q)={vdd} v(x1.xarr.xc3_5_qb)=0 v(x1.xarr.xc3_6_q)={vdd} v(x1.xarr.xc3_6_qb)=0 v(x1.xarr.xc3_7_q)={vdd} v(x1.xarr.xc3_7_qb)=0
+.ic v(x1.xarr.xc3_8_q)={vdd} v(x1.xarr.xc3_8_qb)=0 v(x1.xarr.xc3_9_q)={vdd} v(x1.xarr.xc3_9_qb)=0 v(x1.xarr.xc3_10_q)={vdd} v(x1.xarr.xc3_10_qb)=0 v(x1.xarr.xc3_11_q)={vdd} v(x1.xarr.xc3_11_qb)=0 v(x1.xarr.xc3_12_q)={vdd} v(x1.xarr.xc3_12_qb)=0 v(x1.xarr.xc3_13_q)={vdd} v(x1.xarr.xc3_13_qb)=0 v(x1.xarr.xc3_14_q)={vdd} v(x1.xarr.xc3_14_qb)=0 v(x1.xarr.xc3_15_q)={vdd} v(x1.xarr.xc3_15_qb)=0
+.ic v(x1.xarr.xc4_0_q)={vdd} v(x1.xarr.xc4_0_qb)=0 v(x1.xarr.xc4_1_q)={vdd} v(x1.xarr.xc4_1_qb)=0 v(x1.xarr.xc4_2_q)={vdd} v(x1.xarr.xc4_2_qb)=0 v(x1.xarr.xc4_3_q)={vdd} v(x1.xarr.xc4_3_qb)=0 v(x1.xarr.xc4_4_q)={vdd} v(x1.xarr.xc4_4_qb)=0 v(x1.xarr.xc4_5_q)={vdd} v(x1.xarr.xc4_5_qb)=0 v(x1.xarr.xc4_6_q)={vdd} v(x1.xarr.xc4_6_qb)=0 v(x1.xarr.xc4_7_q)={vdd} v(x1.xarr.xc4_7_qb)=0
+.ic v(x1.xarr.xc4_8_q)={vdd} v(x1.xarr.xc4_8_qb)=0 v(x1.xarr.xc4_9_q)={vdd} v(x1.xarr.xc4_9_qb)=0 v(x1.xarr.xc4_10_q)={vdd} v(x1.xarr.xc4_10_qb)=0 v(x1.xarr.xc4_11_q)={vdd} v(x1.xarr.xc4_11_qb)=0 v(x1.xarr.xc4_12_q)={vdd} v(x1.xarr.xc4_12_qb)=0 v(x1.xarr.xc4_13_q)={vdd} v(x1.xarr.xc4_13_qb)=0 v(x1.xarr.xc4_14_q)={vdd} v(x1.xarr.xc4_14_qb)=0 v(x1.xarr.xc4_15_q)={vdd} v(x1.xarr.xc4_15_qb)=0
+.ic v(x1.xarr.xc5_0_q)={vdd} v(x1.xarr.xc5_0_qb)=0 v(x1.xarr.xc5_1_q)={vdd} v(x1.xarr.xc5_1_qb)=0 v(x1.xarr.xc5_2_q)={vdd} v(x1.xarr.xc5_2_qb)=0 v(x1.xarr.xc5_3_q)={vdd} v(x1.xarr.xc5_3_qb)=0 v(x1.xarr.xc5_4_q)={vdd} v(x1.xarr.xc5_4_qb)=0 v(x1.xarr.xc5_5_q)={vdd} v(x1.xarr.xc5_5_qb)=0 v(x1.xarr.xc5_6_q)={vdd} v(x1.xarr.xc5_6_qb)=0 v(x1.xarr.xc5_7_q)={vdd} v(x1.xarr.xc5_7_qb)=0
+.ic v(x1.xarr.xc5_8_q)={vdd} v(x1.xarr.xc5_8_qb)=0 v(x1.xarr.xc5_9_q)={vdd} v(x1.xarr.xc5_9_qb)=0 v(x1.xarr.xc5_10_q)={vdd} v(x1.xarr.xc5_10_qb)=0 v(x1.xarr.xc5_11_q)={vdd} v(x1.xarr.xc5_11_qb)=0 v(x1.xarr.xc5_12_q)={vdd} v(x1.xarr.xc5_12_qb)=0 v(x1.xarr.xc5_13_q)={vdd} v(x1.xarr.xc5_13_qb)=0 v(x1.xarr.xc5_14_q)={vdd} v(x1.xarr.xc5_14_qb)=0 v(x1.xarr.xc5_15_q)={vdd} v(x1.xarr.xc5_15_qb)=0
+.ic v(x1.xarr.xc6_0_q)={vdd} v(x1.xarr.xc6_0_qb)=0 v(x1.xarr.xc6_1_q)={vdd} v(x1.xarr.xc6_1_qb)=0 v(x1.xarr.xc6_2_q)={vdd} v(x1.xarr.xc6_2_qb)=0 v(x1.xarr.xc6_3_q)={vdd} v(x1.xarr.xc6_3_qb)=0 v(x1.xarr.xc6_4_q)={vdd} v(x1.xarr.xc6_4_qb)=0 v(x1.xarr.xc6_5_q)={vdd} v(x1.xarr.xc6_5_qb)=0 v(x1.xarr.xc6_6_q)={vdd} v(x1.xarr.xc6_6_qb)=0 v(x1.xarr.xc6_7_q)={vdd} v(x1.xarr.xc6_7_qb)=0
+.ic v(x1.xarr.xc6_8_q)={vdd} v(x1.xarr.xc6_8_qb)=0 v(x1.xarr.xc6_9_q)={vdd} v(x1.xarr.xc6_9_qb)=0 v(x1.xarr.xc6_10_q)={vdd} v(x1.xarr.xc6_10_qb)=0 v(x1.xarr.xc6_11_q)={vdd} v(x1.xarr.xc6_11_qb)=0 v(x1.xarr.xc6_12_q)={vdd} v(x1.xarr.xc6_12_qb)=0 v(x1.xarr.xc6_13_q)={vdd} v(x1.xarr.xc6_13_qb)=0 v(x1.xarr.xc6_14_q)={vdd} v(x1.xarr.xc6_14_qb)=0 v(x1.xarr.xc6_15_q)={vdd} v(x1.xarr.xc6_15_qb)=0
+.ic v(x1.xarr.xc7_0_q)={vdd} v(x1.xarr.xc7_0_qb)=0 v(x1.xarr.xc7_1_q)={vdd} v(x1.xarr.xc7_1_qb)=0 v(x1.xarr.xc7_2_q)={vdd} v(x1.xarr.xc7_2_qb)=0 v(x1.xarr.xc7_3_q)={vdd} v(x1.xarr.xc7_3_qb)=0 v(x1.xarr.xc7_4_q)={vdd} v(x1.xarr.xc7_4_qb)=0 v(x1.xarr.xc7_5_q)={vdd} v(x1.xarr.xc7_5_qb)=0 v(x1.xarr.xc7_6_q)={vdd} v(x1.xarr.xc7_6_qb)=0 v(x1.xarr.xc7_7_q)={vdd} v(x1.xarr.xc7_7_qb)=0
+.ic v(x1.xarr.xc7_8_q)={vdd} v(x1.xarr.xc7_8_qb)=0 v(x1.xarr.xc7_9_q)={vdd} v(x1.xarr.xc7_9_qb)=0 v(x1.xarr.xc7_10_q)={vdd} v(x1.xarr.xc7_10_qb)=0 v(x1.xarr.xc7_11_q)={vdd} v(x1.xarr.xc7_11_qb)=0 v(x1.xarr.xc7_12_q)={vdd} v(x1.xarr.xc7_12_qb)=0 v(x1.xarr.xc7_13_q)={vdd} v(x1.xarr.xc7_13_qb)=0 v(x1.xarr.xc7_14_q)={vdd} v(x1.xarr.xc7_14_qb)=0 v(x1.xarr.xc7_15_q)={vdd} v(x1.xarr.xc7_15_qb)=0
+.ic v(x1.xarr.xc8_0_q)={vdd} v(x1.xarr.xc8_0_qb)=0 v(x1.xarr.xc8_1_q)={vdd} v(x1.xarr.xc8_1_qb)=0 v(x1.xarr.xc8_2_q)={vdd} v(x1.xarr.xc8_2_qb)=0 v(x1.xarr.xc8_3_q)={vdd} v(x1.xarr.xc8_3_qb)=0 v(x1.xarr.xc8_4_q)={vdd} v(x1.xarr.xc8_4_qb)=0 v(x1.xarr.xc8_5_q)={vdd} v(x1.xarr.xc8_5_qb)=0 v(x1.xarr.xc8_6_q)={vdd} v(x1.xarr.xc8_6_qb)=0 v(x1.xarr.xc8_7_q)={vdd} v(x1.xarr.xc8_7_qb)=0
+.ic v(x1.xarr.xc8_8_q)={vdd} v(x1.xarr.xc8_8_qb)=0 v(x1.xarr.xc8_9_q)={vdd} v(x1.xarr.xc8_9_qb)=0 v(x1.xarr.xc8_10_q)={vdd} v(x1.xarr.xc8_10_qb)=0 v(x1.xarr.xc8_11_q)={vdd} v(x1.xarr.xc8_11_qb)=0 v(x1.xarr.xc8_12_q)={vdd} v(x1.xarr.xc8_12_qb)=0 v(x1.xarr.xc8_13_q)={vdd} v(x1.xarr.xc8_13_qb)=0 v(x1.xarr.xc8_14_q)={vdd} v(x1.xarr.xc8_14_qb)=0 v(x1.xarr.xc8_15_q)={vdd} v(x1.xarr.xc8_15_qb)=0
+.ic v(x1.xarr.xc9_0_q)={vdd} v(x1.xarr.xc9_0_qb)=0 v(x1.xarr.xc9_1_q)={vdd} v(x1.xarr.xc9_1_qb)=0 v(x1.xarr.xc9_2_q)={vdd} v(x1.xarr.xc9_2_qb)=0 v(x1.xarr.xc9_3_q)={vdd} v(x1.xarr.xc9_3_qb)=0 v(x1.xarr.xc9_4_q)={vdd} v(x1.xarr.xc9_4_qb)=0 v(x1.xarr.xc9_5_q)={vdd} v(x1.xarr.xc9_5_qb)=0 v(x1.xarr.xc9_6_q)={vdd} v(x1.xarr.xc9_6_qb)=0 v(x1.xarr.xc9_7_q)={vdd} v(x1.xarr.xc9_7_qb)=0
+.ic v(x1.xarr.xc9_8_q)={vdd} v(x1.xarr.xc9_8_qb)=0 v(x1.xarr.xc9_9_q)={vdd} v(x1.xarr.xc9_9_qb)=0 v(x1.xarr.xc9_10_q)={vdd} v(x1.xarr.xc9_10_qb)=0 v(x1.xarr.xc9_11_q)={vdd} v(x1.xarr.xc9_11_qb)=0 v(x1.xarr.xc9_12_q)={vdd} v(x1.xarr.xc9_12_qb)=0 v(x1.xarr.xc9_13_q)={vdd} v(x1.xarr.xc9_13_qb)=0 v(x1.xarr.xc9_14_q)={vdd} v(x1.xarr.xc9_14_qb)=0 v(x1.xarr.xc9_15_q)={vdd} v(x1.xarr.xc9_15_qb)=0
+.ic v(x1.xarr.xc10_0_q)={vdd} v(x1.xarr.xc10_0_qb)=0 v(x1.xarr.xc10_1_q)={vdd} v(x1.xarr.xc10_1_qb)=0 v(x1.xarr.xc10_2_q)={vdd} v(x1.xarr.xc10_2_qb)=0 v(x1.xarr.xc10_3_q)={vdd} v(x1.xarr.xc10_3_qb)=0 v(x1.xarr.xc10_4_q)={vdd} v(x1.xarr.xc10_4_qb)=0 v(x1.xarr.xc10_5_q)={vdd} v(x1.xarr.xc10_5_qb)=0 v(x1.xarr.xc10_6_q)={vdd} v(x1.xarr.xc10_6_qb)=0 v(x1.xarr.xc10_7_q)={vdd} v(x1.xarr.xc10_7_qb)=0
+.ic v(x1.xarr.xc10_8_q)={vdd} v(x1.xarr.xc10_8_qb)=0 v(x1.xarr.xc10_9_q)={vdd} v(x1.xarr.xc10_9_qb)=0 v(x1.xarr.xc10_10_q)={vdd} v(x1.xarr.xc10_10_qb)=0 v(x1.xarr.xc10_11_q)={vdd} v(x1.xarr.xc10_11_qb)=0 v(x1.xarr.xc10_12_q)={vdd} v(x1.xarr.xc10_12_qb)=0 v(x1.xarr.xc10_13_q)={vdd} v(x1.xarr.xc10_13_qb)=0 v(x1.xarr.xc10_14_q)={vdd} v(x1.xarr.xc10_14_qb)=0 v(x1.xarr.xc10_15_q)={vdd} v(x1.xarr.xc10_15_qb)=0
+.ic v(x1.xarr.xc11_0_q)={vdd} v(x1.xarr.xc11_0_qb)=0 v(x1.xarr.xc11_1_q)={vdd} v(x1.xarr.xc11_1_qb)=0 v(x1.xarr.xc11_2_q)={vdd} v(x1.xarr.xc11_2_qb)=0 v(x1.xarr.xc11_3_q)={vdd} v(x1.xarr.xc11_3_qb)=0 v(x1.xarr.xc11_4_q)={vdd} v(x1.xarr.xc11_4_qb)=0 v(x1.xarr.xc11_5_q)={vdd} v(x1.xarr.xc11_5_qb)=0 v(x1.xarr.xc11_6_q)={vdd} v(x1.xarr.xc11_6_qb)=0 v(x1.xarr.xc11_7_q)={vdd} v(x1.xarr.xc11_7_qb)=0
+.ic v(x1.xarr.xc11_8_q)={vdd} v(x1.xarr.xc11_8_qb)=0 v(x1.xarr.xc11_9_q)={vdd} v(x1.xarr.xc11_9_qb)=0 v(x1.xarr.xc11_10_q)={vdd} v(x1.xarr.xc11_10_qb)=0 v(x1.xarr.xc11_11_q)={vdd} v(x1.xarr.xc11_11_qb)=0 v(x1.xarr.xc11_12_q)={vdd} v(x1.xarr.xc11_12_qb)=0 v(x1.xarr.xc11_13_q)={vdd} v(x1.xarr.xc11_13_qb)=0 v(x1.xarr.xc11_14_q)={vdd} v(x1.xarr.xc11_14_qb)=0 v(x1.xarr.xc11_15_q)={vdd} v(x1.xarr.xc11_15_qb)=0
+.ic v(x1.xarr.xc12_0_q)={vdd} v(x1.xarr.xc12_0_qb)=0 v(x1.xarr.xc12_1_q)={vdd} v(x1.xarr.xc12_1_qb)=0 v(x1.xarr.xc12_2_q)={vdd} v(x1.xarr.xc12_2_qb)=0 v(x1.xarr.xc12_3_q)={vdd} v(x1.xarr.xc12_3_qb)=0 v(x1.xarr.xc12_4_q)={vdd} v(x1.xarr.xc12_4_qb)=0 v(x1.xarr.xc12_5_q)={vdd} v(x1.xarr.xc12_5_qb)=0 v(x1.xarr.xc12_6_q)={vdd} v(x1.xarr.xc12_6_qb)=0 v(x1.xarr.xc12_7_q)={vdd} v(x1.xarr.xc12_7_qb)=0
+.ic v(x1.xarr.xc12_8_q)={vdd} v(x1.xarr.xc12_8_qb)=0 v(x1.xarr.xc12_9_q)={vdd} v(x1.xarr.xc12_9_qb)=0 v(x1.xarr.xc12_10_q)={vdd} v(x1.xarr.xc12_10_qb)=0 v(x1.xarr.xc12_11_q)={vdd} v(x1.xarr.xc12_11_qb)=0 v(x1.xarr.xc12_12_q)={vdd} v(x1.xarr.xc12_12_qb)=0 v(x1.xarr.xc12_13_q)={vdd} v(x1.xarr.xc12_13_qb)=0 v(x1.xarr.xc12_14_q)={vdd} v(x1.xarr.xc12_14_qb)=0 v(x1.xarr.xc12_15_q)={vdd} v(x1.xarr.xc12_15_qb)=0
+.ic v(x1.xarr.xc13_0_q)={vdd} v(x1.xarr.xc13_0_qb)=0 v(x1.xarr.xc13_1_q)={vdd} v(x1.xarr.xc13_1_qb)=0 v(x1.xarr.xc13_2_q)={vdd} v(x1.xarr.xc13_2_qb)=0 v(x1.xarr.xc13_3_q)={vdd} v(x1.xarr.xc13_3_qb)=0 v(x1.xarr.xc13_4_q)={vdd} v(x1.xarr.xc13_4_qb)=0 v(x1.xarr.xc13_5_q)={vdd} v(x1.xarr.xc13_5_qb)=0 v(x1.xarr.xc13_6_q)={vdd} v(x1.xarr.xc13_6_qb)=0 v(x1.xarr.xc13_7_q)={vdd} v(x1.xarr.xc13_7_qb)=0
+.ic v(x1.xarr.xc13_8_q)={vdd} v(x1.xarr.xc13_8_qb)=0 v(x1.xarr.xc13_9_q)={vdd} v(x1.xarr.xc13_9_qb)=0 v(x1.xarr.xc13_10_q)={vdd} v(x1.xarr.xc13_10_qb)=0 v(x1.xarr.xc13_11_q)={vdd} v(x1.xarr.xc13_11_qb)=0 v(x1.xarr.xc13_12_q)={vdd} v(x1.xarr.xc13_12_qb)=0 v(x1.xarr.xc13_13_q)={vdd} v(x1.xarr.xc13_13_qb)=0 v(x1.xarr.xc13_14_q)={vdd} v(x1.xarr.xc13_14_qb)=0 v(x1.xarr.xc13_15_q)={vdd} v(x1.xarr.xc13_15_qb)=0
+.ic v(x1.xarr.xc14_0_q)={vdd} v(x1.xarr.xc14_0_qb)=0 v(x1.xarr.xc14_1_q)={vdd} v(x1.xarr.xc14_1_qb)=0 v(x1.xarr.xc14_2_q)={vdd} v(x1.xarr.xc14_2_qb)=0 v(x1.xarr.xc14_3_q)={vdd} v(x1.xarr.xc14_3_qb)=0 v(x1.xarr.xc14_4_q)={vdd} v(x1.xarr.xc14_4_qb)=0 v(x1.xarr.xc14_5_q)={vdd} v(x1.xarr.xc14_5_qb)=0 v(x1.xarr.xc14_6_q)={vdd} v(x1.xarr.xc14_6_qb)=0 v(x1.xarr.xc14_7_q)={vdd} v(x1.xarr.xc14_7_qb)=0
+.ic v(x1.xarr.xc14_8_q)={vdd} v(x1.xarr.xc14_8_qb)=0 v(x1.xarr.xc14_9_q)={vdd} v(x1.xarr.xc14_9_qb)=0 v(x1.xarr.xc14_10_q)={vdd} v(x1.xarr.xc14_10_qb)=0 v(x1.xarr.xc14_11_q)={vdd} v(x1.xarr.xc14_11_qb)=0 v(x1.xarr.xc14_12_q)={vdd} v(x1.xarr.xc14_12_qb)=0 v(x1.xarr.xc14_13_q)={vdd} v(x1.xarr.xc14_13_qb)=0 v(x1.xarr.xc14_14_q)={vdd} v(x1.xarr.xc14_14_qb)=0 v(x1.xarr.xc14_15_q)={vdd} v(x1.xarr.xc14_15_qb)=0
+.ic v(x1.xarr.xc15_0_q)={vdd} v(x1.xarr.xc15_0_qb)=0 v(x1.xarr.xc15_1_q)={vdd} v(x1.xarr.xc15_1_qb)=0 v(x1.xarr.xc15_2_q)={vdd} v(x1.xarr.xc15_2_qb)=0 v(x1.xarr.xc15_3_q)={vdd} v(x1.xarr.xc15_3_qb)=0 v(x1.xarr.xc15_4_q)={vdd} v(x1.xarr.xc15_4_qb)=0 v(x1.xarr.xc15_5_q)={vdd} v(x1.xarr.xc15_5_qb)=0 v(x1.xarr.xc15_6_q)={vdd} v(x1.xarr.xc15_6_qb)=0 v(x1.xarr.xc15_7_q)={vdd} v(x1.xarr.xc15_7_qb)=0
+.ic v(x1.xarr.xc15_8_q)={vdd} v(x1.xarr.xc15_8_qb)=0 v(x1.xarr.xc15_9_q)={vdd} v(x1.xarr.xc15_9_qb)=0 v(x1.xarr.xc15_10_q)={vdd} v(x1.xarr.xc15_10_qb)=0 v(x1.xarr.xc15_11_q)={vdd} v(x1.xarr.xc15_11_qb)=0 v(x1.xarr.xc15_12_q)={vdd} v(x1.xarr.xc15_12_qb)=0 v(x1.xarr.xc15_13_q)={vdd} v(x1.xarr.xc15_13_qb)=0 v(x1.xarr.xc15_14_q)={vdd} v(x1.xarr.xc15_14_qb)=0 v(x1.xarr.xc15_15_q)={vdd} v(x1.xarr.xc15_15_qb)=0
 
 .tran 1n 600n
 

@@ -61,47 +61,51 @@ beside another; word lines are metal1.
 
 ## Results
 
-The last CI run (`.ci/run` on a clean clone of commit 31e047e, 2026-12-24, 8 cores) ended
-**SIGNOFF FAIL** for `signoff/sram.toml`: rows missed that were not yet on the pending list
-(they are now, with their figures; doc/failures.md 28). `signoff/array.toml` ended SIGNOFF
-PASS. The sign-off's spec check took 2549 s; per-bench times were not printed (the times
-script stopped on the screen bench, since mended). Read afterwards from that run's folders
-by `analysis/bench_times.py`, the benches add up to 261.8 core-minutes (array 26 to 28
-minutes a corner, screen 24.4, retention 11.6), against the 150 of the budget (pending
-`ci_time`). Figures of that run, worst
-over the corners named; "extracted" where the bench simulates the drawn array as
-extracted, "schematic" where it holds no array:
+The last CI run (`.ci/run` on a clean clone of commit f041d90, 2026-12-24, 8 cores, 47
+minutes) ended **SIGNOFF OPEN** for `signoff/sram.toml` (every row met or on
+`signoff/pending` with its figure) and **SIGNOFF PASS** for `signoff/array.toml`; its exit
+status was 0. Its benches add up to 314.7 core-minutes (array 184.3, 34.5 to 40.7 minutes a
+corner; screen 28.7; read 25.4; wm 18.0), against the 150 of the budget (pending
+`ci_time`). Figures of that run, worst over the corners named; "extracted" where the bench
+simulates the drawn array as extracted, "schematic" where it holds no array:
 
 | row (limit) | figure | corners | source | state |
 |---|---|---|---|---|
-| checkerboard errors (0) | 16, 24, 16, 0, 0 | tt, ss_cold, ff_hot, sf_cold, fs_cold | extracted | missed |
+| checkerboard errors (0) | 0 | all five | extracted | met |
 | checkerboard bits (512) | 512 | all five | extracted | met |
-| read access, ns (12) | 10.50 worst | ss_cold (2.87 to 10.50) | extracted | met |
-| array bench worst clock-to-Q, ns | 11.06 | ss_cold | extracted | printed |
-| write margin, mean - 3 sigma, mV (100) | 109.8 worst | ss_cold (sf 127.2, fs 111.5) | schematic cell | met |
-| shortest WWL pulse, ns (18, cold corners) | 18.78 | sf_cold (to 29.6 at ss_cold) | extracted | met |
-| excursion, % of VDD (25), 37 ns write | 21.3 | fs_cold (10.3 to 21.3) | extracted | met |
+| read access, ns (12) | 10.50 worst | ss_cold | extracted | met |
+| array bench worst clock-to-Q, ns | 10.59 | ss_cold | extracted | printed |
+| write margin, mean - 3 sigma, mV (100) | 109.8 worst | ss_cold | schematic cell | met |
+| shortest WWL pulse, ns (18, cold corners) | 20.90 | fs_cold (23.5 sf_cold, 34.2 ss_cold) | extracted | met |
+| excursion, % of VDD (25), 37 ns write | 18.2 | fs_cold | extracted | met |
 | array hold leakage, uA (1.5) | 0.802 | ff_hot | extracted | met |
 | hold leakage at tt, stretch (0.15 uA) | 0.0094 | tt | extracted | met |
-| active power, uW (40) | 61.4 | tt | extracted | missed |
+| active power, uW (40) | 53.0 | tt | extracted | missed |
 | screen-mode margin drop, mV (80) | 99.4 | tt | schematic cell, macro pulses | met |
-| screen checkerboard errors (0) | 8 | tt | extracted | missed |
+| screen checkerboard errors (0) | 0 | tt | extracted | met |
 | ramp: word lines, V (0.1) | 0.170 | ss_cold (0.129 tt, ff_hot) | extracted | missed |
 | ramp: rail current, uA (10) | 0.47 | ff_hot | extracted | met |
 | ramp: forward bias, V (0.3) | 0.307 | ss_cold | extracted | missed |
 | modes: read errors, watchdog pulses (0) | 0, 0 | all five | extracted | met |
-| end-of-write gap, ns (0.2) | 1.92 | ff_hot | extracted | met |
-| G1 lead, both modes, ns (0.2) | 1.17 | ff_hot | extracted | met |
-| rail settled after screen entry/exit, mV (20) | 2.9 | ff_hot | extracted | met |
-| watchdog node peak, % of VDD (35) | 2.4 | ff_hot | extracted | met |
+| end-of-write gap, ns (0.2) | 2.20 | worst corner | extracted | met |
+| G1 lead, both modes, ns (0.2) | 1.17 | worst corner | extracted | met |
+| rail settled after screen entry/exit, mV (20) | 4.7 | worst corner | extracted | met |
+| watchdog node peak, % of VDD (35) | 2.6 | worst corner | extracted | met |
 | strobe margin, mismatch, mean - 3 sigma, ns (0) | 0.371 | fs_cold | schematic | met |
 | read bench: errors, glitches, keeper trips, watchdog (0) | 0 | all five | extracted | met |
-| strobe margin, ns (0.2) | 0.48 | ff_hot | extracted | met |
-| PCHB before RWL, ns (0.05) | 0.45 | ff_hot | extracted | met |
-| G1 lead / lag, ns (0.05) | 1.15 / 1.98 | ff_hot | extracted | met |
+| strobe margin, ns (0.2) | 0.48 | worst corner | extracted | met |
+| PCHB before RWL, ns (0.05) | 0.44 | worst corner | extracted | met |
+| G1 lead / lag, ns (0.05) | 1.17 / 2.23 | worst corner | extracted | met |
 | power bench read errors (0) | 0 | tt | extracted | met |
-| retention at 0.7 V, stretch (0 errors) | 8 | tt | extracted | missed |
-| standby, stretch (1.5 uA) | not measured | | extracted | pending |
+| retention at 0.7 V, stretch (0 errors) | 0 | tt | extracted | met |
+| standby, stretch (1.5 uA) | not measured in that run | | extracted | see below |
+
+The standby bench's `.ic` lines named the storage nodes of the schematic array inside the
+macro, which the extracted array does not have, so that run measured nothing (ngspice
+stopped on an `.ic` syntax error at every corner). The lines now name the extracted nodes;
+`signoff sim signoff/sram.toml standby` after that change gave 1.28 uA at tt and 19.35 uA
+at ff_hot, where the stretch row is missed (the lvt logic's idle leakage, item 7 of the
+issue, not yet worked on); the other corners await the next CI run.
 
 ## Set-up and use
 

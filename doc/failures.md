@@ -299,21 +299,43 @@ written again.
   found by `signoff run signoff/array.toml` (Magic and KLayout DRC, Netgen LVS) and fixed
   in `layout/draw_array.py`.
 
-### 28. The whole CI run of 31e047e: errors the corner runs before it had not shown (open)
+### 28. The whole CI run of 31e047e: errors that the corner runs before it had not shown
 - Symptom: `.ci/run` on a clean clone: checkerboard 16 errors at tt, 24 at ss_cold and 16
   at ff_hot (single words read 0x00 where 0xFF was written); a 0.26 ns WWL runt at ff_hot;
-  screen checkerboard 8 errors; active power 61.4 uW at tt; ramp word lines 0.170 V and
-  well bias 0.307 V at ss_cold; the standby and the planted disturb fault's runs stopped on
-  `.ic` lines for the extracted array.
-- Cause: not yet found. The runs before (same design with a 21 um timer capacitor, 25 ns
-  fast write cycle and a 20 ns start) gave 0 errors at ss_cold, sf_cold and fs_cold; the
-  tt run of that design lost one write to a set-up of about 3 ns after a write (word 2).
-- Lead: at tt the failing word is written right after a write of the other word of the same
-  row (word 13, 0xFF, A0 = 1, after word 12, 0x00, A0 = 0: WWL6 rose for both, 555.7 to
-  568.7 ns and 585.5 to 599.2 ns, yet word 13 read 0x00 at 610 ns); the tt run before failed
-  the same way (word 2 after word 3). The address and data latches open only when the first
-  write ends, about 8 ns before the next clock at the 30 ns write cycle, so A0's path into
-  the column control (G1, WEN) or the data path into the WBL drivers may not settle in time;
-  the read path's A0 was buffered in this commit, the column control's was not.
-- Fix: open (signoff/pending).
-- Run: `.ci/run` on a clean clone of 31e047e, 2026-12-24; its `spec/array/tt` folder.
+  screen checkerboard 8 errors. The CI run of 5141213 (same circuit) gave the same counts.
+- Cause: the simulation, not the circuit. Runs of the CI decks outside CI (copies of the run
+  folders, only the saved vectors and stop time changed) lost other words each time: with
+  device bypass and the 4 ns step cap, word 9 at tt and word 0 at ss_cold, and word 13 at
+  tt was written; with bypass off, 0 errors at tt, but at ss_cold the A0 latch flipped from 1
+  to 0 inside one 3.5 ns step near the end of a write (2030.1 to 2033.6 ns), with CLK low
+  and ACT0 high so that its latch enable was off, and the write went to the other word.
+- Fix: the checkerboard decks (array, screen, retention) run with `.option bypass=0` and a
+  0.5 ns step cap (analysis/checkerboard.py). Their result is the CI run of the commit that
+  brought this fix (README table).
+- Run: copies of the CI folders `spec/array/tt` and `spec/array/ss_cold`, run by ngspice with
+  bypass 1 and 0, 2026-12-24.
+
+### 29. Write power: unselected write bitlines fought the half-selected cells
+- Symptom: active power 61.4 uW at tt against 40 (CI of 31e047e); a write took 10.6 pJ from
+  VDD, a read 1.7 pJ.
+- Cause: the WBL drivers held every unselected column's WBL at VDD during a write. In the
+  selected row each half-selected cell that holds 0 pulled its WBL through MNA and its
+  footer-on pull-down for the whole pulse: WBL sat at 0.5 V (tt) and 0.72 V (ss_cold) and a
+  DC current flowed in up to eight columns.
+- Fix: sram_wbldrv holds WBL at VDD only while no write runs (a pfet on GEN); during a write
+  only the selected columns are driven (a pull-up stack gated by G1 and the data, the
+  pull-down as before) and the others float at VDD, so a half-selected cell only shares its
+  charge with the line. Active power 53.0 uW (write 8.9 pJ) and the disturb row 18.2% at
+  fs_cold (21.3% before). The row is still missed (signoff/pending).
+- Run: `signoff sim signoff/sram.toml power --corner tt`, `signoff sim signoff/sram.toml
+  disturb --corner fs_cold`.
+
+### 30. The standby bench measured nothing on the extracted array
+- Symptom: the stretch row standby_current was not measured in the CI runs of 31e047e,
+  5141213 and f041d90: ngspice stopped on an `.ic` syntax error at every corner.
+- Cause: its `.ic` lines named the schematic array's nodes inside the macro
+  (`x1.xarr.xc0_0.q`); the extracted array, flat, has `x1.xarr.xc0_0_q`.
+- Fix: the lines (and their generator in the deck's comment) name the extracted nodes.
+- Run: `signoff sim signoff/sram.toml standby --corner tt` and `--corner ff_hot` gave 1.28 and
+  19.35 uA after the fix (the stretch row's 1.5 uA is missed at ff_hot).
+
