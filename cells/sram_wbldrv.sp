@@ -50,7 +50,8 @@ Xd15 WEN15 G1_15 DB7 GEN WBL15 VDD VSS wbl_drv
 * 15 fF of wire) low and sink the write-0 current through MNA against the weak MPL.
 * Pull-up while writing a 1: PS (gate G1, on when selected) in series with PD (gate DB):
 * 2.0 um each, so the stack is as strong as the single 1.0 um pfet it replaced. Hold:
-* PH (gate GEN) keeps WBL at VDD between writes; 1.0 um, as before.
+* PH (gate GEN) keeps WBL at VDD between writes; 1.0 um, the size of the NAND pull-up it
+* replaces, which restored WBL after every write-0 in the array bench at all five corners.
 .subckt wbl_drv WEN G1 B GEN Y VDD VSS
 XPH Y GEN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPS P1 G1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

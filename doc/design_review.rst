@@ -93,7 +93,7 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - Second review, case 1: the input latches reopen when CLK falls before the access ends.
      - high
      - Latches open only while CLK = 0 and no access runs; LE from ACT0 (V5).
-     - Array bench with a 1.5 ns clock-high time and A, D, WE changing 1 ns after the fall; state: the README's table of the last CI run (0 errors at all five corners since the decks run without device bypass; doc/failures.md 28).
+     - Array bench with a 1.5 ns clock-high time and A, D, WE changing 1 ns after the fall; state: the README's table of the last CI run (0 errors at all five corners since the decks run without device bypass and with a 0.5 ns step cap; doc/failures.md 28).
    * - S2
      - Second review, case 2: no strobe margin for a cell slower than the replica.
      - high
@@ -133,7 +133,7 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - Input latches can reopen before ACT rises.
      - high
      - LE from ACT0, before ACT's buffer; minimum CLK high 1.5 ns stated in the README.
-     - Array bench at a 1.5 ns clock-high time, five corners; state: the README's table of the last CI run (0 errors at all five corners since the decks run without device bypass; doc/failures.md 28).
+     - Array bench at a 1.5 ns clock-high time, five corners; state: the README's table of the last CI run (0 errors at all five corners since the decks run without device bypass and with a 0.5 ns step cap; doc/failures.md 28).
    * - V6
      - Protective figures judged by nothing.
      - medium

@@ -87,15 +87,15 @@ simulates the drawn array as extracted, "schematic" where it holds no array:
 | ramp: rail current, uA (10) | 0.47 | ff_hot | extracted | met |
 | ramp: forward bias, V (0.3) | 0.307 | ss_cold | extracted | missed |
 | modes: read errors, watchdog pulses (0) | 0, 0 | all five | extracted | met |
-| end-of-write gap, ns (0.2) | 2.20 | worst corner | extracted | met |
-| G1 lead, both modes, ns (0.2) | 1.17 | worst corner | extracted | met |
-| rail settled after screen entry/exit, mV (20) | 4.7 | worst corner | extracted | met |
-| watchdog node peak, % of VDD (35) | 2.6 | worst corner | extracted | met |
+| end-of-write gap, ns (0.2) | 2.20 | ff_hot | extracted | met |
+| G1 lead, both modes, ns (0.2) | 1.17 | ff_hot | extracted | met |
+| rail settled after screen entry/exit, mV (20) | 4.7 | ff_hot | extracted | met |
+| watchdog node peak, % of VDD (35) | 2.6 | ff_hot | extracted | met |
 | strobe margin, mismatch, mean - 3 sigma, ns (0) | 0.371 | fs_cold | schematic | met |
 | read bench: errors, glitches, keeper trips, watchdog (0) | 0 | all five | extracted | met |
-| strobe margin, ns (0.2) | 0.48 | worst corner | extracted | met |
-| PCHB before RWL, ns (0.05) | 0.44 | worst corner | extracted | met |
-| G1 lead / lag, ns (0.05) | 1.17 / 2.23 | worst corner | extracted | met |
+| strobe margin, ns (0.2) | 0.48 | ff_hot | extracted | met |
+| PCHB before RWL, ns (0.05) | 0.44 | ff_hot | extracted | met |
+| G1 lead / lag, ns (0.05) | 1.17 / 2.23 | ff_hot | extracted | met |
 | power bench read errors (0) | 0 | tt | extracted | met |
 | retention at 0.7 V, stretch (0 errors) | 0 | tt | extracted | met |
 | standby, stretch (1.5 uA) | not measured in that run | | extracted | see below |
