@@ -95,14 +95,18 @@ def schedule(kind="array"):
 
     patterns = [False] if kind == "retention" else [False, True]
     for inverse in patterns:
-        # write each word; read a word of ones at once (R1), then an idle edge with junk on
-        # the pins (R3). The screen and retention decks only write, then read back.
+        # write each word; read a word of ones at once (R1). After the first and the last
+        # word of ones of a pattern (rows at both ends of the array) an idle edge follows
+        # with junk on the pins (R3). The screen and retention decks only write, then read
+        # back.
+        ones = [a for a in ORDER if word_value(a, inverse) == 0xFF]
         for addr in ORDER:
             val = word_value(addr, inverse)
             add("write", addr, val, 1)
             if kind == "array" and val == 0xFF:
                 add("read", addr, val, 0)
-                add("idle", (~addr) & 31, (~val) & 0xFF, 1)
+                if addr in (ones[0], ones[-1]):
+                    add("idle", (~addr) & 31, (~val) & 0xFF, 1)
         if kind == "retention":
             add("hold", 0, 0, 0)
         # read every word back

@@ -13,10 +13,15 @@ import argparse
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import checkerboard  # noqa: E402  (the deck's schedule, for its stop time)
 
 CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot", "sf": "sf_cold", "fs": "fs_cold"}
 VDD_MIN, VDD_MAX = 0.9, 1.1
+REFERENCE = re.compile(rb"Reference value\s*:\s*([0-9.eE+-]+)")
 LINE = re.compile(r"^\s*(errors|bits_checked|access_ns|wdog_pulses)\s*=\s*(\S+)\s*$")
 
 
@@ -32,6 +37,30 @@ def check_args(process, vdd):
         raise ValueError(f"VDD {v} V is outside the specification: allowed are "
                          f"{VDD_MIN} to {VDD_MAX} V")
     return CORNERS[process], v
+
+
+def simulated_ns(log):
+    """The last time point that ngspice reported in its log (its 'Reference value'), in ns,
+    or None before the first."""
+    try:
+        with open(log, "rb") as f:
+            f.seek(0, 2)
+            f.seek(max(0, f.tell() - 4096))
+            hits = REFERENCE.findall(f.read())
+    except OSError:
+        return None
+    return float(hits[-1]) * 1e9 if hits else None
+
+
+def report_progress(out, stop_ns, stop, every=30.0):
+    """Print the simulated time of the run every `every` seconds until `stop` is set."""
+    last = None
+    while not stop.wait(every):
+        logs = list(out.glob("spec/array/*/run.log"))
+        now = simulated_ns(logs[0]) if logs else None
+        if now is not None and now != last:
+            print(f"make array: {now:.0f} of {stop_ns:.0f} ns simulated", flush=True)
+            last = now
 
 
 def main(argv):
@@ -51,7 +80,15 @@ def main(argv):
     cmd = ["signoff", "sim", "signoff/sram.toml", "array", "--corner", corner,
            "--at", f"vdd={vdd:g}", "--out", str(out)]
     print(" ".join(cmd), flush=True)
-    r = subprocess.run(cmd, capture_output=True, text=True)
+    _, t_end = checkerboard.schedule("array")
+    stop_ns = t_end.seconds(checkerboard.cycle_lengths(vdd)) * 1e9
+    stop = threading.Event()
+    watcher = threading.Thread(target=report_progress, args=(out, stop_ns, stop), daemon=True)
+    watcher.start()
+    try:
+        r = subprocess.run(cmd, capture_output=True, text=True)
+    finally:
+        stop.set()
     figs = {}
     logs = list(out.glob("spec/array/*/post.log")) + list(out.glob("spec/array/*/*/post.log"))
     for log in logs:

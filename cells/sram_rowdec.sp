@@ -175,6 +175,30 @@ XR14 SELB14 RENI RENB CLAMP CLAMPV RWL14 VDD VWL VSS rd_line wpd=3 wnd=1
 XR15 SELB15 RENI RENB CLAMP CLAMPV RWL15 VDD VWL VSS rd_line wpd=3 wnd=1
 * replica read line: SELB tied low (always selected), otherwise identical to XR0..XR15
 XRR VSS RENI RENB CLAMP CLAMPV RWLR VDD VWL VSS rd_line wpd=3 wnd=1
+* Native clamps on the read word lines (R7), gate at VSS, on before any supply is: while VDD
+* ramps first, the bitlines follow it and couple the floating read lines up through their 16
+* read stacks (0.170 V at ss_cold with the lvt clamps of rd_line alone). 2/0.7: the lines stay
+* near 0.02 V at ss_cold, and a selected line loses 0.9 (ss_cold) to 8.6 uA (ff_hot) to it,
+* against 25 to 40 uA for a 0.5 um native. Not on the write lines: their level sets WM1, and
+* the native's spread under mismatch took 14 mV off its mean - 3 sigma at ss_cold
+* (doc/failures.md 24, attempt 3).
+XNR0 RWL0 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR1 RWL1 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR2 RWL2 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR3 RWL3 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR4 RWL4 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR5 RWL5 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR6 RWL6 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR7 RWL7 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR8 RWL8 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR9 RWL9 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR10 RWL10 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR11 RWL11 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR12 RWL12 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR13 RWL13 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR14 RWL14 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR15 RWL15 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRR RWLR VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XW0 SELB0 WENI WENB CLAMP CLAMPV WWL0 VDD VWL VSS rd_line wpd=6 wnd=2
 XW1 SELB1 WENI WENB CLAMP CLAMPV WWL1 VDD VWL VSS rd_line wpd=6 wnd=2
 XW2 SELB2 WENI WENB CLAMP CLAMPV WWL2 VDD VWL VSS rd_line wpd=6 wnd=2
@@ -210,8 +234,12 @@ CQ3 Q3 VSS {cdec}
 
 * --- well and supply of the VDDS header's control (R9) ---
 * VWELL, the higher of VDDB and VDDS, carries only wells, so the cross-coupled pair sets it.
-XMW1 VWELL VDDS VDDB VWELL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW2 VWELL VDDB VDDS VWELL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Both lvt and 12 um wide: while the first of the two rails ramps, its switch is below
+* threshold and the well charges partly through the rail's p+ junction; at 4 um lvt and
+* 1 um standard that junction reached 0.305 V of forward bias at ss_cold (ramp bench, R9),
+* at 12 um 0.256 V. Off, each leaks only across the 0.1 V between the two rails.
+XMW1 VWELL VDDS VDDB VWELL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMW2 VWELL VDDB VDDS VWELL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * VSUP feeds the clamp and the GS driver: VDDB through MW3 once VDDB is up (GW low), else VDDS
 * through MW4, so the VDDS header stays off and the clamp works before VDDB arrives. VSUP can
 * sit up to a threshold below VDDS while VDDB passes it; that only leaves the header's gate a

@@ -5,22 +5,26 @@
 * for (R4): RDONE (replica read column tripped), WDONE (replica write cell flipped), G1LOW
 * (replica G1 sensed low), RLOFF and WLOFF (replica word lines sensed low).
 * ---- dummy row: a row's load on both replica word lines ----
-Xdr0 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr1 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr2 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr3 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr4 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr5 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr6 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr7 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr8 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr9 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr10 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr11 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr12 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr13 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr14 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
-Xdr15 WWLR RWLR VDD VDD RDUM VDD VSS sram_bitcell
+* Footers off (G1 = VSS), WBL at VDD: a dummy cell that powers up holding 0 is written to 1
+* by the first write pulse and then draws nothing. With the footers on (G1 = VDD) such a
+* cell held WBL and Q through MNA and MNL for every write pulse: about 25 uA a cell, 6.9 pJ
+* a write at tt from the sixteen cells when they came up holding 0 (doc/failures.md 33).
+Xdr0 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr1 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr2 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr3 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr4 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr5 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr6 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr7 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr8 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr9 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr10 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr11 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr12 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr13 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr14 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
+Xdr15 WWLR RWLR VSS VDD RDUM VDD VSS sram_bitcell
 * ---- replica read column ----
 * the replica stack: MRA and MRB as in the cell, MRB's gate at VDD (a stored 0)
 XRA RBLR RWLR RX VSS sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68

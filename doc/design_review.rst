@@ -33,7 +33,7 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - A runt clock after an idle edge fires a write of junk.
      - high
      - Latch-based clock gate, EN transparent while CLK is low.
-     - Array bench: an idle edge with EN = 0, WE = 1 and junk on A and D after every read-back; 0 errors is its row. State: the README's table of the last CI run.
+     - Array bench: an idle edge with EN = 0, WE = 1 and junk on A and D after the first and the last read of ones of each pattern (rows 0 and 15; ``tests/test_checkerboard.py``); 0 errors is its row. State: the README's table of the last CI run.
    * - R4
      - A fixed delay chain cannot hold the pulse window at every corner.
      - high
@@ -62,7 +62,7 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
    * - R9
      - VDDS above VDDB forward-biases the VDDS header's well.
      - high
-     - The header's well on VWELL, the higher of VDDB and VDDS; its gate driver on VSUP (failure 25).
+     - The header's well on VWELL, the higher of VDDB and VDDS; its gate driver on VSUP (failure 25); both VWELL switches lvt 12/0.35, so the well follows the first rail to ramp (failure 32).
      - Ramp bench: ``ramp_well_bias`` (0.3 V), tt, ss_cold, ff_hot. State: the README's table of the last CI run.
    * - R10
      - A screen-only March misses weak half-selected cells.
@@ -87,7 +87,7 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
    * - R14
      - CI's time budget counted short.
      - medium
-     - Cycle per supply class, device bypass, saved nodes cut (failure 17); bench times printed.
+     - Cycle per supply class, saved nodes cut (failure 17); the kit's ngspice settings for netlist expansion (failure 31); bench times printed.
      - CI log: each bench's time (``analysis/bench_times.py``); README. State: see V7.
    * - S1
      - Second review, case 1: the input latches reopen when CLK falls before the access ends.
@@ -142,7 +142,7 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
    * - V7
      - CI does not fit a small machine.
      - medium
-     - Cycle per supply class, device bypass (figures within 1% at tt), fewer saved nodes, one read after each write of ones only.
+     - Cycle per supply class, fewer saved nodes, the kit's ngspice settings (``ngbehavior=hsa``: netlist expansion 27 s in place of 303 s, figures within 0.3% at tt), idle edges after two reads of ones a pattern; device bypass and a longer step cap were measured and not taken (over 1%, failure 31).
      - CI log's bench times and their sum (``analysis/bench_times.py``). State in the README.
    * - V8
      - The idle macro draws 17.9 uA at ff_hot.

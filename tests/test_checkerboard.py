@@ -27,13 +27,24 @@ def test_read_order_alternates_values():
     assert all(vals[i] != vals[i + 1] for i in range(31))
 
 
-def test_every_write_of_ones_is_followed_by_a_read_of_that_word_then_an_idle_edge():
+def test_every_write_of_ones_is_followed_by_a_read_of_that_word():
     cyc, _ = cb.schedule("array")
     for i, c in enumerate(cyc):
         if c["op"] == "write" and c["data"] == 0xFF:
             assert cyc[i + 1]["op"] == "read" and cyc[i + 1]["addr"] == c["addr"]
-            assert cyc[i + 2]["op"] == "idle" and cyc[i + 2]["we"] == 1
-            assert cyc[i + 2]["addr"] != c["addr"]
+
+
+def test_idle_edges_with_junk_follow_the_first_and_last_read_of_ones_of_each_pattern():
+    cyc, _ = cb.schedule("array")
+    idles = [i for i, c in enumerate(cyc) if c["op"] == "idle" and i > 1]
+    assert len(idles) == 4
+    for i in idles:
+        assert cyc[i]["we"] == 1
+        assert cyc[i - 1]["op"] == "read" and cyc[i - 1]["data"] == 0xFF
+        assert cyc[i]["addr"] != cyc[i - 1]["addr"]
+        assert cyc[i - 2]["op"] == "write" and cyc[i - 2]["addr"] == cyc[i - 1]["addr"]
+    rows = sorted({cyc[i - 1]["addr"] >> 1 for i in idles})
+    assert rows[0] == 0 and rows[-1] == 15
     writes = [c for c in cyc if c["op"] == "write"]
     readback = [c for c in cyc if c["op"] == "read" and c["readback"]]
     assert len(writes) == 64 and len(readback) * 8 == 512

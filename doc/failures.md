@@ -264,10 +264,25 @@ written again.
   couples in as much as it removes); (2) a native nfet clamp (nfet_03v3_nvt, on at 0 V):
   0.7 mV, but it conducts 25 to 40 uA from the selected word line in every access, so it
   was not taken.
-- State: pending (ramp_word_lines); the earlier rise of 0.12 V while VDDB ramps under a
-  present VDD (failure 13) is gone with the CLAMPV detector.
+- Attempt 3: a native clamp at a longer channel. The native's current at Vgs = 0 falls
+  steeply with length in the kit's bins: 2/0.5 conducts 47 uA at tt and 73 uA at ff_hot
+  with 1.4 V across it, 2/0.7 3.2 and 8.6 uA (0.14 uA at 0.1 V, ss_cold), 0.42/0.9 0.15 uA
+  (1.9 nA at 0.05 V, ss_cold). In the ramp deck at ss_cold: 0.42/0.9, 0.162 V (too weak
+  at the cold corner); 2/0.5, 4.5 mV; 2/0.7, 19 mV. At 2/0.7 on every line the wm bench's
+  write margin at ss_cold fell from 109.8 to 96.0 mV (mean - 3 sigma; sigma 12.2 mV against
+  9.9): the native's mismatch spreads the write word line's level. Taken at 2/0.7, gate at
+  VSS, on the read word lines only (XNR in sram_rowdec), where the ramp's peak was: the
+  peak moves to the write lines, 0.102 V at ss_cold, 0.088 V at tt, 0.076 V at ff_hot
+  (ramp bench). Still over 0.1 V at ss_cold after three attempts: pending with 0.102 V. A
+  weaker native on the write lines, with the wm bench's line given the same device, is
+  the next candidate.
+- State: see the README's table of the last CI run; the earlier rise of 0.12 V while VDDB
+  ramps under a present VDD (failure 13) is gone with the CLAMPV detector.
 - Run: `signoff sim signoff/sram.toml ramp --corner tt`; scratch decks `ramp0.sp`,
   `ramp0b.sp` (bitlines at 0 V), `rampop.sp` (operating point at VDD = 0.5 V).
+  Attempt 3: copies of the ramp deck at ss_cold with each clamp; one-device decks of the
+  native at ff_hot, tt and ss_cold; `signoff sim signoff/sram.toml ramp` at tt, ss_cold and
+  ff_hot and `signoff sim signoff/sram.toml wm --corner ss_cold` with each placement.
 
 ### 25. 8 mA from VDDS into VDDB while VDDS is up before VDDB (R7, R9)
 - Symptom: ramp bench, orders with VDDS before VDDB: 8 mA from VDDS into VDDB and a forward
@@ -339,3 +354,72 @@ written again.
 - Run: `signoff sim signoff/sram.toml standby --corner tt` and `--corner ff_hot` gave 1.28 and
   19.35 uA after the fix (the stretch row's 1.5 uA is missed at ff_hot).
 
+
+### 31. CI over its time: 315 core-minutes against 150 (V7, R14)
+- Symptom: the CI run of f041d90 took 47 minutes on 8 cores; its benches added up to 314.7
+  core-minutes (array 184.3, screen 28.7, read 25.4, wm 18.0), against 30 minutes and 150.
+- Cause, measured with ngspice's `rusage` on copies of the CI decks: every deck that holds
+  the macro spent 5 to 6 minutes expanding its netlist before the first time point (the
+  read deck at tt: 303 s of 480 s; the array deck: 359 s of its set-up), because the kit's
+  continuous models define each transistor's binned models inside its subcircuit and
+  ngspice copies them for every instance (2048 transistors of the array alone: 88 s). The
+  rest is the transient itself: about 4.8 Newton iterations a time point over 21134
+  equations.
+- Attempts, each measured against the default at tt on the same deck and taken only where
+  every figure stayed within 1%:
+  1. device bypass (`.option bypass=1`) on the array deck: 14% faster; access time 4.662
+     against 4.496 ns (3.7%): not taken.
+  2. a 1 ns step cap in place of 0.5 ns on the array deck: 4% faster; shortest WWL pulse
+     12.735 against 12.992 ns (2.0%): not taken. Both together: 18% faster, 12.581 ns
+     (3.2%): not taken. A 0.5 ns step cap in place of 0.2 ns on the read deck: 20% faster;
+     read access 4.595 against 4.471 ns (2.8%): not taken. Gear integration on the array
+     deck: 58% slower: not taken.
+  3. the kit's own ngspice settings (`set ngbehavior=hsa`, `set ng_nomodcheck`, as in its
+     combined spinit), through `[spice] init`: expansion 27 s in place of 303 s on the read
+     deck (220 s in all against 480 s). Figures: read bench at tt, every row within 0.1%
+     (read access 4.4707 against 4.4708 ns); modes bench at tt, every row equal; array deck
+     at tt, 0 errors over 512 bits, access 4.496 ns (equal), shortest WWL pulse 13.027
+     against 12.992 ns (0.3%). Taken.
+  4. `reltol=2e-3` in place of 1e-3 on the array deck: 29% faster (1925 s against 2694 s
+     at tt); 0 errors over 512 bits at tt and at ss_cold, but access 4.931 against 4.496 ns
+     at tt (9.7%): not taken. Absolute tolerances 100 times looser (abstol 1e-10, vntol
+     1e-5): the same number of iterations: not taken.
+  5. the checkerboard schedule: the idle edge with junk on the pins (R3) follows the first
+     and the last read of ones of each pattern (rows 0 and 15) instead of every one; every
+     word of ones is still read right after its write (R1). 28 idle cycles fewer.
+- State: the CI run after these changes gives the bench times (README); the row stays in
+  `signoff/pending` (ci_time) while the sum is over 150.
+- Run: `signoff sim signoff/sram.toml array|read|modes --corner tt` on copies with each
+  option, 2026-12-24; `rusage all` on copies of the run folders.
+
+### 32. Forward bias of 0.307 V on the well switch while a boosted rail ramps (R9)
+- Symptom: ramp bench, 0.3047 to 0.3067 V of forward bias at ss_cold in every order, over
+  the 0.3 V row (CI of 31e047e and f041d90).
+- Cause: per junction, with the bench's deck printing each diffusion against VWELL: while
+  the first of VDDB and VDDS ramps, its VWELL switch (MW1, lvt 4/0.35, for VDDB; MW2,
+  standard 1/0.15, for VDDS) is below threshold, so the wells on VWELL charge partly
+  through that rail's p+ junction: VDDB - VWELL reached 0.305 V at VDDB = 0.4 V, VDDS -
+  VWELL 0.307 V.
+- Fix: both switches lvt at 12/0.35. Run at ss_cold with both at 4 um: 0.299 and 0.181 V;
+  with both at 12 um: 0.256 and 0.167 V. Taken at 12 um: 0.256 V at ss_cold, 0.162 at
+  tt, 0.085 at ff_hot; rail current 1.9 nA at ss_cold.
+- Run: `signoff sim signoff/sram.toml ramp --corner ss_cold` (and tt, ff_hot); scratch
+  copies of its deck that print each junction.
+
+### 33. Active power 53 uW: the replica's dummy row drew current in every write
+- Symptom: power bench at tt, 52.99 uW against 40 (writes 8.9 pJ, reads 1.7 pJ), in the CI
+  runs of 31e047e and f041d90. A copy of the macro with a 0 V source in each block's VDD,
+  to split the energy by block, gave 18.8 uW for the same deck.
+- Cause: the power-up state, not the probes. The sixteen cells of the dummy row in
+  sram_timing (the load of a row on WWLR and RWLR) had their footers on (G1 = VDD) and WBL
+  at VDD. Cells that powered up holding 0 conducted from WBL through MNA and MNL for every
+  write pulse (WWLR boosted), about 0.4 mA for 13 ns a write: with one 0 V source on
+  sram_timing alone the deck still gave 53 uW and sram_timing took 6.9 pJ a write. Which
+  way the dummy cells power up changed with the netlist's form (the split copy found them
+  holding 1), and a user's macro may come up either way.
+- Fix: the dummy row's footers off (G1 = VSS). A dummy cell that holds 0 is written to 1 by
+  the first write pulse (footer cut, WBL at VDD) and then draws nothing; the load on the
+  replica word lines is the same gates. Power bench at tt: 18.44 uW (writes 2.11 pJ, reads
+  1.57 pJ).
+- Run: `signoff sim signoff/sram.toml power --corner tt`; copies of its run folder with a
+  0 V source on one block at a time, and with the array's cells set by `.ic`.
