@@ -14,6 +14,7 @@ import re
 import subprocess
 import sys
 import threading
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -21,7 +22,6 @@ import checkerboard  # noqa: E402  (the deck's schedule, for its stop time)
 
 CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot", "sf": "sf_cold", "fs": "fs_cold"}
 VDD_MIN, VDD_MAX = 0.9, 1.1
-REFERENCE = re.compile(rb"Reference value\s*:\s*([0-9.eE+-]+)")
 LINE = re.compile(r"^\s*(errors|bits_checked|access_ns|wdog_pulses)\s*=\s*(\S+)\s*$")
 
 
@@ -39,28 +39,25 @@ def check_args(process, vdd):
     return CORNERS[process], v
 
 
-def simulated_ns(log):
-    """The last time point that ngspice reported in its log (its 'Reference value'), in ns,
-    or None before the first."""
-    try:
-        with open(log, "rb") as f:
-            f.seek(0, 2)
-            f.seek(max(0, f.tell() - 4096))
-            hits = REFERENCE.findall(f.read())
-    except OSError:
-        return None
-    return float(hits[-1]) * 1e9 if hits else None
+def phase(out):
+    """What the run is doing, from the files that signoff has left in its folder."""
+    runs = list(out.glob("spec/array/*"))
+    if not runs:
+        return "building (netlists, layout extraction)"
+    if any((r / "post.log").exists() for r in runs):
+        return "checking the read values"
+    if any((r / "run.sp").exists() for r in runs):
+        return "simulating (ngspice prints nothing until its run ends)"
+    return "starting"
 
 
-def report_progress(out, stop_ns, stop, every=30.0):
-    """Print the simulated time of the run every `every` seconds until `stop` is set."""
-    last = None
+def report_progress(out, stop_ns, stop, every=60.0):
+    """Print the run's phase and its time so far every `every` seconds until `stop` is set."""
+    start = time.monotonic()
     while not stop.wait(every):
-        logs = list(out.glob("spec/array/*/run.log"))
-        now = simulated_ns(logs[0]) if logs else None
-        if now is not None and now != last:
-            print(f"make array: {now:.0f} of {stop_ns:.0f} ns simulated", flush=True)
-            last = now
+        minutes = (time.monotonic() - start) / 60
+        print(f"make array: {minutes:.0f} min, {phase(out)}; the deck simulates "
+              f"{stop_ns:.0f} ns", flush=True)
 
 
 def main(argv):
