@@ -61,51 +61,51 @@ beside another; word lines are metal1.
 
 ## Results
 
-The last CI run (`.ci/run` on a clean clone of commit f041d90, 2026-12-24, 8 cores, 47
-minutes) ended **SIGNOFF OPEN** for `signoff/sram.toml` (every row met or on
-`signoff/pending` with its figure) and **SIGNOFF PASS** for `signoff/array.toml`; its exit
-status was 0. Its benches add up to 314.7 core-minutes (array 184.3, 34.5 to 40.7 minutes a
-corner; screen 28.7; read 25.4; wm 18.0), against the 150 of the budget (pending
-`ci_time`). Figures of that run, worst over the corners named; "extracted" where the bench
-simulates the drawn array as extracted, "schematic" where it holds no array:
+The last CI run (`.ci/run` on a clean clone of commit ecba038, 2026-12-24, 8 cores,
+70 minutes) ended **SIGNOFF OPEN** for `signoff/sram.toml` (every row met
+or on `signoff/pending` with its figure; the planted footer-sharing fault, now drawn in the
+layout script too, was caught) and **SIGNOFF PASS** for `signoff/array.toml`; its exit status
+was 0. Its benches add up to 488.7 core-minutes by the run folders'
+wall times (array 239.1, 44.4 to 52.4 minutes a corner; standby 43.6; screen 38.8; read
+36.7; wm 29.0; modes 23.5; strobe 22.8; retention 20.4; disturb 13.8; ramp 11.9; power 6.3;
+leak 2.8), against the 150 of the budget (pending `ci_time`, doc/failures.md 31). Figures of
+that run, worst over the corners named. Every bench of `signoff/sram.toml` that holds the
+array simulates it as drawn and extracted ("extracted"); the wm and strobe benches simulate
+the schematic cell or column ("schematic"); the periphery is schematic everywhere.
 
 | row (limit) | figure | corners | source | state |
 |---|---|---|---|---|
 | checkerboard errors (0) | 0 | all five | extracted | met |
 | checkerboard bits (512) | 512 | all five | extracted | met |
-| read access, ns (12) | 10.50 worst | ss_cold | extracted | met |
-| array bench worst clock-to-Q, ns | 10.59 | ss_cold | extracted | printed |
+| read access, ns (12) | 10.49 worst | ss_cold | extracted | met |
+| array bench worst clock-to-Q, ns | 10.65 | ss_cold | extracted | printed |
 | write margin, mean - 3 sigma, mV (100) | 109.8 worst | ss_cold | schematic cell | met |
-| shortest WWL pulse, ns (18, cold corners) | 20.90 | fs_cold (23.5 sf_cold, 34.2 ss_cold) | extracted | met |
+| shortest WWL pulse, ns (18, cold corners) | 20.85 | fs_cold (34.2 ss_cold) | extracted | met |
 | excursion, % of VDD (25), 37 ns write | 18.2 | fs_cold | extracted | met |
 | array hold leakage, uA (1.5) | 0.802 | ff_hot | extracted | met |
 | hold leakage at tt, stretch (0.15 uA) | 0.0094 | tt | extracted | met |
-| active power, uW (40) | 53.0 | tt | extracted | missed |
+| active power, uW (40) | 19.1 | tt | extracted | met |
 | screen-mode margin drop, mV (80) | 99.4 | tt | schematic cell, macro pulses | met |
 | screen checkerboard errors (0) | 0 | tt | extracted | met |
-| ramp: word lines, V (0.1) | 0.170 | ss_cold (0.129 tt, ff_hot) | extracted | missed |
-| ramp: rail current, uA (10) | 0.47 | ff_hot | extracted | met |
-| ramp: forward bias, V (0.3) | 0.307 | ss_cold | extracted | missed |
+| ramp: word lines, V (0.1) | 0.102 | ss_cold (0.088 tt, 0.076 ff_hot) | extracted | missed |
+| ramp: rail current, uA (10) | 1.08 | ff_hot | extracted | met |
+| ramp: forward bias, V (0.3) | 0.256 | ss_cold | extracted | met |
 | modes: read errors, watchdog pulses (0) | 0, 0 | all five | extracted | met |
-| end-of-write gap, ns (0.2) | 2.20 | ff_hot | extracted | met |
-| G1 lead, both modes, ns (0.2) | 1.17 | ff_hot | extracted | met |
-| rail settled after screen entry/exit, mV (20) | 4.7 | ff_hot | extracted | met |
-| watchdog node peak, % of VDD (35) | 2.6 | ff_hot | extracted | met |
-| strobe margin, mismatch, mean - 3 sigma, ns (0) | 0.371 | fs_cold | schematic | met |
+| end-of-write gap, ns (0.2) | 2.18 | ff_hot | extracted | met |
+| G1 lead, both modes, ns (0.2) | 1.16 | ff_hot | extracted | met |
+| rail settled after screen entry/exit, mV (20) | 4.6 | ff_hot | extracted | met |
+| watchdog node peak, % of VDD (35) | 2.5 | ff_hot | extracted | met |
+| strobe margin, mismatch, mean - 3 sigma, ns (0) | 0.370 | fs_cold | schematic | met |
 | read bench: errors, glitches, keeper trips, watchdog (0) | 0 | all five | extracted | met |
-| strobe margin, ns (0.2) | 0.48 | ff_hot | extracted | met |
-| PCHB before RWL, ns (0.05) | 0.44 | ff_hot | extracted | met |
-| G1 lead / lag, ns (0.05) | 1.17 / 2.23 | ff_hot | extracted | met |
+| strobe margin, ns (0.2) | 0.49 | ff_hot | extracted | met |
+| PCHB before RWL, ns (0.05) | 0.45 | ff_hot | extracted | met |
+| G1 lead / lag, ns (0.05) | 1.16 / 2.22 | ff_hot | extracted | met |
 | power bench read errors (0) | 0 | tt | extracted | met |
 | retention at 0.7 V, stretch (0 errors) | 0 | tt | extracted | met |
-| standby, stretch (1.5 uA) | not measured in that run | | extracted | see below |
+| standby, stretch (1.5 uA) | 19.4 | ff_hot (1.28 tt) | extracted | missed, reported |
 
-The standby bench's `.ic` lines named the storage nodes of the schematic array inside the
-macro, which the extracted array does not have, so that run measured nothing (ngspice
-stopped on an `.ic` syntax error at every corner). The lines now name the extracted nodes;
-`signoff sim signoff/sram.toml standby` after that change gave 1.28 uA at tt and 19.35 uA
-at ff_hot, where the stretch row is missed (the lvt logic's idle leakage, item 7 of the
-issue, not yet worked on); the other corners await the next CI run.
+The active power was 53 uW in the CI runs before this one: the replica's dummy row drew
+current in every write when its cells powered up holding 0 (doc/failures.md 33).
 
 ## Set-up and use
 
