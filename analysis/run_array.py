@@ -17,9 +17,6 @@ import threading
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import checkerboard  # noqa: E402  (the deck's schedule, for its stop time)
-
 CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot", "sf": "sf_cold", "fs": "fs_cold"}
 VDD_MIN, VDD_MAX = 0.9, 1.1
 LINE = re.compile(r"^\s*(errors|bits_checked|access_ns|wdog_pulses)\s*=\s*(\S+)\s*$")
@@ -51,13 +48,12 @@ def phase(out):
     return "starting"
 
 
-def report_progress(out, stop_ns, stop, every=60.0):
+def report_progress(out, stop, every=60.0):
     """Print the run's phase and its time so far every `every` seconds until `stop` is set."""
     start = time.monotonic()
     while not stop.wait(every):
         minutes = (time.monotonic() - start) / 60
-        print(f"make array: {minutes:.0f} min, {phase(out)}; the deck simulates "
-              f"{stop_ns:.0f} ns", flush=True)
+        print(f"make array: {minutes:.0f} min, {phase(out)}", flush=True)
 
 
 def main(argv):
@@ -77,10 +73,8 @@ def main(argv):
     cmd = ["signoff", "sim", "signoff/sram.toml", "array", "--corner", corner,
            "--at", f"vdd={vdd:g}", "--out", str(out)]
     print(" ".join(cmd), flush=True)
-    _, t_end = checkerboard.schedule("array")
-    stop_ns = t_end.seconds(checkerboard.cycle_lengths(vdd)) * 1e9
     stop = threading.Event()
-    watcher = threading.Thread(target=report_progress, args=(out, stop_ns, stop), daemon=True)
+    watcher = threading.Thread(target=report_progress, args=(out, stop), daemon=True)
     watcher.start()
     try:
         r = subprocess.run(cmd, capture_output=True, text=True)
