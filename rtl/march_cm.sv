@@ -24,7 +24,7 @@ module march_cm #(
 );
 
   // Every macro cycle is ticks 0 (pins set up, CLK low), 1 (CLK high) and 2 to its last tick
-  // (CLK low, pins held). At 100 MHz a read or idle cycle is 30 ns and a write 60 ns.
+  // (CLK low, pins held): a read or idle cycle is three clock periods and a write six.
   localparam logic [2:0] LAST_TICK_READ = 3'd2;
   localparam logic [2:0] LAST_TICK_WRITE = 3'd5;
   localparam logic [4:0] LAST_ADDRESS = 5'(WORDS - 1);
@@ -79,8 +79,12 @@ module march_cm #(
     endcase
   endfunction
 
-  function automatic logic [7:0] data_of(input logic [1:0] b, input logic [2:0] e, input logic o);
-    return is_inverse(e, o) ? ~background_word(b) : background_word(b);
+  // Odd words hold the background's inverse, so that consecutive reads of an element expect
+  // different words on every bit. A read that never happens leaves Q at the last word read,
+  // and is then seen as a mismatch.
+  function automatic logic [7:0] data_of(input logic [1:0] b, input logic [2:0] e, input logic o,
+                                         input logic [4:0] a);
+    return (is_inverse(e, o) ? ~background_word(b) : background_word(b)) ^ {8{a[0]}};
   endfunction
 
   logic       access;
@@ -90,9 +94,9 @@ module march_cm #(
 
   assign access    = stage == MARCH;
   assign cycle_end = tick == ((access && is_write(element, op)) ? LAST_TICK_WRITE : LAST_TICK_READ);
-  assign expected  = data_of(background, element, op);
+  assign expected  = data_of(background, element, op, address);
 
-  // Compare Q at the end of a read, 20 ns after CLK rose. Keep the compare an if with an
+  // Compare Q at the end of a read, two periods after CLK rose. Keep the compare an if with an
   // else: an unknown Q then takes the failing branch in simulation.
   always_comb begin
     if (!access || is_write(element, op)) read_failed = 1'b0;
@@ -232,12 +236,12 @@ module march_cm #(
         pass <= !failed;
       end
 
-      // Set up the next cycle's pins 10 ns after CLK fell. Q reaches only EN, WE and SCREEN,
+      // Set up the next cycle's pins at least one period after CLK fell. Q reaches only EN, WE and SCREEN,
       // to keep it off the address and data paths: A and D are not taken with EN low.
       sram_en     <= next_stage == MARCH && !read_failed;
       sram_we     <= next_stage == MARCH && is_write(next_element, next_op) && !read_failed;
       sram_a      <= next_address;
-      sram_d      <= data_of(next_background, next_element, next_op);
+      sram_d      <= data_of(next_background, next_element, next_op, next_address);
       sram_screen <= (next_stage == SETTLE || next_stage == MARCH) && next_mode && !read_failed;
     end
   end
