@@ -19,8 +19,20 @@ from waveforms import WaveformError, at  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "screen_macro.sp"
 SOURCES = [ROOT / "tb" / "screen_macro_top.sv", ROOT / "rtl" / "march_cm.sv"]
-PERIOD_NS = 10.0
-START_NS = 31.0  # the controller takes its start pulse at the clock's fourth rising edge
+CLOCK = ROOT / "tb" / "march_clock.svh"
+
+
+def clock_period_ns():
+    """The controller's clock period, ns, as the testbench takes it from tb/march_clock.svh."""
+    found = re.findall(r"(?m)^`define MARCH_PERIOD_NS\s+([0-9.]+)\s*$", CLOCK.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{CLOCK.name}: expected one MARCH_PERIOD_NS, found {len(found)}")
+    return float(found[0])
+
+
+PERIOD_NS = clock_period_ns()
+# the controller takes its start pulse at the clock's fourth rising edge (the first is at 1 ns)
+START_NS = 1.0 + 3 * PERIOD_NS
 VDD = 1.0
 PIN_COLUMNS = ["clk", "en", "we", "a0", "a1", "a2", "a3", "a4", "d0", "d1", "d2", "d3", "d4",
                "d5", "d6", "d7", "scr", "q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "wdog"]
@@ -205,7 +217,8 @@ def main(argv):
     print(f"make screen-macro: run folder {work.relative_to(ROOT)}", flush=True)
 
     # Compile the controller with its scope
-    compile_cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(work / "screen_macro.vvp"),
+    compile_cmd = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "tb"),
+                   "-o", str(work / "screen_macro.vvp"),
                    "-P", f"screen_macro_top.WORDS={words}",
                    "-P", f"screen_macro_top.BACKGROUNDS={backgrounds}",
                    "-P", f"screen_macro_top.SCREEN_ONLY={screen_only}"] + [str(s) for s in SOURCES]

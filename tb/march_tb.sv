@@ -1,9 +1,10 @@
 // March C- controller around the macro model, with planted cell faults
 `timescale 1ns / 1ps
+`include "march_clock.svh"
 
 module march_tb;
 
-  localparam real PERIOD_NS = 10.0;
+  localparam real PERIOD_NS = `MARCH_PERIOD_NS;
   localparam int TIMEOUT_CYCLES = 20000;
   localparam int ACCESSES_PER_MODE = 4 * 32 * 5;
 
@@ -35,13 +36,14 @@ module march_tb;
       .Q4(sram_q[4]), .Q5(sram_q[5]), .Q6(sram_q[6]), .Q7(sram_q[7])
   );
 
-  // Pin timing of the macro at its slowest supply
-  localparam real CLK_HIGH_MIN = 1.5;
-  localparam real CHANGE_AFTER_FALL_MIN = 1.0;
-  localparam real SETUP_MIN = 7.5;
-  localparam real READ_CYCLE_MIN = 25.0;
-  localparam real WRITE_CYCLE_MIN = 60.0;
-  localparam real IDLE_CYCLE_MIN = 10.0;
+  // Pin timing of the macro at its slowest supply, the 0.9 V column of the model's table.
+  // The checks are in ns, so they hold at any controller period.
+  real CLK_HIGH_MIN = macro.T_CLK_HIGH_MIN_NS;
+  real CHANGE_AFTER_FALL_MIN = 1.0;
+  real SETUP_MIN = macro.T_SETUP_0V9_NS;
+  real READ_CYCLE_MIN = macro.T_READ_CYCLE_0V9_NS;
+  real WRITE_CYCLE_MIN = macro.T_WRITE_CYCLE_0V9_NS;
+  real IDLE_CYCLE_MIN = macro.T_IDLE_CYCLE_0V9_NS;
 
   realtime    last_rise = -1.0e9, last_fall = -1.0e9, last_change = -1.0e9;
   real        cycle_min = 0.0;
@@ -58,12 +60,12 @@ module march_tb;
   // Watch every input pin against the macro's timing table, from the end of reset
   always @(sram_en or sram_we or sram_a or sram_d or sram_screen) if (rst_n) begin
     if (sram_clk) violation("input changed while CLK high");
-    else if ($realtime - last_fall < CHANGE_AFTER_FALL_MIN) violation("input changed under 1 ns after CLK fell");
+    else if ($realtime - last_fall < CHANGE_AFTER_FALL_MIN) violation($sformatf("input changed under %.1f ns after CLK fell", CHANGE_AFTER_FALL_MIN));
     last_change = $realtime;
   end
 
   always @(posedge sram_clk) if (rst_n) begin
-    if ($realtime - last_change < SETUP_MIN) violation("set-up under 7.5 ns");
+    if ($realtime - last_change < SETUP_MIN) violation($sformatf("set-up under %.1f ns", SETUP_MIN));
     if ($realtime - last_rise < cycle_min) violation("cycle shorter than its minimum");
     last_rise = $realtime;
 
@@ -86,7 +88,7 @@ module march_tb;
   end
 
   always @(negedge sram_clk) if (rst_n) begin
-    if ($realtime - last_rise < CLK_HIGH_MIN) violation("CLK high under 1.5 ns");
+    if ($realtime - last_rise < CLK_HIGH_MIN) violation($sformatf("CLK high under %.1f ns", CLK_HIGH_MIN));
     last_fall = $realtime;
   end
 
@@ -98,7 +100,8 @@ module march_tb;
     NO_RISE_SCREEN, // victim cannot go from 0 to 1 while the macro is in screen mode
     FLIP_ON_CHANGE, // a change of the aggressor inverts the victim
     SET_ON_RISE,    // the aggressor going to 1 sets the victim to 1
-    SET_ON_FALL     // the aggressor going to 0 sets the victim to 1
+    SET_ON_FALL,    // the aggressor going to 0 sets the victim to 1
+    CLEAR_ON_FALL   // the aggressor going to 0 clears the victim to 0
   } fault_t;
 
   fault_t fault = NONE;
@@ -132,6 +135,10 @@ module march_tb;
       SET_ON_FALL:
         if (aggressor_held === 1'b1 && aggressor_now === 1'b0)
           macro.mem[victim_word][victim_bit] = 1'b1;
+
+      CLEAR_ON_FALL:
+        if (aggressor_held === 1'b1 && aggressor_now === 1'b0)
+          macro.mem[victim_word][victim_bit] = 1'b0;
 
       default: ;
     endcase
@@ -243,9 +250,13 @@ module march_tb;
       run_case("coupling in a word, word 17 bit 4 rising sets bit 5", SET_ON_RISE, 17, 5, 17, 4,
                1'b0, 1'b0, 17, 1'b0);
 
-      // Found only by a down element and the closing read
       run_case("coupling between words, word 20 bit 1 falling sets word 21", SET_ON_FALL, 21, 1, 20,
                1, 1'b0, 1'b0, 21, 1'b0);
+
+      // Found only by a down element and the closing read: odd words hold the inverse of
+      // the background, so a 0 forced into word 21 is its element's "1"
+      run_case("coupling between words, word 20 bit 1 falling clears word 21", CLEAR_ON_FALL, 21, 1,
+               20, 1, 1'b0, 1'b0, 21, 1'b0);
 
       run_case("weak cell in screen mode, word 26 bit 7 cannot rise", NO_RISE_SCREEN, 26, 7, 26, 7,
                1'b0, 1'b0, 26, 1'b1);

@@ -1,5 +1,6 @@
 // Controller outputs after reset, in Icarus
 `timescale 1ns / 1ps
+`include "march_clock.svh"
 
 module reset_tb;
 
@@ -15,7 +16,7 @@ module reset_tb;
   logic [4:0] sram_a;
   logic [7:0] sram_d;
 
-  always #5 clk = !clk;
+  always #(`MARCH_PERIOD_NS / 2) clk = !clk;
 
   march_cm controller (
       .clk, .rst_n, .start, .done, .pass, .fail_address, .fail_screen,

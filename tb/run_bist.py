@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""March C- controller benches: the fault bench around the model and the Icarus reset test."""
+"""March C- controller benches: the fault bench around the model, the Icarus reset test, and
+the model's timing rules at its default figures."""
 
 import argparse
 import os
@@ -9,17 +10,28 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+TB = ROOT / "tb"
+CLOCK = TB / "march_clock.svh"
 RTL = ROOT / "rtl" / "march_cm.sv"
 MODEL = ROOT / "model" / "sram_model.sv"
 BENCHES = {
     # The bench comes first, so that its time scale also holds for the controller
     "march": {"sources": [ROOT / "tb" / "march_tb.sv", MODEL, RTL], "figure": "failures"},
     "reset": {"sources": [ROOT / "tb" / "reset_tb.sv", RTL], "figure": "reset_unknown_outputs"},
+    "rules": {"sources": [ROOT / "model" / "tb_model_rules.sv", MODEL], "figure": "model_rule_failures"},
 }
 
 
 class BenchError(Exception):
     """A compile or run that gives no figure."""
+
+
+def clock_period_ns():
+    """The controller's clock period that the testbenches take from tb/march_clock.svh."""
+    found = re.findall(r"(?m)^`define MARCH_PERIOD_NS\s+([0-9.]+)\s*$", CLOCK.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{CLOCK.relative_to(ROOT)}: expected one MARCH_PERIOD_NS, found {len(found)}")
+    return float(found[0])
 
 
 def run_bench(name, work, plusargs):
@@ -32,7 +44,8 @@ def run_bench(name, work, plusargs):
     # Compile
     image = work / f"{name}.vvp"
     print(f"{name}: compiling {', '.join(str(s.relative_to(ROOT)) for s in bench['sources'])}", flush=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image)] + [str(s) for s in bench["sources"]],
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(TB), "-o", str(image)]
+                              + [str(s) for s in bench["sources"]],
                               capture_output=True, text=True)
     (work / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
@@ -64,7 +77,7 @@ def run_bench(name, work, plusargs):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", choices=sorted(BENCHES), action="append",
-                        help="run only this bench (repeatable); default: both")
+                        help="run only this bench (repeatable); default: all three")
     parser.add_argument("--case", help="run only this case of the march bench (clean)")
     parser.add_argument("--screen", action="store_true",
                         help="run the clean case only and report its screen-mode March C- (make screen)")
@@ -78,7 +91,8 @@ def main():
 
     figures = {}
     try:
-        for name in args.bench or ["march", "reset"]:
+        print(f"bist: controller clock period {clock_period_ns():g} ns", flush=True)
+        for name in args.bench or ["march", "reset", "rules"]:
             figures[name] = run_bench(name, work, plusargs if name == "march" else [])
     except (BenchError, OSError) as error:
         print(f"bist: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 // March C- controller for a run against the transistor macro
 `timescale 1ns / 1ps
+`include "march_clock.svh"
 
 module screen_macro_top #(
     parameter int WORDS = 32,
@@ -20,7 +21,7 @@ module screen_macro_top #(
     output logic       reported
 );
 
-  localparam real PERIOD_NS = 10.0;
+  localparam real PERIOD_NS = `MARCH_PERIOD_NS;
   localparam int MODES = SCREEN_ONLY ? 1 : 2;
   localparam int EXPECTED_CYCLES = 45 * WORDS * BACKGROUNDS * MODES + 6 * (MODES + 1);
 
