@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from decks import DeckError, run_deck  # noqa: E402
+import margins  # noqa: E402
 from waveforms import WaveformError, at, cross, mean, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,14 +28,19 @@ CELL_HOLD = ["i(vh0d)", "i(vh0g)", "i(vh0w)", "i(vh0r)", "i(vh1d)", "i(vh1g)", "
              "i(vh1r)"]
 PATH = ["v(vdd)", "v(vddbi)", "v(clk)", "v(xctrl.act0)", "v(rden)", "v(rwl15)", "v(rdone)",
         "v(strobe)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xrd.so0)", "v(xrd.m0)", "v(wwl15)",
-        "v(xa0.q)", "v(xa2.q)", "i(vdd)", "i(vddb)", "i(vdds)", "v(nt1)", "v(nt2)"]
+        "v(xa0.q)", "v(xa2.q)", "i(vdd)", "i(vddb)", "i(vdds)", "v(nt1)", "v(nt2)", "v(wdone)",
+        "v(pchb)", "v(xtim.rblr)", "v(rbl0)", "v(g1_0)"]
+IDLE = ["i(vdd)", "i(vddb)", "i(vdds)", "v(xctrl.act0)"]
 READ = ["v(vdd)", "v(clk)"] + [f"v(q{b})" for b in range(8)] + ["v(ne5)", "v(ne6)", "v(nend)"]
 
 NS = 1e-9
 # hold currents: the mean over the last 50 ns of the cell deck's 200 ns
 HOLD_WINDOW_S = 50 * NS
-# periphery at rest: before the path deck's first clock edge (at 2 ns)
-REST_WINDOW = (0.5 * NS, 1.5 * NS)
+# Idle periphery: the path deck's idle run has clock edges at 10, 110 and 210 ns; the current
+# settles after the second, and one whole period with its edge is averaged
+IDLE_WINDOW = (200 * NS, 300 * NS)
+# the write of 1 is swept at the macro's pulse and at this share of it
+SHORT_PULSE = 0.5
 
 
 class BenchError(Exception):
@@ -115,9 +121,25 @@ def cell_figures(write, hold):
             "I_CELL0_PA": currents[0], "I_CELL1_PA": currents[1]}
 
 
+def at_rest(ts, vs, level, rising, after, before):
+    """When a node is back at rest after `after`: its last crossing of `level` (upwards when
+    rising) before `before`, or `after` if it never left. A node still away from rest at
+    `before` is an error."""
+    end = at(ts, vs, before)
+    if (end < level) if rising else (end > level):
+        raise BenchError(f"a node at {end:.3f} V is not back past {level:.3f} V by "
+                         f"{before / NS:.2f} ns")
+    try:
+        return max(after, cross(ts, vs, level, rising=rising, after=after, before=before,
+                                last=True))
+    except WaveformError:
+        return after
+
+
 def path_figures(table):
     """Stage delays of the read at edge 1 and the write at edge 2 through the periphery,
-    the output stage at two loads, and the periphery's current at rest."""
+    the output stage at two loads, and each access's return to rest: the last of its nodes
+    back past 10% or 90% of its rail after the access state falls."""
     ts = table["time"]
     v = table
     vdd, vddb = v["v(vdd)"][0], v["v(vddbi)"][0]
@@ -134,6 +156,11 @@ def path_figures(table):
     so = cross(ts, v["v(xrd.so0)"], half, rising=True, after=rden, before=t2)
     mux = cross(ts, v["v(xrd.m0)"], half, rising=False, after=so, before=t2)
     end = cross(ts, v["v(xctrl.act0)"], half, rising=False, after=strobe, before=t2)
+    read_rest = max(at_rest(ts, v[name], share * rail, rising, end, t2)
+                    for name, share, rail, rising in (
+                        ("v(rdone)", 0.1, vdd, False), ("v(strobe)", 0.1, vdd, False),
+                        ("v(pchb)", 0.1, vdd, False), ("v(rwl15)", 0.1, vddb, False),
+                        ("v(xtim.rblr)", 0.9, vdd, True), ("v(rbl0)", 0.9, vdd, True)))
     q = {b: cross(ts, v[f"v(q{b})"], half, rising=bool(b % 2), after=strobe, before=t2,
                   last=True) - strobe for b in range(4)}
     for b in range(4):
@@ -150,16 +177,70 @@ def path_figures(table):
     end2 = cross(ts, v["v(xctrl.act0)"], half, rising=False, after=wwl_down)
     if v["v(xa0.q)"][-1] < 0.9 * vdd or v["v(xa2.q)"][-1] > 0.1 * vdd:
         raise BenchError("path deck: the write of bits 0 and 1 did not take")
-
-    rest = -sum(mean(ts, v[f"i({s})"], *REST_WINDOW) for s in ("vdd", "vddb", "vdds"))
+    write_rest = max(at_rest(ts, v[name], share * rail, rising, end2, ts[-1])
+                     for name, share, rail, rising in (
+                         ("v(wdone)", 0.1, vdd, False), ("v(wwl15)", 0.1, vddb, False),
+                         ("v(g1_0)", 0.9, vdd, True)))
     return {"T_CLK_ACT_NS": (act - clk) / NS, "T_ACT_RDEN_NS": (rden - act) / NS,
             "T_RDEN_RWL_NS": (rwl - rden) / NS, "T_STROBE_NS": (strobe - rdone) / NS,
             "T_MUX_NS": (mux - so) / NS, "T_READ_END_NS": (end - strobe) / NS,
             "T_QFALL0_NS": (q[0] - 10e-15 * k_fall) / NS, "K_QFALL_NS_PER_FF": k_fall * 1e-15 / NS,
             "T_QRISE0_NS": (q[1] - 10e-15 * k_rise) / NS, "K_QRISE_NS_PER_FF": k_rise * 1e-15 / NS,
             "T_WRITE_LEAD_NS": (wwl_up - clk2) / NS, "T_WRITE_PULSE_NS": (wwl_down - wwl_up) / NS,
-            "T_WRITE_TAIL_NS": (end2 - wwl_down) / NS, "I_PERIPHERY_UA": rest * 1e6,
+            "T_WRITE_TAIL_NS": (end2 - wwl_down) / NS,
+            "T_READ_RECOVER_NS": (read_rest - end) / NS,
+            "T_WRITE_RECOVER_NS": (write_rest - end2) / NS,
             "path_rwl_to_rdone": (rdone - rwl) / NS}
+
+
+def idle_current(table, vdd):
+    """The idle periphery's current from VDD, VDDB and VDDS, each by magnitude, averaged
+    over IDLE_WINDOW, in uA. An access during the idle run is an error."""
+    ts = table["time"]
+    if ts[-1] < IDLE_WINDOW[1]:
+        raise BenchError(f"idle run ends at {ts[-1] / NS:.1f} ns, before its window")
+    if max(table["v(xctrl.act0)"]) > 0.5 * vdd:
+        raise BenchError("idle run: the access state rose with EN at 0")
+    rails = {name: -mean(ts, table[f"i({name})"], *IDLE_WINDOW) * 1e6
+             for name in ("vdd", "vddb", "vdds")}
+    return {"I_PERIPHERY_UA": sum(abs(x) for x in rails.values()),
+            "idle_rails": rails}
+
+
+def write_level_deck(header, netlist, tpw):
+    """benches/wm.sp cut to its write-1 sweep, with its pulse set to tpw (s): the lowest
+    word-line level at which the write of 1 succeeds, found by bisection."""
+    lines = (ROOT / "benches" / "wm.sp").read_text().split("\n")
+    hits = [k for k, ln in enumerate(lines) if re.match(r"^\.param tpw\s*=.*$", ln)]
+    cuts = [k for k, ln in enumerate(lines) if ln.startswith("* ---------------- WM0")]
+    if len(hits) != 1 or len(cuts) != 1:
+        raise BenchError(f"benches/wm.sp: {len(hits)} tpw lines and {len(cuts)} WM0 headings, "
+                         f"not one each")
+    lines[hits[0]] = f".param tpw = {tpw:.6g}"
+    lines = lines[:cuts[0]] + ['echo "wm_deck_done 1" >> wm_records.txt', ".endc", ".end"]
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    return lines[0] + f'\n.include "{header}"\n.include "{netlist}"\n' + body
+
+
+def write_level(records):
+    """Lowest word-line level (V) at which the swept write of 1 succeeded."""
+    rec = margins.read_records(records)
+    if not rec["done"]:
+        raise BenchError("write-1 sweep did not reach its end")
+    mv, exact = margins.wm1_mv(rec)
+    if not exact:
+        raise BenchError("write-1 sweep: the write never succeeded in the range tried")
+    return rec["vddb"] - mv * 1e-3
+
+
+def write_curve(pulse_ns, level, short_level):
+    """Knee of the write-1 pulse t(V) = k / (V - knee) through (level, pulse) and
+    (short_level, SHORT_PULSE x pulse)."""
+    if not short_level > level:
+        raise BenchError(f"the {SHORT_PULSE:g} x pulse wrote 1 at {short_level:.4f} V, not above "
+                         f"the pulse's {level:.4f} V")
+    knee = (level - SHORT_PULSE * short_level) / (1 - SHORT_PULSE)
+    return {"V_WL_WRITE1_V": level, "V_WL_KNEE_V": knee, "pulse_ns": pulse_ns}
 
 
 def macro_access(table):
@@ -225,14 +306,11 @@ def run_model(run, params, corner):
     """The model in Icarus with the block figures as its parameters; returns its figures."""
     folder = run / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    slow = corner["vdd"] < 0.95
     lines = [f"  defparam tb_model_read.dut.{name} = {value:.6g};"
              for name, value in params.items()]
     lines += [f"  defparam tb_model_read.VDD_V = {corner['vdd']:.6g};",
               f"  defparam tb_model_read.VBOOST_V = {corner['vboost']:.6g};",
-              f"  defparam tb_model_read.VSCREEN_V = {corner['vscreen']:.6g};",
-              f"  defparam tb_model_read.T_READ_NS = {25.0 if slow else 12.0};",
-              f"  defparam tb_model_read.T_WRITE_NS = {60.0 if slow else 30.0};"]
+              f"  defparam tb_model_read.VSCREEN_V = {corner['vscreen']:.6g};"]
     text = "// model parameters of this corner, from its block decks\nmodule model_params;\n"
     (folder / "params.sv").write_text(text + "\n".join(lines) + "\nendmodule\n")
     print("model_bench: running the model in Icarus", flush=True)
@@ -289,13 +367,27 @@ def main():
         cell = cell_figures(read_table(folder / "cell_write.txt", CELL_WRITE),
                             read_table(folder / "cell_hold.txt", CELL_HOLD))
 
-        # Control path, word lines, strobe, output stage, write pulse
+        # Control path, word lines, strobe, output stage, write pulse, return to rest, and
+        # the idle periphery
         folder = simulate(run, "path", deck("path", header, netlist))
         path = path_figures(read_table(folder / "path.txt", PATH))
+        idle = idle_current(read_table(folder / "idle.txt", IDLE), corner["vdd"])
+
+        # Write of 1 against the word-line level, at the macro's pulse and a shorter one
+        levels = []
+        for name, share in (("write_level", 1.0), ("write_level_short", SHORT_PULSE)):
+            tpw = share * path["T_WRITE_PULSE_NS"] * NS
+            folder = simulate(run, name, write_level_deck(header, netlist, tpw))
+            levels.append(write_level((folder / "wm_records.txt").read_text().split("\n")))
+            print(f"model_bench: write of 1 in {tpw / NS:.3f} ns from a word line at "
+                  f"{levels[-1]:.4f} V", flush=True)
+        curve = write_curve(path["T_WRITE_PULSE_NS"], *levels)
         blocks_s = time.monotonic() - start
         print(f"model_bench: block decks took {blocks_s:.1f} s", flush=True)
 
-        params = {**sense, **cell}
+        params = {**sense, "T_WRITE0_NS": cell["T_WRITE0_NS"], "I_CELL0_PA": cell["I_CELL0_PA"],
+                  "I_CELL1_PA": cell["I_CELL1_PA"], "I_PERIPHERY_UA": idle["I_PERIPHERY_UA"],
+                  "V_WL_WRITE1_V": curve["V_WL_WRITE1_V"], "V_WL_KNEE_V": curve["V_WL_KNEE_V"]}
         params.update({k: val for k, val in column.items() if not k.startswith("fall_")})
         params.update({k: val for k, val in path.items() if not k.startswith("path_")})
         params.update({"VDD_V": corner["vdd"], "VBOOST_V": corner["vboost"],
@@ -308,6 +400,8 @@ def main():
         # The model's own read access
         figures = run_model(run, params, corner)
         needed = ["model_access_ns", "model_read_errors", "model_write_time_ns",
+                  "model_write_time_screen_ns", "model_write_margin_mv",
+                  "model_write_margin_screen_mv", "model_read_busy_ns", "model_write_busy_ns",
                   "model_equation_access_ns", "model_strobe_margin_ns", "model_hold_leakage_ua",
                   "model_hold_leakage_worst_ua"]
         missing = [n for n in needed if n not in figures]
@@ -330,6 +424,11 @@ def main():
     print(f"model_access_ns = {model:.4f}")
     print(f"transistor_access_ns = {transistor:.4f}")
     print(f"model_write_time_ns = {figures['model_write_time_ns']:.4f}")
+    print(f"model_write_time_screen_ns = {figures['model_write_time_screen_ns']:.4f}")
+    print(f"model_write_margin_mv = {figures['model_write_margin_mv']:.1f}")
+    print(f"model_write_margin_screen_mv = {figures['model_write_margin_screen_mv']:.1f}")
+    print(f"model_read_busy_ns = {figures['model_read_busy_ns']:.4f}")
+    print(f"model_write_busy_ns = {figures['model_write_busy_ns']:.4f}")
     print(f"model_strobe_margin_ns = {figures['model_strobe_margin_ns']:.4f}")
     print(f"model_hold_leakage_ua = {figures['model_hold_leakage_worst_ua']:.6f}")
     print(f"write_pulse_ns = {path['T_WRITE_PULSE_NS']:.4f}")
@@ -351,7 +450,14 @@ def main():
     print(f"cell_write0_ns = {cell['T_WRITE0_NS']:.4f}")
     print(f"cell_hold0_pa = {cell['I_CELL0_PA']:.4f}")
     print(f"cell_hold1_pa = {cell['I_CELL1_PA']:.4f}")
-    print(f"periphery_rest_ua = {path['I_PERIPHERY_UA']:.4f}")
+    print(f"write1_level_v = {curve['V_WL_WRITE1_V']:.4f}")
+    print(f"write1_level_short_v = {levels[1]:.4f}")
+    print(f"write1_knee_v = {curve['V_WL_KNEE_V']:.4f}")
+    print(f"read_recover_ns = {path['T_READ_RECOVER_NS']:.4f}")
+    print(f"write_recover_ns = {path['T_WRITE_RECOVER_NS']:.4f}")
+    print(f"periphery_idle_ua = {idle['I_PERIPHERY_UA']:.4f}")
+    for rail, value in idle["idle_rails"].items():
+        print(f"periphery_idle_{rail}_ua = {value:.4f}")
     return 0
 
 

@@ -10,10 +10,13 @@ MagazineSRAM model: control path, word lines, replica strobe and output stage of
 * 1, bit 1 from 1 to 0). The access state, the SCREEN flip-flop and the output latches start
 * from .ic values (no access running, normal mode, Q = not 0xAA), so that no idle edge is
 * needed. Q0 and Q2 fall, Q1 and Q3 rise; Q0 and Q1 into 10 fF, Q2 and Q3 into 20 fF.
+* A second transient (idle = 1) keeps EN at 0 with the standby bench's clock (10 MHz, 2 ns
+* high, WE at 1) for the periphery's idle current.
 .param tc = {vdd < 0.95 ? 25n : 12n}
 .param t1 = 2n
 .param t2 = {t1 + tc}
-.param tend = {t2 + (vdd < 0.95 ? 50n : 25n)}
+.param tend = {t2 + (vdd < 0.95 ? 70n : 35n)}
+.param idle = 0
 .param thigh = 1.5n
 .param tr = 0.1n
 
@@ -28,13 +31,16 @@ XFS vddsi vdds supply_feed
 VT1 nt1 0 {t1}
 VT2 nt2 0 {t2}
 
-* pins: WE rises 1 ns after CLK falls, for the write
-VCLK clki 0 pulse(0 {vdd} {t1} {tr} {tr} {thigh} {tc})
-VWE  wei  0 pwl(0 0 {t1+thigh+1n} 0 {t1+thigh+1.1n} {vdd})
+* pins: WE rises 1 ns after CLK falls, for the write; EN falls after it, so that the later
+* edges are idle and the write's return to rest is seen
+VCLK clki 0 pulse(0 {vdd} {idle > 0.5 ? 10n : t1} {tr} {tr} {idle > 0.5 ? 2n : thigh}
++ {idle > 0.5 ? 100n : tc})
+VWE  wei  0 pwl(0 {idle*vdd} {t1+thigh+1n} {idle*vdd} {t1+thigh+1.1n} {vdd})
+VEN  eni  0 pwl(0 {(1-idle)*vdd} {t2+thigh+1n} {(1-idle)*vdd} {t2+thigh+1.1n} 0)
 VHI  hii  0 {vdd}
 VLO  loi  0 0
 XPCK clki clk vddp 0 pin_drv
-XPEN hii en vddp 0 pin_drv
+XPEN eni en vddp 0 pin_drv
 XPWE wei we vddp 0 pin_drv
 XPA0 loi a0 vddp 0 pin_drv
 XPA1 hii a1 vddp 0 pin_drv
@@ -283,7 +289,13 @@ set wr_vecnames
 save v(vdd) v(vddbi) v(clk) v(xctrl.act0) v(rden) v(rwl15) v(rdone) v(strobe)
 save v(q0) v(q1) v(q2) v(q3) v(xrd.so0) v(xrd.m0) v(wwl15) v(xa0.q) v(xa2.q)
 save i(vdd) i(vddb) i(vdds) v(nt1) v(nt2)
+save v(wdone) v(pchb) v(xtim.rblr) v(rbl0) v(g1_0)
 run
-wrdata path.txt v(vdd) v(vddbi) v(clk) v(xctrl.act0) v(rden) v(rwl15) v(rdone) v(strobe) v(q0) v(q1) v(q2) v(q3) v(xrd.so0) v(xrd.m0) v(wwl15) v(xa0.q) v(xa2.q) i(vdd) i(vddb) i(vdds) v(nt1) v(nt2)
+wrdata path.txt v(vdd) v(vddbi) v(clk) v(xctrl.act0) v(rden) v(rwl15) v(rdone) v(strobe) v(q0) v(q1) v(q2) v(q3) v(xrd.so0) v(xrd.m0) v(wwl15) v(xa0.q) v(xa2.q) i(vdd) i(vddb) i(vdds) v(nt1) v(nt2) v(wdone) v(pchb) v(xtim.rblr) v(rbl0) v(g1_0)
+* idle macro: the standby bench's time step, three clock edges, from a transient, not .op
+alterparam idle = 1
+reset
+tran 1n 310n
+wrdata idle.txt i(vdd) i(vddb) i(vdds) v(xctrl.act0)
 .endc
 .end

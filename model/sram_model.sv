@@ -33,23 +33,38 @@ module sram_model #(
   parameter real T_QRISE0_NS = 0.3485,
   parameter real K_QRISE_NS_PER_FF = 0.01519,
 
-  // end of a read: STROBE to the access state's fall
+  // end of a read: STROBE to the access state's fall, then to the periphery at rest
   parameter real T_READ_END_NS = 2.734,
+  parameter real T_READ_RECOVER_NS = 2.532,
 
-  // write: CLK to WWL, the macro's pulse, WWL fall to the access state's fall
-  parameter real T_WRITE_LEAD_NS = 6.034,
+  // write: CLK to WWL, the macro's pulse, WWL fall to the access state's fall, then to the
+  // periphery at rest
+  parameter real T_WRITE_LEAD_NS = 6.035,
   parameter real T_WRITE_PULSE_NS = 12.93,
-  parameter real T_WRITE_TAIL_NS = 1.195,
-  // one cell: WWL at half VDDB to QB past 10% / 90% of VDD, footer cut
-  parameter real T_WRITE1_NS = 1.54,
+  parameter real T_WRITE_TAIL_NS = 1.191,
+  parameter real T_WRITE_RECOVER_NS = 2.819,
+  // write of 1: the lowest word-line level at which the macro's pulse writes it (pulsed
+  // sweep), and the knee of the pulse it needs, T_WRITE_PULSE_NS x (V_WL_WRITE1_V -
+  // V_WL_KNEE_V) / (VWL - V_WL_KNEE_V)
+  parameter real V_WL_WRITE1_V = 0.9738,
+  parameter real V_WL_KNEE_V = 0.9172,
+  // write of 0: WWL at half VDDB to QB past 90% of VDD, footer cut, full boost
   parameter real T_WRITE0_NS = 1.359,
 
   // hold: one cell's current storing 0 and 1, the periphery at rest
   parameter real I_CELL0_PA = 12.34,
   parameter real I_CELL1_PA = 37.65,
-  parameter real I_PERIPHERY_UA = 3.19,
+  parameter real I_PERIPHERY_UA = 1.275,
 
-  // timing rules of the datasheet
+  // timing rules of the datasheet: the 0.9 V column, and the 1.0 and 1.1 V column
+  parameter real T_READ_CYCLE_0V9_NS = 25.0,
+  parameter real T_WRITE_CYCLE_0V9_NS = 60.0,
+  parameter real T_IDLE_CYCLE_0V9_NS = 10.0,
+  parameter real T_SETUP_0V9_NS = 7.5,
+  parameter real T_READ_CYCLE_1V0_NS = 12.0,
+  parameter real T_WRITE_CYCLE_1V0_NS = 30.0,
+  parameter real T_IDLE_CYCLE_1V0_NS = 8.0,
+  parameter real T_SETUP_1V0_NS = 5.5,
   parameter real T_CLK_HIGH_MIN_NS = 1.5,
   parameter int IDLE_EDGES_SCREEN = 2
 ) (
@@ -78,9 +93,33 @@ module sram_model #(
   localparam real T_QFALL_NS = T_QFALL0_NS + K_QFALL_NS_PER_FF * C_LOAD_FF;
   localparam real T_QRISE_NS = T_QRISE0_NS + K_QRISE_NS_PER_FF * C_LOAD_FF;
 
+  // whole accesses, CLK to the periphery at rest
+  localparam real T_READ_BUSY_NS = T_OPEN_NS + T_READ_END_NS + T_READ_RECOVER_NS;
+  localparam real T_WRITE_BUSY_NS = T_WRITE_LEAD_NS + T_WRITE_PULSE_NS + T_WRITE_TAIL_NS
+                                    + T_WRITE_RECOVER_NS;
+
+  // timing rules of the corner's supply column
+  localparam bit LOW_SUPPLY = VDD_V < 0.95;
+  localparam real T_READ_CYCLE_NS = LOW_SUPPLY ? T_READ_CYCLE_0V9_NS : T_READ_CYCLE_1V0_NS;
+  localparam real T_WRITE_CYCLE_NS = LOW_SUPPLY ? T_WRITE_CYCLE_0V9_NS : T_WRITE_CYCLE_1V0_NS;
+  localparam real T_IDLE_CYCLE_NS = LOW_SUPPLY ? T_IDLE_CYCLE_0V9_NS : T_IDLE_CYCLE_1V0_NS;
+  localparam real T_SETUP_NS = LOW_SUPPLY ? T_SETUP_0V9_NS : T_SETUP_1V0_NS;
+
+  // pulse a write of 1 needs at word-line level v; none below the knee
+  function automatic real write1_ns(input real v);
+    if (v <= V_WL_KNEE_V) return 1.0e9;
+    return T_WRITE_PULSE_NS * (V_WL_WRITE1_V - V_WL_KNEE_V) / (v - V_WL_KNEE_V);
+  endfunction
+
   // figures a testbench can read
   real read_access_ns = T_OPEN_NS + (T_QFALL_NS > T_QRISE_NS ? T_QFALL_NS : T_QRISE_NS);
-  real write_time_ns = T_WRITE1_NS > T_WRITE0_NS ? T_WRITE1_NS : T_WRITE0_NS;
+  real read_busy_ns = T_READ_BUSY_NS;
+  real write_busy_ns = T_WRITE_BUSY_NS;
+  real write_time_ns = write1_ns(VDD_V + VBOOST_V) > T_WRITE0_NS ? write1_ns(VDD_V + VBOOST_V)
+                                                                 : T_WRITE0_NS;
+  real write_time_screen_ns = write1_ns(VDD_V + VSCREEN_V);
+  real write_margin_mv = 1.0e3 * (VDD_V + VBOOST_V - V_WL_WRITE1_V);
+  real write_margin_screen_mv = 1.0e3 * (VDD_V + VSCREEN_V - V_WL_WRITE1_V);
   real strobe_margin_ns = T_OPEN_NS - T_DATA_NS;
   real hold_leakage_ua;
 
@@ -91,10 +130,15 @@ module sram_model #(
   logic enl, wel;
   logic [4:0] al;
   logic [7:0] dl;
+  logic [4:0] last_address = 'x;
   logic screen_mode = 1'bx;
   int idle_edges = 0;
   realtime rise_at = 0;
+  realtime edge_at = -1.0e9;
+  realtime pins_at = -1.0e9;
+  real cycle_ns = 0.0;
   logic access_at_rise = 1'b0;
+  logic running_write = 1'b0;
   int access_id = 0;
   logic [31:0] spoiled = '0;      // accesses whose result must be X
 
@@ -104,6 +148,9 @@ module sram_model #(
     if (T_DATA_NS > T_OPEN_NS)
       $display("sram_model: read data reaches the latch %.3f ns after the strobe opens; every read gives X",
                T_DATA_NS - T_OPEN_NS);
+    if (T_READ_BUSY_NS > T_READ_CYCLE_NS || T_WRITE_BUSY_NS > T_WRITE_CYCLE_NS)
+      $display("sram_model: a read takes %.3f ns and a write %.3f ns, over the %.1f and %.1f ns cycles",
+               T_READ_BUSY_NS, T_WRITE_BUSY_NS, T_READ_CYCLE_NS, T_WRITE_CYCLE_NS);
     update_leakage();
   end
 
@@ -113,6 +160,16 @@ module sram_model #(
     al = {A4, A3, A2, A1, A0};
     dl = {D7, D6, D5, D4, D3, D2, D1, D0};
     wel = WE;
+  end
+
+  // last change of an input that an access takes; one while CLK is high spoils the access
+  always @(EN or WE or A0 or A1 or A2 or A3 or A4 or D0 or D1 or D2 or D3 or D4 or D5 or D6 or D7)
+  begin
+    pins_at = $realtime;
+    if (CLK === 1'b1 && access_at_rise) begin
+      spoil("EN, WE, A or D changed while CLK was high in an access");
+      spoiled[access_id % 32] = 1'b1;
+    end
   end
 
   function automatic logic supplies_ok();
@@ -144,31 +201,50 @@ module sram_model #(
     q = 'x;
   endtask
 
+  // Spoil every word that a decoder between two addresses can select: each address bit at
+  // either value where the two differ. An unknown address spoils every word.
+  task automatic spoil_words(input logic [4:0] one, input logic [4:0] other);
+    for (int w = 0; w < 32; w++)
+      if (^one === 1'bx || ^other === 1'bx || ((5'(w) ^ one) & ~(one ^ other)) == 5'd0) begin
+        mem[w] = 'x;
+        $display("sram_model: %0t: word %0d is X", $realtime, w);
+      end
+    update_leakage();
+  endtask
+
   // clock edge: an access, an idle edge, or a violation
   always @(posedge CLK) begin
+    real since;
+    since = $realtime - edge_at;
     rise_at = $realtime;
     access_at_rise = 1'b0;
     if (enl === 1'b0) begin
       // idle edge: SCREEN is taken here; the mode needs IDLE_EDGES_SCREEN of them
-      if (!busy) begin
+      if (since < cycle_ns || busy) begin
+        $display("sram_model: %0t: idle edge %.3f ns after the last edge, under its %.1f ns cycle; not counted",
+                 $realtime, since, cycle_ns);
+        since = -1.0;
+      end else begin
         if (SCREEN !== screen_mode) begin
           screen_mode = SCREEN;
           idle_edges = 1;
         end else if (idle_edges < IDLE_EDGES_SCREEN) begin
           idle_edges++;
         end
+        cycle_ns = T_IDLE_CYCLE_NS;
       end
     end else if (enl !== 1'b1) begin
       // an unknown EN may have started a write: its word, or every word, is unknown
       spoil("EN unknown at a clock edge");
-      if (!busy && wel !== 1'b0) begin
-        if (^al === 1'bx) for (int w = 0; w < 32; w++) mem[w] = 'x;
-        else mem[al] = 'x;
-        update_leakage();
-      end
+      if (!busy && wel !== 1'b0) spoil_words(al, al);
+      cycle_ns = T_WRITE_CYCLE_NS;
     end else if (busy) begin
-      spoil("access started before the last one ended");
-      spoiled[access_id % 32] = 1'b1;
+      // The input latches are closed, so the edge is lost in the running access: a write is
+      // dropped, and a running read's Q is X.
+      spoil($sformatf("access %.3f ns after the last edge, while that access still runs; dropped",
+                      since));
+      if (!running_write) spoiled[access_id % 32] = 1'b1;
+      since = -1.0;
     end else begin
       access_id++;
       access_at_rise = 1'b1;
@@ -187,9 +263,28 @@ module sram_model #(
         spoil("address or WE unknown at the access");
         spoiled[access_id % 32] = 1'b1;
       end
-      if (wel === 1'b1) run_write(access_id, al, dl);
+
+      // The datasheet's cycle and set-up: the decoders may still hold the last address
+      if (since < cycle_ns) begin
+        spoil($sformatf("access %.3f ns after the last edge, under its %.1f ns cycle", since,
+                        cycle_ns));
+        spoiled[access_id % 32] = 1'b1;
+      end
+      if ($realtime - pins_at < T_SETUP_NS) begin
+        spoil($sformatf("inputs changed %.3f ns before CLK, under the %.1f ns set-up",
+                        $realtime - pins_at, T_SETUP_NS));
+        spoiled[access_id % 32] = 1'b1;
+      end
+
+      running_write = wel === 1'b1;
+      if (running_write) run_write(access_id, al, dl, last_address);
       else run_read(access_id, al);
+      last_address = al;
+      cycle_ns = running_write ? T_WRITE_CYCLE_NS : T_READ_CYCLE_NS;
     end
+
+    // a dropped edge starts no cycle
+    if (since >= 0.0) edge_at = $realtime;
   end
 
   // CLK high under its minimum spoils the access it started
@@ -199,6 +294,7 @@ module sram_model #(
                       T_CLK_HIGH_MIN_NS));
       spoiled[access_id % 32] = 1'b1;
     end
+    access_at_rise = 1'b0;
   end
 
   task automatic run_read(input int id, input logic [4:0] addr);
@@ -218,35 +314,45 @@ module sram_model #(
         for (int b = 0; b < 8; b++)
           if (word[b] !== q[b])
             q[b] <= #(word[b] === 1'b1 ? T_QRISE_NS : T_QFALL_NS) word[b];
-        #(T_READ_END_NS);
+        #(T_READ_BUSY_NS - T_OPEN_NS);
         busy = 1'b0;
         spoiled[id % 32] = 1'b0;
       end
     join_none
   endtask
 
-  task automatic run_write(input int id, input logic [4:0] addr, input logic [7:0] data);
+  // A spoiled write leaves X in every word that the decoders could select between the last
+  // address and its own.
+  task automatic run_write(input int id, input logic [4:0] addr, input logic [7:0] data,
+                           input logic [4:0] previous);
     fork
       begin
         logic [7:0] word;
+        real level, need;
         #(T_WRITE_LEAD_NS + T_WRITE_PULSE_NS);
-        word = mem[addr];
-        for (int b = 0; b < 8; b++) begin
-          if (spoiled[id % 32] || data[b] === 1'bx) begin
-            word[b] = 1'bx;
-          end else if (data[b] !== word[b]) begin
-            // the cell flips only if the pulse outlasts its write time, else it keeps its value
-            if (T_WRITE_PULSE_NS >= (data[b] ? T_WRITE1_NS : T_WRITE0_NS))
-              word[b] = data[b];
-            else
-              $display("sram_model: %0t: write of %b to word %0d bit %0d: pulse %.3f ns under the cell's %.3f ns",
-                       $realtime, data[b], addr, b, T_WRITE_PULSE_NS,
-                       data[b] ? T_WRITE1_NS : T_WRITE0_NS);
+        if (spoiled[id % 32]) begin
+          spoil_words(addr, previous);
+        end else begin
+          // the word line stands at VDDS in screen mode, at VDDB otherwise
+          level = screen_mode === 1'b1 ? VDDS : VDDB;
+          word = mem[addr];
+          for (int b = 0; b < 8; b++) begin
+            need = data[b] === 1'b1 ? write1_ns(level) : T_WRITE0_NS;
+            if (data[b] === 1'bx) begin
+              word[b] = 1'bx;
+            end else if (data[b] !== word[b]) begin
+              // the cell flips only if the pulse outlasts its write time, else it keeps its value
+              if (T_WRITE_PULSE_NS >= need)
+                word[b] = data[b];
+              else
+                $display("sram_model: %0t: write of %b to word %0d bit %0d: pulse %.3f ns under the cell's %.3f ns at %.3f V",
+                         $realtime, data[b], addr, b, T_WRITE_PULSE_NS, need, level);
+            end
           end
+          mem[addr] = word;
+          update_leakage();
         end
-        mem[addr] = word;
-        update_leakage();
-        #(T_WRITE_TAIL_NS);
+        #(T_WRITE_BUSY_NS - T_WRITE_LEAD_NS - T_WRITE_PULSE_NS);
         busy = 1'b0;
         spoiled[id % 32] = 1'b0;
       end

@@ -2,12 +2,11 @@
 `timescale 1ns / 1ps
 
 module tb_model_read;
-  // corner supplies and cycles, set by analysis/model_bench.py through defparam
+  // corner supplies, set by analysis/model_bench.py through defparam; the cycles are the
+  // model's own for the corner's supply
   parameter real VDD_V = 1.0;
   parameter real VBOOST_V = 0.3;
   parameter real VSCREEN_V = 0.2;
-  parameter real T_READ_NS = 12.0;
-  parameter real T_WRITE_NS = 30.0;
   parameter real T_HIGH_NS = 1.5;
 
   real vdd = VDD_V, vss = 0.0, vddb = VDD_V + VBOOST_V, vdds = VDD_V + VSCREEN_V;
@@ -65,7 +64,12 @@ module tb_model_read;
     end
   endtask
 
+  real T_READ_NS, T_WRITE_NS;
+
   initial begin
+    T_READ_NS = dut.T_READ_CYCLE_NS;
+    T_WRITE_NS = dut.T_WRITE_CYCLE_NS;
+
     // two idle edges, then W31 FF, R31, W30 00, R30 (timed), R31 (timed)
     #10.0;
     cycle(0, 1, 5'd31, 8'hff, 30.0);
@@ -78,6 +82,11 @@ module tb_model_read;
     $display("model_access_ns = %.4f", access_ns);
     $display("model_read_errors = %0d", errors);
     $display("model_write_time_ns = %.4f", dut.write_time_ns);
+    $display("model_write_time_screen_ns = %.4f", dut.write_time_screen_ns);
+    $display("model_write_margin_mv = %.4f", dut.write_margin_mv);
+    $display("model_write_margin_screen_mv = %.4f", dut.write_margin_screen_mv);
+    $display("model_read_busy_ns = %.4f", dut.read_busy_ns);
+    $display("model_write_busy_ns = %.4f", dut.write_busy_ns);
     $display("model_equation_access_ns = %.4f", dut.read_access_ns);
     $display("model_strobe_margin_ns = %.4f", dut.strobe_margin_ns);
     $display("model_hold_leakage_ua = %.6f", dut.hold_leakage_ua);

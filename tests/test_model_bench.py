@@ -147,3 +147,88 @@ def test_model_output_and_error():
     assert model_bench.error_pct(6.0, 5.0) == pytest.approx(20.0)
     with pytest.raises(model_bench.BenchError):
         model_bench.error_pct(4.0, 0.0)
+
+
+# --------------------------------------------------------------------------- return to rest
+
+
+def test_at_rest_last_crossing_and_never_left():
+    ts = grid(20 * NS)
+    # a node that falls at 5 ns, bounces up at 8 ns and is back down at 12 ns
+    vs = [1 - ramp(t, 5 * NS, 0.2 * NS, 0, 1) + ramp(t, 8 * NS, 0.2 * NS, 0, 0.5)
+          - ramp(t, 12 * NS, 0.2 * NS, 0, 0.5) for t in ts]
+    got = model_bench.at_rest(ts, vs, 0.1, False, 4 * NS, 19 * NS)
+    assert got == pytest.approx(12.0 * NS + 0.2 * NS * 0.8, abs=1e-12)
+    # a node already at rest: the access's end itself
+    assert model_bench.at_rest(ts, [0.0] * len(ts), 0.1, False, 4 * NS, 19 * NS) == 4 * NS
+    # a rising node, and one that never comes back
+    up = [ramp(t, 6 * NS, 1 * NS, 0, 1) for t in ts]
+    assert model_bench.at_rest(ts, up, 0.9, True, 2 * NS, 19 * NS) == pytest.approx(6.9 * NS,
+                                                                                   abs=1e-12)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.at_rest(ts, up, 0.9, True, 2 * NS, 6.5 * NS)
+
+
+def idle_table(currents, act_peak=0.0):
+    ts = grid(300 * NS, 1 * NS)
+    table = {"time": ts, "v(xctrl.act0)": [act_peak if 150 * NS < t < 151.5 * NS else 0.0
+                                           for t in ts]}
+    for name, value in currents.items():
+        # a start-up current before 110 ns that the window must leave out
+        table[f"i({name})"] = [-(value * 10 if t < 110 * NS else value) for t in ts]
+    return table
+
+
+def test_idle_current_window_and_magnitudes():
+    got = model_bench.idle_current(idle_table({"vdd": 1.2e-6, "vddb": 2e-9, "vdds": -1.5e-9}), 1.0)
+    assert got["I_PERIPHERY_UA"] == pytest.approx(1.2035, rel=1e-6)
+    assert got["idle_rails"]["vdds"] == pytest.approx(-0.0015, rel=1e-6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.idle_current(idle_table({"vdd": 1e-6, "vddb": 0, "vdds": 0}, act_peak=0.9),
+                                 1.0)
+    short = idle_table({"vdd": 1e-6, "vddb": 0, "vdds": 0})
+    short = {k: v[:250] for k, v in short.items()}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.idle_current(short, 1.0)
+
+
+# --------------------------------------------------------------------------- write of 1
+
+
+def write_records(boundary, done=True):
+    """Records of a write-1 bisection whose writes succeed at and above `boundary` V."""
+    lines = ["vdd 1.0", "vddb 1.3", "tpw_ns 12.9"]
+    hi, lo = 1.3, 0.3
+    lines.append(f"wm1 1.3 1.0 0.0 12.9")
+    lines.append(f"wm1 0.3 0.0 1.0 12.9")
+    while hi - lo > 0.002:
+        mid = 0.5 * (hi + lo)
+        ok = mid >= boundary
+        lines.append(f"wm1 {mid:.6f} {1.0 if ok else 0.0} {0.0 if ok else 1.0} 12.9")
+        hi, lo = (mid, lo) if ok else (hi, mid)
+    if done:
+        lines.append("wm_deck_done 1")
+    return lines
+
+
+def test_write_level_and_curve():
+    level = model_bench.write_level(write_records(0.95))
+    assert level == pytest.approx(0.95, abs=0.003)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.write_level(write_records(0.95, done=False))
+    with pytest.raises(Exception):
+        model_bench.write_level(write_records(0.95) + ["wm1 garbled"])
+
+    # t(V) = k / (V - knee) through (1.0 V, 12 ns) and (1.1 V, 6 ns): knee 0.9 V
+    curve = model_bench.write_curve(12.0, 1.0, 1.1)
+    assert curve["V_WL_KNEE_V"] == pytest.approx(0.9, abs=1e-12)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.write_curve(12.0, 1.1, 1.0)
+
+
+def test_write_level_deck_cuts_the_wm_deck():
+    text = model_bench.write_level_deck("h.spice", "n.spice", 12.5e-9)
+    assert ".param tpw = 1.25e-08" in text
+    assert "alterparam q0 = $vddv" not in text and "dc vfqb" not in text
+    assert text.rstrip().endswith(".end")
+    assert text.count('echo "wm_deck_done 1"') == 1
