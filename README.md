@@ -165,42 +165,95 @@ access, and Q changes only when a read's strobe captures new data. Its timing is
 of the read's stages: CLK to the access state, to the read enable and to the word line at
 90% of VDDB; the replica bitline's fall to the sense trip as C x dV / I, then its sense,
 RDONE and STROBE; and STROBE to Q as an intercept plus a slope times the load. The real
-column's data must reach the latch before the strobe, or the read gives X. A write takes
-when the macro's write pulse outlasts the cell's write time; otherwise the bit keeps its
-old value and the model prints a message. `hold_leakage_ua` is the cells' current for the
-stored data plus the periphery's at rest.
+column's data must reach the latch before the strobe, or the read gives X.
 
-Q goes to X, with a message, when CLK is high for less than 1.5 ns in an access, when an
-access starts before the last one has ended, when EN, the address or WE is unknown, when
-the supplies are off the corner, and when fewer than two idle edges came after power-up
-or a change of SCREEN.
+An access holds the model busy until the periphery is back at rest, not only until the
+access state falls. After a read, RDONE, STROBE and the read word line are low and the
+real and replica bitlines are precharged above 90% of VDD; after a write, WDONE and the
+write word line are low and G1 is back above 90% of VDD. At tt this is 9.01 ns after CLK
+for a read and 22.98 ns for a write, where the access state falls at 6.5 and 20.2 ns.
 
-Every parameter is a real in ns, fF, V, uA or pA, with the tt figures as defaults. The
+A write of 1 takes when the macro's pulse outlasts the pulse that the word-line level V
+needs, `T_WRITE_PULSE_NS x (V_WL_WRITE1_V - V_WL_KNEE_V) / (V - V_WL_KNEE_V)`. V is the
+VDDB port in normal mode and the VDDS port in screen mode. Otherwise the bit keeps its old
+value and the model prints a message. `V_WL_WRITE1_V` is the lowest level at which the
+macro's pulse writes 1 and the knee comes from the same sweep at half the pulse. The model
+prints its write margin in each mode (`write_margin_mv`, `write_margin_screen_mv`): 326.2
+and 226.2 mV at tt, so screen mode takes 100 mV off, as it takes 99 mV off the cell in the
+screen bench. A write of 0 uses the cell's write time at full boost. `hold_leakage_ua` is
+the cells' current for the stored data plus the idle periphery's.
+
+The model checks the datasheet's timing, with one parameter per limit and supply column,
+so that a new table is set in one place:
+
+| parameter | 0.9 V | parameter | 1.0 and 1.1 V |
+|---|---|---|---|
+| `T_READ_CYCLE_0V9_NS` | 25 | `T_READ_CYCLE_1V0_NS` | 12 |
+| `T_WRITE_CYCLE_0V9_NS` | 60 | `T_WRITE_CYCLE_1V0_NS` | 30 |
+| `T_IDLE_CYCLE_0V9_NS` | 10 | `T_IDLE_CYCLE_1V0_NS` | 8 |
+| `T_SETUP_0V9_NS` | 7.5 | `T_SETUP_1V0_NS` | 5.5 |
+| `T_CLK_HIGH_MIN_NS` | 1.5 | | 1.5 |
+
+The column follows `VDD_V`. A cycle runs from a clock edge to the next one and takes the
+first edge's kind; the set-up runs from the last change of EN, WE, A or D to CLK. What the
+model does with an access that breaks a rule, with a message each time:
+
+| case | model |
+|---|---|
+| an access edge while the last access still runs | the edge is dropped, as in the macro: Q is X and a write does not happen; a read that was running gives X |
+| an access edge after the last access has ended but inside its cycle, or under the set-up | a read gives X; a write leaves X in every word that the decoder can select between the last address and its own |
+| CLK high under `T_CLK_HIGH_MIN_NS`, or EN, WE, A or D changed while CLK is high | as above, for that access |
+| EN, the address or WE unknown; the supplies off the corner; fewer than two idle edges after power-up or a change of SCREEN | Q is X (an unknown EN that may have started a write also leaves its words X) |
+| an idle edge inside a cycle | it does not count as one of the two idle edges |
+
+The dropped edge is what the transistor macro does. `benches/model_cycle.sp` (run once, not
+a sign-off bench) writes words 5 and 10 at tt with a 21 ns write cycle. The second write's
+edge came before the access state of the first fell (21.07 ns after the clock source's
+edge), and the macro dropped it: word 10 kept 0xA5 in place of 0x5A (all eight bits), while the write before it
+and a read 21 ns later were right. The deck ran on the model bench's tt netlist with
+ngspice in 2 min 27 s.
+
+Every other parameter is a real in ns, fF, V, uA or pA, with the tt figures as defaults. The
 `model` bench (`analysis/model_bench.py`) takes them at each corner from block decks on
 transistors (`benches/model_sense.sp`, `model_column.sp`, `model_cell.sp`, `model_path.sp`),
-runs the model with them (`model/tb_model_read.sv`), and compares its read access with the
-macro's on the extracted array (`benches/model_read.sp`).
+and from the write-1 sweep of `benches/wm.sp` at the macro's pulse and at half of it. The
+path deck's second transient keeps EN at 0 with the standby bench's 10 MHz clock and takes
+the periphery's idle current over 200 to 300 ns, after the second idle edge: 1.275 uA at
+tt, against 1.28 uA for the whole macro in the standby bench. The bench runs the model
+with these parameters (`model/tb_model_read.sv`) at the corner's cycles and compares its
+read access with the macro's on the extracted array (`benches/model_read.sp`). The model's
+rules at its default figures are checked by `model/tb_model_rules.sv` in the `bist` bench
+(`model_rule_failures`, 26 checks, among them a 21 ns write cycle at tt that must give X and
+reads and writes at the datasheet's cycles that must give none).
 
 ## Self-test controller
 
 `rtl/march_cm.sv` (module `march_cm`) runs March C- ({w0} up(r0,w1) up(r1,w0) down(r0,w1)
 down(r1,w0) {r0}) over the 32 words with four data backgrounds, 0x00, 0x55, 0x33 and 0x0F,
 so that faults between the bits of a word are found too. In each element "0" is the
-background and "1" its inverse. The whole test runs first in normal mode and then with
+background and "1" its inverse, and odd words hold the inverse of both. Consecutive reads
+of an element then expect different words on every bit, so a read that never happens (Q
+keeps the last word read) is seen. The whole test runs first in normal mode and then with
 SCREEN asserted. The controller stops at the first read that differs from what was written
 (an unknown Q counts as different), and then returns the macro to normal mode.
 
-The controller runs from its own 100 MHz clock and keeps the 0.9 V column of the timing
-table. The macro's CLK is high for one period. A, D, WE, EN and SCREEN change one period
-after CLK falls, one period before the next rise. A read cycle is 30 ns, a write cycle
-60 ns and an idle cycle 30 ns. Q is compared 20 ns after CLK rose. The macro gets two idle
-edges before the first access, two with SCREEN high before the screen-mode test and two with
-SCREEN low at the end. A passing run takes 11,538 cycles (115 us; the clean case of the
-`bist` bench).
+The controller's sequence is counted in periods of its own clock, and it keeps the 0.9 V
+column of the timing table. The macro's CLK is high for one period. A, D, WE, EN and SCREEN
+change at least one period after CLK falls and one period before the next rise. A read or
+idle cycle is three periods and a write cycle six, and Q is compared two periods after CLK
+rose. The macro gets two idle edges before the first access, two with SCREEN high before
+the screen-mode test and two with SCREEN low at the end. A passing run takes 11,538
+periods.
+
+The testbenches take the period from one line, `MARCH_PERIOD_NS` in `tb/march_clock.svh`
+(10 ns today, so a read cycle is 30 ns, a write 60 ns and a passing run 115 us); the fault
+bench, the reset test and `make screen-macro` all read it. The period must be at least
+10 ns, a sixth of the 0.9 V write cycle (the other limits of the column then hold too), and
+long enough for the controller's logic at the supply it runs on.
 
 | port | direction | function |
 |---|---|---|
-| clk | in | controller clock, 100 MHz |
+| clk | in | controller clock |
 | rst_n | in | synchronous reset, active low |
 | start | in | a one-cycle pulse starts a run while none is running |
 | done | out | the run has ended; held until the next start |
@@ -211,12 +264,14 @@ SCREEN low at the end. A passing run takes 11,538 cycles (115 us; the clean case
 | sram_q[7:0] | in | the macro's Q7..Q0 |
 
 The bench `bist` (`tb/run_bist.py`) runs the controller against the model
-(`model/sram_model.sv`) with no fault and with eleven cell faults that the testbench plants
+(`model/sram_model.sv`) with no fault and with twelve cell faults that the testbench plants
 in the model's storage: stuck-at 0 and 1, a cell that cannot go from 0 to 1, coupling
-between bits of a word and between neighbouring words, and a cell that fails to rise only
-in screen mode. For each fault the controller must report the first failing address and
-mode that the bench expects. A testbench monitor also checks every pin against the timing
-table. The bench then runs the Icarus reset test (`tb/reset_tb.sv`). The bench `flow`
+between bits of a word and between neighbouring words (one of them found only by a down
+element), and a cell that fails to rise only in screen mode. For each fault the controller
+must report the first failing address and mode that the bench expects. A testbench monitor
+checks every pin against the 0.9 V column of the timing table, in ns, whatever the period;
+it takes the limits from the model's parameters. The bench then runs the Icarus reset test
+(`tb/reset_tb.sv`) and the model's rules (`model/tb_model_rules.sv`). The bench `flow`
 (`flow/run_flow.py`) takes the controller through the stock OpenROAD flow on sky130hd, with
 the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate, in
 build/flow or the sign-off run's folder.

@@ -524,3 +524,79 @@ written again.
   met3 lay beside the power grid's VSS at the core's edge. It was not traced further.
 - Fix: CORE_MARGIN = 4 (flow/config.mk). Detailed routing ends with 0 violations.
 - Run: `signoff sim signoff/sram.toml flow` (drc_errors = 0).
+
+## Model and controller rules
+
+### 48. The model took a read every 6.5 ns and a write every 20.2 ns (W3)
+- Symptom: at its tt figures the model ended an access when the access state fell, 6.5 ns
+  after CLK for a read and 20.2 ns for a write, and took the next edge from then on; the
+  datasheet's cycles at 1.0 V are 12 and 30 ns. Nothing in the model checked the cycle or
+  the set-up, so a testbench faster than the macro passed.
+- Cause: the access state's fall is not the end of the access. The path deck at tt shows
+  RDONE back low 2.53 ns after it (the replica bitline recharging), and G1 back above 90%
+  of VDD 2.82 ns after the end of a write.
+- Fix: the model stays busy until the periphery is back at rest (9.01 ns after CLK for a
+  read, 22.98 ns for a write at tt, from the path deck), and checks the datasheet's cycles
+  and set-up per supply column. An edge while an access runs is dropped with X on Q; an
+  access inside the datasheet's cycle or under its set-up gives X, and a write leaves X in
+  every word between the two addresses.
+- Run: `signoff sim signoff/sram.toml model --corner tt`; `python3 tb/run_bist.py --bench
+  rules` (model_rule_failures = 0, 26 checks).
+
+### 49. The model's periphery current was read just after .ic: 3.19 uA against 1.28 uA
+- Symptom: the model bench gave 3.19 uA for the periphery at tt, the standby bench 1.28 uA
+  for the whole idle macro.
+- Cause: the figure was the mean over 0.5 to 1.5 ns of the path deck, from its .ic values
+  with EN at 1 and no clock edge yet. Run idle with the standby bench's clock (EN at 0, 10
+  MHz, WE at 1), the periphery alone draws 0.20 uA until the second idle edge (110 ns) and
+  1.28 uA after it.
+- Fix: a second transient of the path deck runs the idle periphery to 310 ns and averages
+  200 to 300 ns, each rail by magnitude: 1.2753 uA at tt. A 600 ns trial of the same deck
+  gave 1.2831 uA over 200 to 300 ns and 1.2757 uA over the standby bench's 300 to 600 ns
+  (rails summed with their signs); the standby bench's whole macro gives 1.28 uA.
+- Run: `signoff sim signoff/sram.toml model --corner tt` (periphery_idle_ua).
+
+### 50. March C- passed a macro that drops the reads of one word (W7)
+- Symptom: with tests/faults/model_drops_reads.patch applied to a copy (reads of word 13
+  never reach Q), the controller of e7fe9c6 passed the clean run: `python3 tb/run_bist.py
+  --bench march` gave failures = 0.
+- Cause: within an element every read expects the same background, so Q, still holding
+  word 12's or word 14's value, matched what word 13 was expected to hold.
+- Fix: odd words hold the inverse of the background, so consecutive reads of an element
+  expect words that differ in every bit. With the patch the clean run now fails at word 13
+  (failures = 10 over the 13 cases); without it the bench passes (failures = 0).
+- Run: `python3 tb/run_bist.py` on a copy with the patch, with the old and the new
+  controller.
+
+### 51. The down-walks-up fault went unseen after the data change
+- Symptom: after the fix of 50, tests/faults/march_down_walks_up.patch on a copy gave
+  failures = 0: the case "word 20 bit 1 falling sets word 21", which only a down element
+  found, was found by an up element too.
+- Cause: words 20 and 21 now hold opposite data, so the physical fault maps to another
+  coupling fault of the element's logical values, one that up(r1,w0) shows.
+- Fix: a new case in which the falling aggressor clears the victim (CLEAR_ON_FALL, word 20
+  to word 21), which in every background only a down element followed by the closing read
+  finds; the old case stays. With the patch on a copy the new case reports a pass where a
+  fail at 21 is expected (failures = 1).
+- Run: `python3 tb/run_bist.py --bench march` on a copy with the patch.
+
+### 52. A 21 ns write cycle at tt drops the next write
+- Symptom: `benches/model_cycle.sp` at tt (writes of word 5 = 0xC3 and word 10 = 0x5A 21 ns
+  apart, reads 21 ns later): word 10 kept its old 0xA5, all eight bits; word 5, the read
+  of word 5 21 ns after the dropped edge and the reads at 12 ns after it were right.
+- Cause: the first write's access state fell 21.07 ns after the clock source's edge, after
+  the second edge had come. The input latches were still closed, so the edge was merged
+  into the running write (W2).
+- Fix: none in the macro (the datasheet's 30 ns cycle holds it); the model drops such an
+  edge with X on Q, and spoils the words of an access that comes after the access but
+  inside the cycle.
+- Run: the deck with the tt header and netlist of a model bench run (2 min 27 s of
+  ngspice), waveforms read at the end of each cycle.
+
+### 53. The path deck ran a third write into its new recovery window
+- Symptom: the first model bench run with the return-to-rest figures stopped with "a node
+  at 1.300 V is not back past 0.130 V" on the write word line.
+- Cause: the deck's clock keeps its 12 ns period with EN at 1, so an edge after the write
+  started another write, which the longer run now reached.
+- Fix: EN falls after the write's edge, so the later edges are idle.
+- Run: `signoff sim signoff/sram.toml model --corner tt`.
