@@ -144,8 +144,10 @@ extracts it: `signoff extract signoff/array.toml sram_array`), `make screen` (Ma
 screen mode through the self-test controller on the model, in Icarus; prints pass or fail).
 `make screen-macro` runs the controller against the schematic transistor macro at tt
 through ngspice's d_cosim with Icarus (`benches/screen_macro.sp`, `analysis/screen_macro.py`).
-The whole test would take about 13 hours of ngspice at the recorded run's rate, so `WORDS=8 BACKGROUNDS=4 SCREEN_ONLY=1`
-(say) narrows it to fewer words, backgrounds or screen mode alone; the schematic array
+The recorded run used a 10 ns controller period, the testbenches' period before the
+controller's clock was set to 1 us; at that rate the whole test would take about 13 hours
+of ngspice, and at 1 us its simulated time is 100 times longer (11.5 ms). `WORDS=8
+BACKGROUNDS=4 SCREEN_ONLY=1` (say) narrows it to fewer words, backgrounds or screen mode alone; the schematic array
 carries none of the array lines' wiring, which only the extracted array has. The recorded
 run and its result are in `doc/screen_macro.md`.
 CORNER is a process (tt, ss, ff, sf, fs), run at that process's corner of the configuration
@@ -245,15 +247,32 @@ rose. The macro gets two idle edges before the first access, two with SCREEN hig
 the screen-mode test and two with SCREEN low at the end. A passing run takes 11,538
 periods.
 
+The controller sits on the macro's VDD (0.9 to 1.1 V), so its pins drive the macro at the
+macro's own levels and need no level shifter. Its clock period is 1 us (1 MHz). The hd
+cells are characterised for 1.28 V and above, so the period comes from a transistor run
+of the synthesised netlist on the kit's hd cell netlists at 0.9 V: the bench `ctrl_clock`
+(`flow/ctrl_clock.py`) synthesises the controller, ranks its register-to-register,
+register-to-pin and Q-to-register paths with OpenSTA on the kit's slowest hd Liberty
+(ss, -40 C, 1.28 V), simulates the 24 worst with their real fan-out loads, and prints the
+period that they need. Each path starts at a flop's clock pin and ends at the next flop's
+D, whose set-up is found by bisection on a lone flop (clock to Q pushed out by 10%), or at
+a macro pin, to which it adds the macro's 7.5 ns set-up. A Q-to-register path has two
+periods, from the controller's CLK edge through the macro's access to the compare. The row
+`controller_period` holds the period at 1 us at ss_cold, sf_cold and fs_cold. In the runs
+of this bench while the clock was chosen (`signoff sim`, 2026-12-25) the worst path needed
+668 ns at sf_cold, 569 ns at ss_cold and 64 ns at fs_cold, all register-to-register paths
+ending at a data flop with D falling. The ranking Liberty is only a guide at 0.9 V, so the
+stated period keeps a third of itself in hand.
+
 The testbenches take the period from one line, `MARCH_PERIOD_NS` in `tb/march_clock.svh`
-(10 ns today, so a read cycle is 30 ns, a write 60 ns and a passing run 115 us); the fault
-bench, the reset test and `make screen-macro` all read it. The period must be at least
-10 ns, a sixth of the 0.9 V write cycle (the other limits of the column then hold too), and
-long enough for the controller's logic at the supply it runs on.
+(1000 ns, so a read cycle is 3 us, a write 6 us and a passing run 11.5 ms); the fault
+bench, the reset test and `make screen-macro` all read it. Any period of at least 10 ns, a
+sixth of the 0.9 V write cycle, keeps the macro's timing; the controller's logic needs the
+1 us.
 
 | port | direction | function |
 |---|---|---|
-| clk | in | controller clock |
+| clk | in | controller clock, 1 MHz |
 | rst_n | in | synchronous reset, active low |
 | start | in | a one-cycle pulse starts a run while none is running |
 | done | out | the run has ended; held until the next start |
@@ -274,7 +293,9 @@ it takes the limits from the model's parameters. The bench then runs the Icarus 
 (`tb/reset_tb.sv`) and the model's rules (`model/tb_model_rules.sv`). The bench `flow`
 (`flow/run_flow.py`) takes the controller through the stock OpenROAD flow on sky130hd, with
 the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate, in
-build/flow or the sign-off run's folder.
+build/flow or the sign-off run's folder. Those corners serve its layout (placement, clock
+tree, routing and their checks); the clock that the controller runs at on VDD is the
+`ctrl_clock` bench's.
 
 ## Files
 

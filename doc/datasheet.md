@@ -77,8 +77,8 @@ change of SCREEN before the next access. Reads and writes otherwise work as in n
 ## Self-test
 
 The March C- controller (`rtl/march_cm.sv`) tests the macro through its pins, in normal mode
-and then in screen mode, with the backgrounds 0x00, 0x55, 0x33 and 0x0F. It runs from its
-own 100 MHz clock within the 0.9 V timing above and reports done, pass, the first failing
+and then in screen mode, with the backgrounds 0x00, 0x55, 0x33 and 0x0F. It runs on VDD
+from its own 1 MHz clock, within the 0.9 V timing above, and reports done, pass, the first failing
 address and the mode of that failure. The README's "Self-test controller" section lists its
 ports. `make screen` runs it against the real-number model (`model/sram_model.sv`).
 

@@ -600,3 +600,27 @@ written again.
   started another write, which the longer run now reached.
 - Fix: EN falls after the write's edge, so the later edges are idle.
 - Run: `signoff sim signoff/sram.toml model --corner tt`.
+
+## Controller clock on VDD
+
+### 54. The controller's paths take 30 times their Liberty delay at 0.9 V (W1)
+- Symptom: the worst register-to-register path of `march_cm` (13 cells, from `element[2]`
+  to a data flop) is 20.3 ns on the kit's slowest hd Liberty (ss, -40 C, 1.28 V), and
+  596.9 ns on the kit's hd cell netlists at sf_cold (0.9 V, 0 C); the flop's set-up for a
+  falling D is 71.3 ns there, its clock to Q 49.3 ns rising. The flow had timed the
+  controller at 1.60 and 1.95 V with a 10 ns period, and the testbenches ran it at 10 ns.
+- Cause: the hd cells' standard devices are near threshold at 0.9 V and 0 C; the skewed
+  corner with slow pfets is the worst.
+- Fix: the controller's period is set from transistor runs of its worst paths at 0.9 V
+  (bench `ctrl_clock`) to 1 us, and the testbenches take it. The paths needed 668 ns at
+  sf_cold, 569 ns at ss_cold and 64 ns at fs_cold.
+- Run: `signoff sim signoff/sram.toml ctrl_clock --corner sf_cold` (and ss_cold, fs_cold),
+  2026-12-25.
+
+### 55. The paths deck was killed for memory
+- Symptom: the first `ctrl_clock` run at sf_cold stopped with "ngspice exited -9"; the
+  kernel had killed ngspice at 5.7 GB while three whole-macro decks ran beside it.
+- Cause: the deck kept every node of its 24 paths over a 1.5 us window at 0.05 ns steps.
+- Fix: the deck saves only VDD, the clock and launch nodes that it measures and each
+  path's end. The rerun at sf_cold took 272 s.
+- Run: `signoff sim signoff/sram.toml ctrl_clock --corner sf_cold`, 2026-12-25.

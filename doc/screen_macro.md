@@ -12,7 +12,8 @@ narrows it with the make variables.
 
 ## Recorded run
 
-Command, in a clone of commit 0d89232, 2026-12-25:
+Command, in a clone of commit 0d89232, 2026-12-25, when `MARCH_PERIOD_NS` in
+`tb/march_clock.svh` was 10 ns (it is now 1000 ns, the controller's clock on VDD):
 
     make screen-macro WORDS=8 BACKGROUNDS=4 SCREEN_ONLY=1
 
