@@ -3,7 +3,8 @@ Design review of MagazineSRAM
 
 The plan was reviewed three times: once before design work (findings R1 to R14), once more
 by a second reading of the plan (cases S1 to S4), and once on the first landed macro
-(findings V1 to V9). This table holds every finding with its failing case, its severity,
+(findings V1 to V9). The whole landed design, with its model, controller, flow and drawn
+array, was reviewed after that (findings W1 to W9). This table holds every finding with its failing case, its severity,
 the fix (or the reason for none) and the test or run that covers it. Figures name the run
 that made them; "CI" is the last whole ``.ci/run``, whose table is in the README.
 
@@ -154,3 +155,24 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - low
      - One table (this file); ``docs/`` folded into ``doc/``; file headers cut to a title.
      - Done.
+   * - W1
+     - The controller was timed at the hd library's 1.60 and 1.95 V with a 10 ns period, but drives the macro's pins at VDD.
+     - high
+     - The controller sits on VDD; its clock is 1 us, set by a transistor run of its synthesised netlist's worst paths on the kit's hd cell netlists at 0.9 V (doc/failures.md 54). The flow keeps its Liberty corners for the layout.
+     - Bench ``ctrl_clock``, row ``controller_period`` (1 us) at ss_cold, sf_cold, fs_cold; the ``bist`` bench runs the controller at that period. State: the README's table of the last CI run.
+   * - W3
+     - The model takes a read every 6.5 ns and a write every 20.2 ns, ignores VDDS and the set-up, and its periphery current comes from a window just after ``.ic``.
+     - medium
+     - The model is busy until the periphery is back at rest, gives X (and drops the edge, as the macro does) past the datasheet's cycles and set-up per supply column, takes the write-1 time from the wm bench's pulsed sweep against the word-line level, and the periphery current from a clocked idle run (doc/failures.md 48, 49, 52).
+     - ``bist`` bench, row ``model_rules`` (26 checks, among them a 21 ns write cycle at tt that must give X); ``benches/model_cycle.sp`` recorded the macro dropping that write (doc/failures.md 52); model bench rows at every corner. State: the README's table of the last CI run.
+   * - W7
+     - Within a March element every read expects the same word, so a dropped read (Q keeps the last word) passes.
+     - high
+     - Odd words hold the inverse of the background, so consecutive reads expect different words on every bit (doc/failures.md 50, 51).
+     - Planted fault ``tests/faults/model_drops_reads.patch`` (the model drops every read of word 13) fails row ``bist_failures``; the down-element fault keeps a case that only a down element finds. State: the README's table of the last CI run.
+   * - W8
+     - The idle periphery draws 1.28 uA at tt and 19.4 uA at ff_hot, with no way to turn it off.
+     - medium
+     - A sleep mode that cuts the periphery's supply, on the power-up reset of W6: the next issue.
+     - Pending (``sleep_mode``).
+
