@@ -55,7 +55,7 @@ layout: gds
 screen:
 	$(PYTHON) tb/run_bist.py --screen
 
-# The whole test by default (about 13 hours of ngspice); WORDS, BACKGROUNDS and SCREEN_ONLY narrow
+# The whole test by default (13 hours of ngspice at a 10 ns controller period, 100 times that at 1 us); WORDS, BACKGROUNDS and SCREEN_ONLY narrow
 # it, and CYCLES stops the transient early.
 screen-macro:
 	$(PYTHON) analysis/screen_macro.py --words "$(WORDS)" --backgrounds "$(BACKGROUNDS)" --screen-only "$(SCREEN_ONLY)" --cycles "$(CYCLES)"

@@ -131,6 +131,10 @@ ngspice and the SKY130 kit under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog -g201
 and OpenROAD-flow-scripts under `$FLOW_HOME`. `signoff run signoff/sram.toml` judges the
 whole design; its last line is the verdict, and only `SIGNOFF PASS` is signed off
 (`SIGNOFF OPEN` means everything that failed is on the pending list, `signoff/pending`).
+The tests need pytest, and the datasheet's plots (`analysis/datasheet_plots.py`) need
+matplotlib, which a fresh machine lacks: install both with
+`python3 -m pip install pytest matplotlib`. `.ci/run` installs pytest itself; it makes no
+plots.
 
     make array CORNER=tt VDD=1.0     # checkerboard and inverse through the transistor macro:
                                      # prints errors, bits checked and access time
