@@ -5,7 +5,6 @@ import itertools
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -14,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "analysis"))
 from decks import DeckError, run_deck  # noqa: E402
+from run_flow import CONFIG, FlowError, stock_flow  # noqa: E402
 
-CONFIG = ROOT / "flow" / "config.mk"
 HD = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 # The hd library's lowest supply: it only ranks the paths that are then simulated at 0.9 V
 RANK_LIBERTY = HD / "lib" / "sky130_fd_sc_hd__ss_n40C_1v28.lib"
@@ -57,19 +56,13 @@ class ClockError(Exception):
 # ---------------------------------------------------------------- synthesis and ranking
 def synthesise(work):
     """The stock flow's synthesis of the controller; returns its netlist."""
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not Path(flow_home, "Makefile").is_file():
-        raise ClockError("FLOW_HOME does not hold OpenROAD-flow-scripts")
-    for part in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(work / part, ignore_errors=True)
-    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "synth"]
-    print("ctrl_clock: " + " ".join(command), flush=True)
-    with open(work / "synth.log", "w") as log:
-        done = subprocess.run(command, cwd=work, env=dict(os.environ, TMPDIR="/tmp"), stdout=log,
-                              stderr=subprocess.STDOUT)
+    try:
+        stock_flow(work, "synth", "ctrl_clock")
+    except FlowError as error:
+        raise ClockError(f"synthesis failed: {error}")
     netlist = work / "results" / "sky130hd" / "march_cm" / "base" / "1_2_yosys.v"
-    if done.returncode != 0 or not netlist.is_file():
-        raise ClockError(f"synthesis failed; see {work / 'synth.log'}")
+    if not netlist.is_file():
+        raise ClockError(f"synthesis gave no netlist; see {work / 'ctrl_clock.log'}")
     return netlist
 
 

@@ -22,8 +22,9 @@ class FlowError(Exception):
     """A flow step or a report that gives no figure."""
 
 
-def run_flow(work):
-    """Run the stock flow from synthesis to the final stage, printing each stage as it starts."""
+def stock_flow(work, target, tag, extra=()):
+    """Run the stock flow's make up to target in work, logging to work/<tag>.log and printing
+    each stage as it starts."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
@@ -35,21 +36,26 @@ def run_flow(work):
     # Yosys's abc can hang with a long TMPDIR
     environment = dict(os.environ, TMPDIR="/tmp")
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-               "NUM_CORES=2", "finish"]
-    print("flow: " + " ".join(command), flush=True)
+               *extra, target]
+    print(f"{tag}: " + " ".join(command), flush=True)
     started = time.monotonic()
-    with open(work / "flow.log", "w") as log:
+    with open(work / f"{tag}.log", "w") as log:
         process = subprocess.Popen(command, cwd=work, env=environment, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
         for line in process.stdout:
             log.write(line)
             stage = re.match(r"Running (\S+\.tcl), stage (\S+)", line)
             if stage:
-                print(f"flow: {stage[2]} ({time.monotonic() - started:.0f} s)", flush=True)
+                print(f"{tag}: {stage[2]} ({time.monotonic() - started:.0f} s)", flush=True)
         process.wait()
     if process.returncode != 0:
-        raise FlowError(f"make exited with {process.returncode}; see {work / 'flow.log'}")
-    print(f"flow: finished in {time.monotonic() - started:.0f} s", flush=True)
+        raise FlowError(f"make exited with {process.returncode}; see {work / (tag + '.log')}")
+    print(f"{tag}: {target} finished in {time.monotonic() - started:.0f} s", flush=True)
+
+
+def run_flow(work):
+    """Run the stock flow from synthesis to the final stage."""
+    stock_flow(work, "finish", "flow", ["NUM_CORES=2"])
 
 
 def metrics(path):
