@@ -194,8 +194,8 @@ so that a new table is set in one place:
 
 | parameter | 0.9 V | parameter | 1.0 and 1.1 V |
 |---|---|---|---|
-| `T_READ_CYCLE_0V9_NS` | 25 | `T_READ_CYCLE_1V0_NS` | 12 |
-| `T_WRITE_CYCLE_0V9_NS` | 60 | `T_WRITE_CYCLE_1V0_NS` | 30 |
+| `T_READ_CYCLE_0V9_NS` | 25 | `T_READ_CYCLE_1V0_NS` | 16 |
+| `T_WRITE_CYCLE_0V9_NS` | 60 | `T_WRITE_CYCLE_1V0_NS` | 40 |
 | `T_IDLE_CYCLE_0V9_NS` | 10 | `T_IDLE_CYCLE_1V0_NS` | 8 |
 | `T_SETUP_0V9_NS` | 7.5 | `T_SETUP_1V0_NS` | 5.5 |
 | `T_CLK_HIGH_MIN_NS` | 1.5 | | 1.5 |
