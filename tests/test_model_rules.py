@@ -20,6 +20,6 @@ def test_model_rules(tmp_path):
     assert "FAIL" not in out
     assert out.count("tb_model_rules: pass") == 26
     for message in ("2 needed", "under the minimum", "while that access still runs; dropped",
-                    "under its 30.0 ns cycle", "under the 5.5 ns set-up",
+                    "under its 40.0 ns cycle", "under the 5.5 ns set-up",
                     "changed while CLK was high", "after 1 idle edges", "at 1.200 V"):
         assert message in out, message
