@@ -4,12 +4,22 @@
 + G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G1_8 G1_9 G1_10 G1_11 G1_12 G1_13 G1_14 G1_15
 + WEN0 WEN1 WEN2 WEN3 WEN4 WEN5 WEN6 WEN7 WEN8 WEN9 WEN10 WEN11 WEN12 WEN13 WEN14 WEN15
 + G1R VDD VSS cpre=0
-* G1[c] is low while writing and c mod 2 = A0, until WLOFF: X = GEN | ~WLOFF. WEN[c] comes
-* from G1[c] itself, so G1 and WEN of a column rise and end together (R2). Chain sized by
-* logical effort (about 5 a stage): NAND2, select NAND2, predriver (8 column drivers),
-* column driver (16 footer gates and the wire).
-Xi0 GEN GENB VDD VSS col_inv
-Xx0 GENB WLOFF X VDD VSS col_nand2
+* G1[c] is low while writing and c mod 2 = A0, from GEN until the write pulse has ended
+* (WLOFF back high): X = ~WLOFF | (GEN & ~PULSED). WEN[c] comes from G1[c] itself, so G1
+* and WEN of a column rise and end together (R2). Chain sized by logical effort (about 5 a
+* stage): NAND2, select NAND2, predriver (8 column drivers), column driver (16 footer gates
+* and the wire).
+* Return G1 on WLOFF itself, not after DONE, ACT and GEN: a written 0 floats with its footer
+* cut until G1 is back, and through the sequencer that took 2.2 (ff_hot) to 7.2 ns (ss_cold)
+* after WWL; on WLOFF it takes 2.3 (sf_cold) and 2.9 ns (ss_cold, read bench).
+* PULSED is set once the replica word line has risen in this write (WLOFF low with GEN high)
+* and cleared while GEN is low, so G1 cannot rise before the pulse.
+Xw0 WLOFF WLOFFB VDD VSS col_inv
+Xw1 GEN WLOFFB PSETB VDD VSS col_nand2s
+Xw2 PSETB PULSEDB PULSED VDD VSS col_nand2s
+Xw3 GEN PULSED PULSEDB VDD VSS col_nand2s
+Xi0 GEN PULSEDB HOLD VDD VSS col_nand2s
+Xx0 HOLD WLOFF X VDD VSS col_nand2
 Xs0 A0 A0B VDD VSS col_inv
 Xs1 A0B A0T VDD VSS col_inv
 * even columns selected when A0 = 0, odd when A0 = 1; PE, PO high = G1 low
@@ -90,6 +100,13 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends col_inv
+* small NAND2 of the footer's hold latch
+.subckt col_nand2s A B Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA Y A N1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB N1 B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends col_nand2s
 * NAND2 driving a predriver (9 um of gate): 1.5 um devices, the stacked nfets equal to the pfets
 .subckt col_nand2 A B Y VDD VSS
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58

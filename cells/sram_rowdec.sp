@@ -93,12 +93,17 @@ XMND  WL X VSS VSS  sky130_fd_pr__nfet_01v8_lvt w={wnd} l=0.15 ad={wnd*0.29} as=
 + RWLR WWLR VDD VDDB VDDS VSS cdec=0
 
 * --- address complements and predecode (static during an access) ---
-XIA1 A1 A1B VDD VSS rd_inv
-XIA2 A2 A2B VDD VSS rd_inv
-XIA3 A3 A3B VDD VSS rd_inv
-XIA4 A4 A4B VDD VSS rd_inv
+* After an idle edge the next address has only the set-up time to reach SELB, and the
+* replica word line rises whether the row is decoded or not. With 0.84 um pull-ups at L 0.18
+* here and 4 um on P, a read right after an idle edge at sf_cold raised its word line 7.3 ns
+* after CLK, after the strobe: A2B rose late and P1 followed 8.9 ns after the latches. At
+* 1.68 um, L 0.15 SELB falls 1.1 ns before RENI rises, and with 6 um on P 2.1 ns.
+XIA1 A1 A1B VDD VSS rd_inv wp=1.68 lp=0.15
+XIA2 A2 A2B VDD VSS rd_inv wp=1.68 lp=0.15
+XIA3 A3 A3B VDD VSS rd_inv wp=1.68 lp=0.15
+XIA4 A4 A4B VDD VSS rd_inv wp=1.68 lp=0.15
 * P0..P3 = A2A1 = 00, 01, 10, 11; Q0..Q3 = A4A3 likewise. Each drives 4 row NAND2 inputs
-* and the decoder-long wire: a 4 um standard pull-up at L 0.15 (15 uA at ss_cold, 21 nA off
+* and the decoder-long wire: a 6 um standard pull-up at L 0.15 (23 uA at ss_cold, 31 nA off
 * at ff_hot). With 1.26 um at L 0.18 and the wire, a new row took over 10 ns at ss_cold, so
 * back-to-back writes to new rows raised WWL 8 ns after the replica WWLR and the write
 * pulse was cut short.
@@ -112,14 +117,14 @@ XQN0 A4B A3B QB0 VDD VSS rd_nand2
 XQN1 A4B A3  QB1 VDD VSS rd_nand2
 XQN2 A4  A3B QB2 VDD VSS rd_nand2
 XQN3 A4  A3  QB3 VDD VSS rd_nand2
-XPI0 PB0 P0 VDD VSS rd_inv wp=4 lp=0.15 wn=1
-XPI1 PB1 P1 VDD VSS rd_inv wp=4 lp=0.15 wn=1
-XPI2 PB2 P2 VDD VSS rd_inv wp=4 lp=0.15 wn=1
-XPI3 PB3 P3 VDD VSS rd_inv wp=4 lp=0.15 wn=1
-XQI0 QB0 Q0 VDD VSS rd_inv wp=4 lp=0.15 wn=1
-XQI1 QB1 Q1 VDD VSS rd_inv wp=4 lp=0.15 wn=1
-XQI2 QB2 Q2 VDD VSS rd_inv wp=4 lp=0.15 wn=1
-XQI3 QB3 Q3 VDD VSS rd_inv wp=4 lp=0.15 wn=1
+XPI0 PB0 P0 VDD VSS rd_inv wp=6 lp=0.15 wn=1
+XPI1 PB1 P1 VDD VSS rd_inv wp=6 lp=0.15 wn=1
+XPI2 PB2 P2 VDD VSS rd_inv wp=6 lp=0.15 wn=1
+XPI3 PB3 P3 VDD VSS rd_inv wp=6 lp=0.15 wn=1
+XQI0 QB0 Q0 VDD VSS rd_inv wp=6 lp=0.15 wn=1
+XQI1 QB1 Q1 VDD VSS rd_inv wp=6 lp=0.15 wn=1
+XQI2 QB2 Q2 VDD VSS rd_inv wp=6 lp=0.15 wn=1
+XQI3 QB3 Q3 VDD VSS rd_inv wp=6 lp=0.15 wn=1
 * row r = 4 A4A3 + A2A1: SELB[r] = NAND(P[r mod 4], Q[r div 4])
 XSEL0 P0 Q0 SELB0 VDD VSS rd_nand2
 XSEL1 P1 Q0 SELB1 VDD VSS rd_nand2
