@@ -39,9 +39,11 @@ def read_records(lines):
     """Parse the deck's wm_records.txt.
 
     Lines: 'vdd V', 'vddb V', 'tpw_ns T', 'wm1 LEVEL Q QB PULSE_NS',
-    'wm0 LEVEL Q QB PULSE_NS', 'wm_deck_done 1', where PULSE_NS is the simulated WWL pulse
-    (above 50% of its rail). Any other line is an error (an unparsed line never passes).
-    Returns dict with vdd, vddb, tpw_ns, wm1 and wm0 lists of (level, q, qb, pulse_ns), done.
+    'wm0 LEVEL Q QB PULSE_NS', 'g1_gap_ns G', 'wm_deck_done 1', where PULSE_NS is the
+    simulated WWL pulse (above 50% of its rail) and G the shortest time from WWL below 10%
+    of VDDB to G1 above 10% of VDD over the writes of 0. Any other line is an error (an
+    unparsed line never passes). Returns dict with vdd, vddb, tpw_ns, g1_gap_ns (when
+    recorded), wm1 and wm0 lists of (level, q, qb, pulse_ns), done.
     """
     out = {"wm1": [], "wm0": [], "done": False}
     for num, raw in enumerate(lines, 1):
@@ -50,7 +52,7 @@ def read_records(lines):
             continue
         words = line.split()
         try:
-            if words[0] in ("vdd", "vddb", "tpw_ns") and len(words) == 2:
+            if words[0] in ("vdd", "vddb", "tpw_ns", "g1_gap_ns") and len(words) == 2:
                 out[words[0]] = float(words[1])
             elif words[0] in ("wm1", "wm0") and len(words) == 5:
                 out[words[0]].append(tuple(float(w) for w in words[1:]))

@@ -2,7 +2,8 @@
 and prints the bench's figures as 'name = number':
 
   wm1_mv, wm0_mv, write_margin_mv (= min of the two), hold_snm_mv, write1_ns,
-  and hold_snm_q0_mv, hold_snm_q1_mv (the two lobes), tpw_ns (the pulse simulated).
+  and hold_snm_q0_mv, hold_snm_q1_mv (the two lobes), tpw_ns (the pulse simulated),
+  g1_gap_ns (WWL below 10% to G1 above 10%, shortest over the writes of 0).
 
 Exits non-zero, after printing what it could, when a record or curve is missing or cannot
 be read, when a sweep did not bracket its boundary to 2 mV, or when the write of 1 at
@@ -43,6 +44,12 @@ def main(argv):
     vdd, vddb = rec["vdd"], rec["vddb"]
     if "tpw_ns" in rec:
         print(f"tpw_ns = {rec['tpw_ns']:.4g}")
+    # the footer's return after the word line, which the macro's own must not exceed
+    gap = rec.get("g1_gap_ns")
+    if gap is None or not 0 < gap < 1e3:
+        errors.append("g1_gap_ns: no write of 0 gave both WWL's fall and G1's return")
+    else:
+        print(f"g1_gap_ns = {gap:.3f}")
 
     wm = {}
     for name, fn in (("wm1_mv", margins.wm1_mv), ("wm0_mv", margins.wm0_mv)):

@@ -26,8 +26,11 @@ MagazineSRAM wm: pulsed write margins, write-1 time and hold SNM of one bitcell
 * WREN pulse that gives the WWL pulse tpw; corrected after each write
 .param wen = {tpw}
 
-* Write timing: G1 falls at 1 ns and WREN rises at 2.5 ns. G1 rises 1 ns after WWL is
-* below 10% of its rail, as after WLOFF in the macro (t_g1r, corrected after each write).
+* Write timing: G1 falls at 1 ns and WREN rises at 2.5 ns. G1's input rises tgap after WWL
+* is below 10% of its rail (t_g1r, corrected after each write), so that G1 passes 10% of VDD
+* no sooner after WWL than the macro's own G1 does after WLOFF at any corner: a written 0
+* floats with its footer cut until then. The deck records the shortest such gap.
+.param tgap = 3.3n
 .param t_g1 = 1n
 .param t_wen = 2.5n
 .param t_g1r = {t_wen+wen+6n}
@@ -40,6 +43,7 @@ VRBL rbl  0 {vdd}
 VWBL wbl  0 {wb}
 * tpw in ns, so that the records name the pulse asked for
 VTPW tpwns 0 {tpw*1e9}
+VTGAP tgapns 0 {tgap*1e9}
 
 * G1 through the column driver (its input high pulls G1 low)
 VG1I g1i 0 pwl(0 0 {t_g1} 0 {t_g1+0.1n} {vdd} {t_g1r} {vdd} {t_g1r+0.1n} 0)
@@ -84,7 +88,7 @@ VSQB sqb 0 dc {sqbdc}
 * Numbers kept across runs are shell variables, since each run makes a new plot.
 set wr_singlescale
 set wr_vecnames
-save v(wwl) v(g1) v(xc.q) v(xc.qb) v(vdd) v(vddb) v(tpwns)
+save v(wwl) v(g1) v(xc.q) v(xc.qb) v(vdd) v(vddb) v(tpwns) v(tgapns)
 op
 let tmp = v(vdd)
 set vddv = "$&tmp"
@@ -97,6 +101,13 @@ set tpwv = "$&tmp"
 set wenv = "$&tmp"
 let tmp = v(tpwns) + 8.5
 set g1rv = "$&tmp"
+let tmp = v(tgapns)
+set gapv = "$&tmp"
+let tmp = 0.1*v(vdd)
+set g1lo = "$&tmp"
+let tmp = 0.1*v(vddb)
+set wwllo = "$&tmp"
+set gapmin = 1e9
 echo "vdd $vddv" > wm_records.txt
 echo "vddb $vddbv" >> wm_records.txt
 echo "tpw_ns $tpwv" >> wm_records.txt
@@ -166,7 +177,7 @@ while $stage < 5
     if $usable = 1
       let tmp = $wenv + $tpwv - pw
       set wenv = "$&tmp"
-      let tmp = vecmax(time * (v(wwl) gt 0.1*$lev)) * 1e9 + 1
+      let tmp = vecmax(time * (v(wwl) gt 0.1*$lev)) * 1e9 + $gapv
       set g1rv = "$&tmp"
     else
       set tries = 3
@@ -263,6 +274,16 @@ while $stage < 5
     set qev = "$&tmp"
     let tmp = v(xc.qb)[n-1]
     set qbev = "$&tmp"
+* WWL below 10% of VDDB to G1 above 10% of VDD, the footer's return
+    let twoff = -1
+    meas tran twoff when v(wwl)=$wwllo fall=last
+    let tg1on = -1
+    meas tran tg1on when v(g1)=$g1lo rise=last
+    set gaplast = 1e9
+    if twoff > 0 & tg1on > twoff
+      let tmp = (tg1on - twoff)*1e9
+      set gaplast = "$&tmp"
+    end
     linearize v(wwl)
     let above = v(wwl) gt 0.5*$vddbv
     let pw = mean(above) * length(above) * (time[1] - time[0]) * 1e9
@@ -276,7 +297,7 @@ while $stage < 5
     if $usable = 1
       let tmp = $wenv + $tpwv - pw
       set wenv = "$&tmp"
-      let tmp = vecmax(time * (v(wwl) gt 0.1*$vddbv)) * 1e9 + 1
+      let tmp = vecmax(time * (v(wwl) gt 0.1*$vddbv)) * 1e9 + $gapv
       set g1rv = "$&tmp"
     else
       set tries = 3
@@ -290,6 +311,9 @@ while $stage < 5
     end
   end
   echo "wm0 $lev $qev $qbev $pwv" >> wm_records.txt
+  if $gaplast < $gapmin
+    set gapmin = "$gaplast"
+  end
   set ok = 0
   if $qbev - $qev > $half
     set ok = 1
@@ -347,6 +371,7 @@ alterparam sqbdc = 0
 reset
 dc vfq 0 $vddv 0.002
 wrdata wm_qbinv.txt v(xc.qb)
+echo "g1_gap_ns $gapmin" >> wm_records.txt
 echo "wm_deck_done 1" >> wm_records.txt
 .endc
 .end

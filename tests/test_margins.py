@@ -334,3 +334,23 @@ def test_stats():
     assert (mean, n) == (110.0, 3)
     assert sigma == pytest.approx(10.0)
     assert low == pytest.approx(80.0)
+
+
+def test_records_footer_gap():
+    rec = margins.read_records(["vdd 0.9", "vddb 1.2", "tpw_ns 18", "g1_gap_ns 1.85"])
+    assert rec["g1_gap_ns"] == pytest.approx(1.85)
+    for garbled in ("g1_gap_ns", "g1_gap_ns 1.2 3", "g1_gap_ns early"):
+        with pytest.raises(margins.MarginError, match="not understood"):
+            margins.read_records(["vdd 0.9", "vddb 1.2", "tpw_ns 18", garbled])
+
+
+def test_wm_post_refuses_missing_footer_gap(tmp_path, capsys):
+    import wm_post
+    normal = "".join(read_lines("wm_records_normal.txt"))
+    (tmp_path / "wm_records.txt").write_text(normal)
+    assert wm_post.main(["wm_post", str(tmp_path)]) == 1
+    assert "g1_gap_ns" in capsys.readouterr().err
+    # a gap that was never measured (the deck's initial 1e9) is refused as well
+    (tmp_path / "wm_records.txt").write_text(normal + "g1_gap_ns 1e9\n")
+    assert wm_post.main(["wm_post", str(tmp_path)]) == 1
+    assert "g1_gap_ns" in capsys.readouterr().err
