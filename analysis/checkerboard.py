@@ -12,13 +12,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Cycle lengths by supply class. The 0.9 V corners need the long write cycle (write pulse
-# up to about 35 ns at ss_cold, set by the minimum-pulse timer of sram_timing, then G1 and
-# precharge); at 1.0 V and above the write pulse is about 13 ns, and a 25 ns write cycle
-# left the next address too little set-up after the latches opened (array bench, tt).
+# Cycle lengths by supply class, the datasheet's timing columns. The 0.9 V corners need the
+# long write cycle (write pulse up to about 35 ns at ss_cold, set by the minimum-pulse timer
+# of sram_timing, then G1 and precharge). The 1.0 and 1.1 V column is set by ss at 1.0 V and
+# 0 C, where a write ends 35.3 ns and a read 14.1 ns after CLK (cycles bench).
 SLOW_VDD = 0.95
 CYCLES_SLOW = dict(write=60e-9, read=25e-9, idle=10e-9)
-CYCLES_FAST = dict(write=30e-9, read=12e-9, idle=8e-9)
+CYCLES_FAST = dict(write=40e-9, read=16e-9, idle=8e-9)
 PARAM = dict(write="tw", read="tr", idle="ti")
 
 T_HIGH = 1.5e-9    # CLK high time: the macro's stated minimum

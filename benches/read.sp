@@ -3,32 +3,56 @@ MagazineSRAM read: access, stage delays, strobe margin and write order of the wh
 .include $ROOT/macro/sram_macro.sp
 .include $ROOT/benches/pins.sp
 
-* One access a cycle on row 15 (A[4:1] = 1111), the far end of every bitline; word 31 is
-* the odd columns, word 30 the even ones. Edges k = 0 and 1 are idle (EN = 0).
-*   k    2  3  4  5  6  7  8  9  10 11 12
-*   op   W  R  W  R  R  R  R  W  R  W  R
-*   word 31 31 30 30 31 31 30 31 31 30 30
-*   data FF FF 00 00 FF FF 00 00 00 FF FF
-* Timed reads, where every Q changes: 5 (0x00 right after its write, as the array bench's
-* slowest read), 6, 8 and 12. Reads 7 and 10 repeat the value before them (output
-* glitches, R5). Read 3 starts from Q's power-up state and is not timed.
-.param tc = {vdd < 0.95 ? 60n : 30n}
-.param t0 = 10n
+* One access an edge on row 14 (A[4:1] = 1110), next to the far end of every bitline; word
+* 29 is the odd columns, word 28 the even ones. Each access starts at the minimum cycle after
+* the one before it (the datasheet's read, write and idle cycles of the supply's column), so
+* each read is timed in the order that the datasheet allows. Two idle edges at 5 and 15 ns
+* (EN = 0) come first, and the first access waits until 70 ns, since the access state may
+* power up set and run one access.
+*   k    1  2  3  4  5  6  7  8  9  10 11 12   13
+*   op   W  R  W  R  R  R  R  W  R  W  R  idle R
+*   word 29 29 28 28 29 29 28 29 29 28 28 2    29
+*   data FF FF 00 00 FF FF 00 00 00 FF FF FF   00
+* Timed reads, where every Q changes: 4 (0x00 right after its write), 5 and 7 (right after a
+* read of the other word), 11 (0xFF right after its write) and 13 (right after an idle edge
+* with junk on the pins: word 2, 0xFF and WE = 1). From the junk's row 1 to row 14, A1 falls,
+* so the new row waits on A1B's rise: the slow path of the decoder, which has only the idle
+* cycle's set-up. Reads 6 and 9 repeat the value before them (output glitches, R5). Read 2
+* starts from Q's power-up state and is not timed.
+.param tw = {vdd < 0.95 ? 60n : 40n}
+.param tr = {vdd < 0.95 ? 25n : 16n}
+.param ti = {vdd < 0.95 ? 10n : 8n}
 .param thigh = 1.5n
-.param tr = 0.1n
-.param tend = {t0 + 13*tc}
+.param tr0 = 0.1n
+.param e1 = 70n
+.param e2 = {e1 + tw}
+.param e3 = {e2 + tr}
+.param e4 = {e3 + tw}
+.param e5 = {e4 + tr}
+.param e6 = {e5 + tr}
+.param e7 = {e6 + tr}
+.param e8 = {e7 + tr}
+.param e9 = {e8 + tw}
+.param e10 = {e9 + tr}
+.param e11 = {e10 + tw}
+.param e12 = {e11 + tr}
+.param e13 = {e12 + ti}
+.param tend = {e13 + tr}
 
-* inputs change half a cycle before edge k: s(k) = t0 + (k - 0.5)*tc
-.param s2 = {t0 + 1.5*tc}
-.param s3 = {t0 + 2.5*tc}
-.param s4 = {t0 + 3.5*tc}
-.param s5 = {t0 + 4.5*tc}
-.param s6 = {t0 + 5.5*tc}
-.param s8 = {t0 + 7.5*tc}
-.param s9 = {t0 + 8.5*tc}
-.param s10 = {t0 + 9.5*tc}
-.param s11 = {t0 + 10.5*tc}
-.param s12 = {t0 + 11.5*tc}
+* inputs for edge k + 1 change 1 ns after CLK of edge k falls: s(k+1) = e(k) + thigh + tr0 + 1n
+.param c0 = {15n + thigh + tr0 + 1n}
+.param s2 = {e1 + thigh + tr0 + 1n}
+.param s3 = {e2 + thigh + tr0 + 1n}
+.param s4 = {e3 + thigh + tr0 + 1n}
+.param s5 = {e4 + thigh + tr0 + 1n}
+.param s6 = {e5 + thigh + tr0 + 1n}
+.param s7 = {e6 + thigh + tr0 + 1n}
+.param s8 = {e7 + thigh + tr0 + 1n}
+.param s9 = {e8 + thigh + tr0 + 1n}
+.param s10 = {e9 + thigh + tr0 + 1n}
+.param s11 = {e10 + thigh + tr0 + 1n}
+.param s12 = {e11 + thigh + tr0 + 1n}
+.param s13 = {e12 + thigh + tr0 + 1n}
 
 * supplies
 VDD  vdd  0 {vdd}
@@ -38,21 +62,36 @@ XFB vddbi vddb supply_feed
 XFS vddsi vdds supply_feed
 
 * ideal levels, each driven onto its pin by pin_drv
-VCLK clki 0 pulse(0 {vdd} {t0} {tr} {tr} {thigh} {tc})
-VEN  eni  0 pwl(0 0 {s2} 0 {s2+tr} {vdd})
-VWE  wei  0 pwl(0 0 {s2} 0 {s2+tr} {vdd} {s3} {vdd} {s3+tr} 0 {s4} 0 {s4+tr} {vdd}
-+ {s5} {vdd} {s5+tr} 0 {s9} 0 {s9+tr} {vdd} {s10} {vdd} {s10+tr} 0
-+ {s11} 0 {s11+tr} {vdd} {s12} {vdd} {s12+tr} 0)
-VA0  a0i  0 pwl(0 {vdd} {s4} {vdd} {s4+tr} 0 {s6} 0 {s6+tr} {vdd} {s8} {vdd} {s8+tr} 0
-+ {s9} 0 {s9+tr} {vdd} {s11} {vdd} {s11+tr} 0)
-VAH  ahi  0 {vdd}
-VD   di   0 pwl(0 {vdd} {s4} {vdd} {s4+tr} 0 {s11} 0 {s11+tr} {vdd})
+VCLK clki 0 pwl(0 0 5n 0 {5n+tr0} {vdd} {5n+thigh} {vdd} {5n+thigh+tr0} 0
++ 15n 0 {15n+tr0} {vdd} {15n+thigh} {vdd} {15n+thigh+tr0} 0
++ {e1} 0 {e1+tr0} {vdd} {e1+thigh} {vdd} {e1+thigh+tr0} 0
++ {e2} 0 {e2+tr0} {vdd} {e2+thigh} {vdd} {e2+thigh+tr0} 0
++ {e3} 0 {e3+tr0} {vdd} {e3+thigh} {vdd} {e3+thigh+tr0} 0
++ {e4} 0 {e4+tr0} {vdd} {e4+thigh} {vdd} {e4+thigh+tr0} 0
++ {e5} 0 {e5+tr0} {vdd} {e5+thigh} {vdd} {e5+thigh+tr0} 0
++ {e6} 0 {e6+tr0} {vdd} {e6+thigh} {vdd} {e6+thigh+tr0} 0
++ {e7} 0 {e7+tr0} {vdd} {e7+thigh} {vdd} {e7+thigh+tr0} 0
++ {e8} 0 {e8+tr0} {vdd} {e8+thigh} {vdd} {e8+thigh+tr0} 0
++ {e9} 0 {e9+tr0} {vdd} {e9+thigh} {vdd} {e9+thigh+tr0} 0
++ {e10} 0 {e10+tr0} {vdd} {e10+thigh} {vdd} {e10+thigh+tr0} 0
++ {e11} 0 {e11+tr0} {vdd} {e11+thigh} {vdd} {e11+thigh+tr0} 0
++ {e12} 0 {e12+tr0} {vdd} {e12+thigh} {vdd} {e12+thigh+tr0} 0
++ {e13} 0 {e13+tr0} {vdd} {e13+thigh} {vdd} {e13+thigh+tr0} 0)
+VEN  eni  0 pwl(0 0 {c0} 0 {c0+tr0} {vdd} {s12} {vdd} {s12+tr0} 0 {s13} 0 {s13+tr0} {vdd})
+VWE  wei  0 pwl(0 {vdd} {s2} {vdd} {s2+tr0} 0 {s3} 0 {s3+tr0} {vdd} {s4} {vdd} {s4+tr0} 0
++ {s8} 0 {s8+tr0} {vdd} {s9} {vdd} {s9+tr0} 0 {s10} 0 {s10+tr0} {vdd}
++ {s11} {vdd} {s11+tr0} 0 {s12} 0 {s12+tr0} {vdd} {s13} {vdd} {s13+tr0} 0)
+VA0  a0i  0 pwl(0 {vdd} {s3} {vdd} {s3+tr0} 0 {s5} 0 {s5+tr0} {vdd} {s7} {vdd} {s7+tr0} 0
++ {s8} 0 {s8+tr0} {vdd} {s10} {vdd} {s10+tr0} 0 {s13} 0 {s13+tr0} {vdd})
+VAH  ahi  0 pwl(0 {vdd} {s12} {vdd} {s12+tr0} 0 {s13} 0 {s13+tr0} {vdd})
+VA1  a1i  0 pwl(0 0 {s12} 0 {s12+tr0} {vdd} {s13} {vdd} {s13+tr0} 0)
+VD   di   0 pwl(0 {vdd} {s3} {vdd} {s3+tr0} 0 {s10} 0 {s10+tr0} {vdd})
 VSCR scri 0 0
 XPCK clki clk vdd 0 pin_drv
 XPEN eni en vdd 0 pin_drv
 XPWE wei we vdd 0 pin_drv
 XPA0 a0i a0 vdd 0 pin_drv
-XPA1 ahi a1 vdd 0 pin_drv
+XPA1 a1i a1 vdd 0 pin_drv
 XPA2 ahi a2 vdd 0 pin_drv
 XPA3 ahi a3 vdd 0 pin_drv
 XPA4 ahi a4 vdd 0 pin_drv
@@ -77,16 +116,34 @@ CQ5 q5 0 10f
 CQ6 q6 0 10f
 CQ7 q7 0 10f
 
-* tc and t0 for the control block, as the deck computed them
-VTC ntc 0 {tc}
-VT0 nt0 0 {t0}
+* edge times for the control block, as the deck computed them
+VE1 ne1 0 {e1}
+VE2 ne2 0 {e2}
+VE3 ne3 0 {e3}
+VE4 ne4 0 {e4}
+VE5 ne5 0 {e5}
+VE6 ne6 0 {e6}
+VE7 ne7 0 {e7}
+VE8 ne8 0 {e8}
+VE9 ne9 0 {e9}
+VE10 ne10 0 {e10}
+VE11 ne11 0 {e11}
+VE12 ne12 0 {e12}
+VE13 ne13 0 {e13}
+VEND nend 0 {tend}
 
-.tran 0.1n {tend} 0 0.2n
+* Simulate as the checkerboard decks do (no device bypass, 0.5 ns step cap), so that one
+* read gives one access in every bench: with a 0.2 ns cap this deck's worst read at ss_cold
+* came out 0.13 ns earlier (10.51 against 10.64 ns).
+.option bypass=0
+.tran 1n {tend} 0 0.5n
 
 .control
-save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd) v(ntc) v(nt0)
-save v(x1.xctrl.act0) v(x1.rden) v(x1.rwl15) v(x1.rdone) v(x1.strobe) v(x1.pchb) v(x1.wdog)
-save v(x1.wwl15) v(x1.g1_0) v(x1.g1_1) v(vddbi)
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)
+save v(ne1) v(ne2) v(ne3) v(ne4) v(ne5) v(ne6) v(ne7) v(ne8) v(ne9) v(ne10) v(ne11) v(ne12)
+save v(ne13) v(nend)
+save v(x1.xctrl.act0) v(x1.rden) v(x1.rwl14) v(x1.rdone) v(x1.strobe) v(x1.pchb) v(x1.wdog)
+save v(x1.wwl14) v(x1.g1_0) v(x1.g1_1) v(vddbi)
 save v(x1.xrd.so0) v(x1.xrd.so1) v(x1.xrd.so2) v(x1.xrd.so3) v(x1.xrd.so4) v(x1.xrd.so5)
 save v(x1.xrd.so6) v(x1.xrd.so7) v(x1.xrd.so8) v(x1.xrd.so9) v(x1.xrd.so10) v(x1.xrd.so11)
 save v(x1.xrd.so12) v(x1.xrd.so13) v(x1.xrd.so14) v(x1.xrd.so15)
@@ -103,18 +160,33 @@ let tmp = 0.5*v(vddbi)[0]
 set halfb = "$&tmp"
 let tmp = 0.1*v(vddbi)[0]
 set lo10b = "$&tmp"
-let tcv = v(ntc)[0]
-let t0v = v(nt0)[0]
+* edge k starts at et[k]; et[14] is the end of the run
+let et = vector(15)
+let et[0] = 0
+let et[1] = v(ne1)[0]
+let et[2] = v(ne2)[0]
+let et[3] = v(ne3)[0]
+let et[4] = v(ne4)[0]
+let et[5] = v(ne5)[0]
+let et[6] = v(ne6)[0]
+let et[7] = v(ne7)[0]
+let et[8] = v(ne8)[0]
+let et[9] = v(ne9)[0]
+let et[10] = v(ne10)[0]
+let et[11] = v(ne11)[0]
+let et[12] = v(ne12)[0]
+let et[13] = v(ne13)[0]
+let et[14] = v(nend)[0]
 let nfail = 0
 
-* reads: edge k, data (1 = 0xFF), timed, glitch check, A0 (1 = word 31)
-compose rdk values 3 5 6 7 8 10 12
-compose rdd values 1 0 1 1 0 0 1
-compose rdt values 0 1 1 0 1 0 1
-compose rdg values 0 0 0 1 0 1 0
-compose rda values 1 0 1 1 0 1 0
+* reads: edge k, data (1 = 0xFF), timed, glitch check, A0 (1 = word 29)
+compose rdk values 2 4 5 6 7 9 11 13
+compose rdd values 1 0 1 1 0 0 1 0
+compose rdt values 0 1 1 0 1 0 1 1
+compose rdg values 0 0 0 1 0 1 0 0
+compose rda values 1 0 1 1 0 1 0 1
 * writes: edge k, A0
-compose wrk values 2 4 9 11
+compose wrk values 1 3 8 10
 compose wra values 1 0 1 0
 
 let access = -1
@@ -138,8 +210,8 @@ let wwlp = 1
 * ---- reads ----
 let i = 0
 while i < length(rdk)
-  let te = t0v + rdk[i]*tcv
-  let t2 = te + tcv
+  let te = et[rdk[i]]
+  let t2 = et[rdk[i]+1]
   let tf = t2 - 0.5e-9
   set t1s = "$&te"
   set t2s = "$&t2"
@@ -158,9 +230,9 @@ while i < length(rdk)
   let tpchb = -1
   meas tran tpchb when v(x1.pchb)=$half rise=1 from=$t1s to=$t2s
   let trwl = -1
-  meas tran trwl when v(x1.rwl15)=$halfb rise=1 from=$t1s to=$t2s
+  meas tran trwl when v(x1.rwl14)=$halfb rise=1 from=$t1s to=$t2s
   let trwlf = -1
-  meas tran trwlf when v(x1.rwl15)=$halfb fall=1 from=$t1s to=$t2s
+  meas tran trwlf when v(x1.rwl14)=$halfb fall=1 from=$t1s to=$t2s
   let trdone = -1
   meas tran trdone when v(x1.rdone)=$half rise=1 from=$t1s to=$t2s
   let tstb = -1
@@ -271,11 +343,11 @@ while i < length(rdk)
   let i = i + 1
 end
 
-* ---- writes: G1 of the written columns against WWL15 ----
+* ---- writes: G1 of the written columns against WWL14 ----
 let i = 0
 while i < length(wrk)
-  let te = t0v + wrk[i]*tcv
-  let t2 = te + tcv
+  let te = et[wrk[i]]
+  let t2 = et[wrk[i]+1]
   set t1s = "$&te"
   set t2s = "$&t2"
   let kv = wrk[i]
@@ -285,13 +357,13 @@ while i < length(wrk)
   let tg1f = -1
   meas tran tg1f when v(x1.g1_$aa)=$lo10 fall=1 from=$t1s to=$t2s
   let twwr = -1
-  meas tran twwr when v(x1.wwl15)=$lo10b rise=1 from=$t1s to=$t2s
+  meas tran twwr when v(x1.wwl14)=$lo10b rise=1 from=$t1s to=$t2s
   let twwh = -1
-  meas tran twwh when v(x1.wwl15)=$halfb rise=1 from=$t1s to=$t2s
+  meas tran twwh when v(x1.wwl14)=$halfb rise=1 from=$t1s to=$t2s
   let twwhf = -1
-  meas tran twwhf when v(x1.wwl15)=$halfb fall=1 from=$t1s to=$t2s
+  meas tran twwhf when v(x1.wwl14)=$halfb fall=1 from=$t1s to=$t2s
   let twwf = -1
-  meas tran twwf when v(x1.wwl15)=$lo10b fall=1 from=$t1s to=$t2s
+  meas tran twwf when v(x1.wwl14)=$lo10b fall=1 from=$t1s to=$t2s
   let tg1r = -1
   meas tran tg1r when v(x1.g1_$aa)=$lo10 rise=1 from=$t1s to=$t2s
   if tg1f < 0 | twwr < 0 | twwh < 0 | twwhf < 0 | twwf < 0 | tg1r < 0
@@ -349,7 +421,7 @@ else
 * column trips before the replica)
   let tmp = smargin*1e9
   echo "strobe_margin_ns = $&tmp"
-* G1 below 10% before WWL15 above 10%, and WWL15 below 10% before G1 above 10% (R2)
+* G1 below 10% before WWL14 above 10%, and WWL14 below 10% before G1 above 10% (R2)
   let tmp = g1lead*1e9
   echo "g1_lead_ns = $&tmp"
   let tmp = g1lag*1e9

@@ -131,7 +131,10 @@ def test_shortest_word_line_pulse_is_found():
 
 def test_cycles_follow_the_supply():
     _, t_end = cb.schedule("array")
-    assert t_end.seconds(cb.cycle_lengths(0.9)) > 1.9 * t_end.seconds(cb.cycle_lengths(1.0))
+    assert cb.cycle_lengths(0.9) == dict(write=60e-9, read=25e-9, idle=10e-9)
+    assert cb.cycle_lengths(1.0) == dict(write=40e-9, read=16e-9, idle=8e-9)
+    assert cb.cycle_lengths(1.1) == cb.cycle_lengths(1.0)
+    assert t_end.seconds(cb.cycle_lengths(0.9)) > 1.4 * t_end.seconds(cb.cycle_lengths(1.0))
 
 
 def test_garbled_data_is_refused(tmp_path):
