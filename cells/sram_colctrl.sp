@@ -11,7 +11,7 @@
 * and the wire).
 * Return G1 on WLOFF itself, not after DONE, ACT and GEN: a written 0 floats with its footer
 * cut until G1 is back, and through the sequencer that took 2.2 (ff_hot) to 7.2 ns (ss_cold)
-* after WWL; on WLOFF it takes 2.3 (sf_cold) and 2.9 ns (ss_cold, read bench).
+* after WWL; on WLOFF it takes 2.2 (sf_cold) and 2.7 ns (ss_cold, read bench).
 * PULSED is set once the replica word line has risen in this write (WLOFF low with GEN high)
 * and cleared while GEN is low, so G1 cannot rise before the pulse.
 Xw0 WLOFF WLOFFB VDD VSS col_inv

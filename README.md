@@ -94,15 +94,17 @@ only at an edge with EN = 0, and needs two such idle edges before the next acces
 changes only when a read's strobe captures new data.
 
 Timing, as the benches drive the pins (every pin through a kit-transistor buffer with 0.3 to
-0.6 ns edges, `benches/pins.sp`; VDDB and VDDS through 4.7 ohm):
+0.6 ns edges, `benches/pins.sp`; VDDB and VDDS through 4.7 ohm). Each column holds at ss,
+sf and fs at 0 C and its lowest supply, 0.9 V or 1.0 V (`benches/cycles.sp` runs them back
+to back at both):
 
-| parameter | 0.9 V (cold corners) | 1.0 and 1.1 V |
+| parameter | 0.9 V | 1.0 and 1.1 V |
 |---|---|---|
 | CLK high, minimum (the array bench runs at it) | 1.5 ns | 1.5 ns |
 | A, D, WE, EN hold after CLK rises | until CLK falls | until CLK falls |
 | A, D, WE set-up: from CLK's fall (+ 1 ns) to the next rise, the array bench's idle cycle | 7.5 ns | 5.5 ns |
-| read cycle | 25 ns | 12 ns |
-| write cycle | 60 ns | 30 ns |
+| read cycle | 25 ns | 16 ns |
+| write cycle | 60 ns | 40 ns |
 | idle cycle (EN = 0) | 10 ns | 8 ns |
 
 The input latches are open only while CLK is low and no access runs, so the next address

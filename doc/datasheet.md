@@ -35,7 +35,9 @@ The macro is specified from 0 to 70 C.
 ## Timing
 
 The figures below hold with every input driven through a kit-transistor buffer with 0.3 to
-0.6 ns edges, and VDDB and VDDS fed through 4.7 ohm, as the benches drive them.
+0.6 ns edges, and VDDB and VDDS fed through 4.7 ohm, as the benches drive them. Each column
+holds at the slow and skewed processes (ss, sf, fs) at 0 C and the lowest supply of the
+column, 0.9 V or 1.0 V, where the macro is slowest.
 
 | parameter | 0.9 V | 1.0 and 1.1 V |
 |---|---|---|
@@ -43,8 +45,8 @@ The figures below hold with every input driven through a kit-transistor buffer w
 | A, D, WE, EN hold after CLK rises | until CLK falls | until CLK falls |
 | A, D, WE, EN change after CLK falls, minimum | 1 ns | 1 ns |
 | set-up from that change to the next CLK rise, minimum | 7.5 ns | 5.5 ns |
-| read cycle, minimum | 25 ns | 12 ns |
-| write cycle, minimum | 60 ns | 30 ns |
+| read cycle, minimum | 25 ns | 16 ns |
+| write cycle, minimum | 60 ns | 40 ns |
 | idle cycle (EN = 0), minimum | 10 ns | 8 ns |
 | read access, CLK to Q into 10 fF, maximum | 12 ns | 12 ns |
 

@@ -524,3 +524,63 @@ written again.
   met3 lay beside the power grid's VSS at the core's edge. It was not traced further.
 - Fix: CORE_MARGIN = 4 (flow/config.mk). Detailed routing ends with 0 violations.
 - Run: `signoff sim signoff/sram.toml flow` (drc_errors = 0).
+
+## Timing at the worst process of each supply
+
+### 36. A read right after an idle edge raised its word line after the strobe (W9)
+- Symptom: a scratch copy of the cycles deck at sf_cold (0.9 V) with the earlier decoder:
+  the read of row 1 right after an idle edge with the address of row 2 on the pins raised
+  RWL1 through half of VDDB 7.29 ns after CLK, after RDONE (6.41 ns) and STROBE (7.05 ns),
+  while the replica RWLR passed it at 3.42 ns.
+- Cause: the replica word line rises whether the row is decoded or not, and after an idle
+  edge the next address reaches the decoder only in the idle cycle's set-up (7.4 ns from
+  the pins at 0.9 V), not at the end of an access. The new row needed A2B to rise through
+  its minimum pull-up (0.84 um at L 0.18): P1 rose 8.9 ns after the latch output and SELB1
+  fell 5.7 ns after CLK, 3.8 ns after RENI.
+- Fix: the four address inverters' pull-ups 1.68 um at L 0.15 (SELB1 falls 1.1 ns before
+  RENI, same copy) and the predecode inverters' 6 um in place of 4 (2.1 ns before RENI);
+  RWL1 then passes half of VDDB with the replica. The read bench reads right after an idle
+  edge with junk whose row needs a complement to rise (row 1 to row 14), and the cycles
+  bench repeats the sequence above.
+- Run: scratch decks, the cycles deck at sf_cold and 0.9 V once for each set of sizes, with
+  measures of AL1, A2B, PB1, P1, SELB1, RENI, RWL1, RWLR and STROBE around that read.
+
+### 37. The 1.0 V column lost reads at ss, 1.0 V, 0 C (W2)
+- Symptom: the cycles bench at `--corner ss_cold --at vdd=1.0` with 14 ns reads and 36 ns
+  writes: 4 bits wrong, the read after a read kept the previous word. Its CLK came while
+  DONE was still high, so the access state never set and the edge was lost.
+- Cause: an access ends when DONE falls, and for a read DONE waits for RDONE to clear, that
+  is for the replica column to precharge after ACT falls (3.2 ns at ss, 1.0 V, 0 C). A copy
+  of the deck with 50 ns writes and 22 ns reads gave CLK to DONE's fall of 35.3 ns (write)
+  and 14.1 ns (read) at ss, 25.7 and 11.2 at sf, 25.1 and 11.5 at fs, all at 1.0 V, 0 C.
+  The column's 12 and 30 ns had been set at tt.
+- Fix: the 1.0 and 1.1 V column from ss at 1.0 V and 0 C: read cycle 16 ns, write cycle
+  40 ns, idle cycle 8 ns and set-up 5.5 ns as before. The read, cycles and checkerboard
+  decks take it.
+- Run: `signoff sim signoff/sram.toml cycles --corner ss_cold --at vdd=1.0`, before and
+  after (0 errors, 1.23 ns from DONE's fall to the next CLK).
+
+### 38. The footer returned up to 7.2 ns after the word line (W4)
+- Symptom: the read bench's WWL-off to G1-on gap was 7.16 ns at ss_cold and 4.99 ns at
+  sf_cold, while the wm bench returned G1 1 ns after WWL, so the write margin was measured
+  with the written 0 floating for a shorter time than in the macro.
+- Cause: G1 came back only after DONE, ACT and GEN fell, three gates of the sequencer after
+  WLOFF.
+- Fix: G1 returns on WLOFF through a small latch (PULSED, set once the replica write line
+  has risen in this write, cleared while GEN is low, so G1 cannot rise before the pulse).
+  The gap is 2.75 ns at ss_cold and 2.23 ns at sf_cold (read bench). The wm bench returns
+  G1 3.3 ns after WWL (3.70 to 4.11 ns measured), and the rows `g1_return` and
+  `wm_footer_gap` hold both to 3.3 ns.
+- Run: `signoff sim signoff/sram.toml read --corner ss_cold` and `sf_cold`; `wm` at the
+  three cold corners (write margin at 3 sigma: 113.2 mV ss_cold, 132.2 mV sf_cold,
+  114.6 mV fs_cold).
+
+### 39. The read bench's worst read 0.16 ns under the array bench's (V2)
+- Symptom: at ss_cold the read bench's worst read was 10.49 ns and the array bench's
+  10.65 ns (CI run of 0d89232); at sf_cold 8.10 and 8.28 ns.
+- Cause: the simulation, not a missing order of accesses. The read bench ran with a 0.2 ns
+  step cap and the checkerboard decks with 0.5 ns (failure 28). The same read deck at
+  ss_cold with the 0.5 ns cap gave 10.64 ns in place of 10.51 ns.
+- Fix: the read and cycles decks simulate as the checkerboard decks do (no device bypass,
+  0.5 ns step cap).
+- Run: a copy of the read bench's run folder at ss_cold with only its `.tran` line changed.
