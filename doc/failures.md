@@ -558,7 +558,8 @@ written again.
   40 ns, idle cycle 8 ns and set-up 5.5 ns as before. The read, cycles and checkerboard
   decks take it.
 - Run: `signoff sim signoff/sram.toml cycles --corner ss_cold --at vdd=1.0`, before and
-  after (0 errors, 1.23 ns from DONE's fall to the next CLK).
+  after (0 errors, 1.23 ns from DONE's fall to the next CLK). The same bench at ss and 70 C, with
+  `--at temp=70`, gives 1.80 ns at 1.0 V and 5.39 ns at 0.9 V: 0 C is the slower end.
 
 ### 38. The footer returned up to 7.2 ns after the word line (W4)
 - Symptom: the read bench's WWL-off to G1-on gap was 7.16 ns at ss_cold and 4.99 ns at
