@@ -11,8 +11,8 @@ MagazineSRAM model: read access of the whole macro, short form of the read bench
 * Edges 0 and 1 are idle and the first access is at 70 ns, since the access state may come
 * up set and run one access. Read 3 starts from Q's power-up state and is not timed; read 5
 * (0x00 right after its write, every Q falls) and read 6 (every Q rises) are.
-.param tw = {vdd < 0.95 ? 60n : 30n}
-.param tr = {vdd < 0.95 ? 25n : 12n}
+.param tw = {vdd < 0.95 ? 60n : 40n}
+.param tr = {vdd < 0.95 ? 25n : 16n}
 .param thigh = 1.5n
 .param tedge = 0.1n
 .param e0 = 10n
