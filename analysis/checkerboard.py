@@ -24,8 +24,11 @@ PARAM = dict(write="tw", read="tr", idle="ti")
 T_HIGH = 1.5e-9    # CLK high time: the macro's stated minimum
 T_EDGE = 0.1e-9    # edge of the ideal levels at the pin drivers' inputs
 T_CHANGE = T_HIGH + T_EDGE + 1e-9   # A, D, WE, EN change 1 ns after CLK falls
-# Two idle edges at 5 and 15 ns; the access state powers up either way, so one access may
-# run from power-up (its word line was seen up to 49 ns at ss_cold): the first access waits.
+# Two idle edges at 5 and 15 ns, with EN = 0. The decks start from an operating point with
+# every supply up, in which the power-up reset (sram_por) is already released, so the access
+# state may come up set and run one access (its word line was seen up to 49 ns at ss_cold):
+# the first access waits for it.
+T_POWER_UP = (5e-9, 15e-9)
 T_START = 70e-9
 T_SAMPLE = 1e-9    # a read is judged this long before the next edge
 ORDER = [a ^ ((a >> 1) & 1) for a in range(32)]   # 0 1 3 2 4 5 7 6 ...: values alternate
@@ -142,11 +145,19 @@ def deck(kind="array"):
 
     # clock and pin levels
     clock = [(0.0, "0")]
-    for edge in (5e-9, 15e-9):
+    for edge in T_POWER_UP:
         clock += [(edge, "0"), (edge + T_EDGE, high), (edge + T_HIGH, high),
                   (edge + T_HIGH + T_EDGE, "0")]
-    previous = _pin_values(cycles[0])
+
+    # idle pins through the power-up edges, then the first cycle's levels
+    previous = _pin_values(dict(op="idle", addr=0, data=0, we=0))
     pins = {p: [(0.0, _level(previous[p]))] for p in PINS}
+    following = _pin_values(cycles[0])
+    change = When(T_POWER_UP[-1] + T_CHANGE)
+    for p in PINS:
+        if following[p] != previous[p]:
+            pins[p] += [(change, _level(previous[p])), (change.plus(T_EDGE), _level(following[p]))]
+    previous = following
     for k, cycle in enumerate(cycles):
         start = cycle["start"]
         if cycle["op"] != "hold":

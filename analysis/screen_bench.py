@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # The sign-off netlist holds the drawn array as extracted, flat, so the bitcell (the replica
 # column's cells and the wm bench's cell) comes from its schematic like the other blocks.
 BLOCKS = ["sram_bitcell", "sram_ctrl", "sram_rowdec", "sram_colctrl", "sram_wbldrv", "sram_rdcol",
-          "sram_readpath", "sram_timing"]
+          "sram_readpath", "sram_timing", "sram_por"]
 
 # Pulse sequence: two idle edges, four writes in normal mode, two idle edges that take
 # SCREEN, four writes in screen mode. Each write pair writes 0x00 and then 0xFF to a word.

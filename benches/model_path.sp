@@ -55,7 +55,8 @@ XPSC loi scr vddp 0 pin_drv
 Xctrl clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr
 + rdone wdone g1low rloff wloff wdog
 + al0 al1 al2 al3 al4 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
-+ pchb rden wren gen strobe scrl act vdd 0 sram_ctrl
++ pchb rden wren gen strobe scrl act rst rstb vdd 0 sram_ctrl
+Xpor vdd rst rstb 0 sram_por
 Xrow al1 al2 al3 al4 rden wren scrl
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -274,6 +275,8 @@ CG1LOW g1low 0 {c_ctl}
 CRLOFF rloff 0 {c_ctl}
 CWLOFF wloff 0 {c_ctl}
 CWDOG wdog 0 {c_ctl}
+CRST rst 0 {c_ctl}
+CRSTB rstb 0 {c_ctl}
 
 .tran 0.02n {tend} 0 0.1n
 

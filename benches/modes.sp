@@ -24,8 +24,18 @@ MagazineSRAM modes: screen entry and exit, end-of-write order and watchdog headr
 * supplies
 VDD vdd 0 {vdd}
 VDDB vddb_src 0 {vdd+vboost}
-VDDS vdds_src 0 {vdd+vscreen}
 XFB vddb_src vddb supply_feed
+
+* VDDS from a regulator that can only source current: an error amplifier (ideal, gain 100,
+* its output limited to 0 to 2.5 V) drives the gate of a kit nfet follower from a 2 V rail.
+* If the macro pushed current into VDDS, the follower would turn off and VDDS would rise,
+* which vdds_error_mv shows. The follower is lvt and 40 um wide, so its gate stays within
+* the amplifier's range at the word lines' current in screen mode.
+VREG vreg 0 2
+VREF vdds_ref 0 {vdd+vscreen}
+BAMP vdds_gate 0 V = max(0, min(2.5, 100*(v(vdds_ref) - v(vdds_src))))
+XREG vreg vdds_gate vdds_src 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15
+CREG vdds_src 0 1p
 XFS vdds_src vdds supply_feed
 
 * Sequence, edge k at t0 + k tc (word 31 = row 15, odd columns; word 30 = row 15, even):
@@ -80,7 +90,7 @@ VT0 nt0 0 {t0}
 .tran 0.1n {tend} 0 0.5n
 
 .control
-save v(vdd) v(vddb) v(vdds) v(ntc) v(nt0) v(clk) v(x1.wwl15) v(x1.g1_0) v(x1.g1_1)
+save v(vdds_ref) v(vdd) v(vddb) v(vdds) v(ntc) v(nt0) v(clk) v(x1.wwl15) v(x1.g1_0) v(x1.g1_1)
 save v(x1.act) v(x1.wdog) v(x1.xtim.wdn) v(x1.xrow.vwl)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 run
@@ -203,6 +213,19 @@ let wdh = pos(v(x1.wdog) - 0.5*vd)
 let nw = length(wdh)
 let wdr = pos(wdh[1,nw-1] - wdh[0,nw-2] - 0.5)
 let npulse = mean(wdr)*length(wdr)
+
+* ---- VDDS in normal mode: the pin's level against the regulator's set point ----
+* over the first two idle cycles and the last write and read, all in normal mode
+let vref = v(vdds_ref)[0]
+let ta = t0
+let tb = t0 + 2*tc
+meas tran vdds_start avg v(vdds) from=$&ta to=$&tb
+let ta = t0 + 12*tc
+let tb = t0 + 14*tc
+meas tran vdds_end avg v(vdds) from=$&ta to=$&tb
+let vdds_err = 1000*max(abs(vdds_start - vref), abs(vdds_end - vref))
+echo "modes: vdds_start $&vdds_start vdds_end $&vdds_end set point $&vref"
+echo "vdds_error_mv = $&vdds_err"
 
 echo "modes_failed_measures = $&nfail"
 echo "read_errors = $&read_errors"

@@ -11,6 +11,7 @@ MagazineSRAM screen_macro: the March C- controller against the schematic transis
 .include "$ROOT/cells/sram_wbldrv.sp"
 .include "$ROOT/cells/sram_timing.sp"
 .include "$ROOT/cells/sram_ctrl.sp"
+.include "$ROOT/cells/sram_por.sp"
 .include "$ROOT/macro/sram_macro.sp"
 .include "$ROOT/benches/pins.sp"
 

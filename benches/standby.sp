@@ -13,8 +13,10 @@ MagazineSRAM standby: current of the idle macro from VDD, VDDB and VDDS, clock r
 *     for h in (0, 1):
 *       print('.ic ' + ' '.join('v(x1.xarr.xc%d_%d_q)={vdd} v(x1.xarr.xc%d_%d_qb)=0'
 *             % (r, c, r, c) for c in range(8*h, 8*h+8)))
-* Figures (uA, current delivered by each supply, averaged over the window):
-*   standby_ua = vdd_ua + vddb_ua + vdds_ua; the input pins' ideal sources are not counted.
+* Figures (uA, averaged over the window):
+*   vdd_ua, vddb_ua, vdds_ua: each supply's current by magnitude, so that a rail that sinks
+*   current does not cancel one that sources it; standby_ua is their sum. The input pins'
+*   ideal sources are not counted. The signed currents (delivered by each supply) are echoed.
 *   wdog_pulses: rising edges of WDOG over the run (an idle macro never starts an access).
 *   wwl_max_v: the highest write word line (rows 0 to 15) over the window; it stays near 0.
 
@@ -103,9 +105,13 @@ run
 meas tran sb_ivdd avg i(vdd) from=300n to=600n
 meas tran sb_ivddb avg i(vddb) from=300n to=600n
 meas tran sb_ivdds avg i(vdds) from=300n to=600n
-let vdd_ua = -1e6*sb_ivdd
-let vddb_ua = -1e6*sb_ivddb
-let vdds_ua = -1e6*sb_ivdds
+let vdd_out = -1e6*sb_ivdd
+let vddb_out = -1e6*sb_ivddb
+let vdds_out = -1e6*sb_ivdds
+echo "standby signed (uA delivered): vdd $&vdd_out vddb $&vddb_out vdds $&vdds_out"
+let vdd_ua = abs(vdd_out)
+let vddb_ua = abs(vddb_out)
+let vdds_ua = abs(vdds_out)
 let standby_ua = vdd_ua + vddb_ua + vdds_ua
 echo "standby_ua = $&standby_ua"
 echo "vdd_ua = $&vdd_ua"

@@ -3,11 +3,13 @@
 .subckt sram_ctrl CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SCREEN
 + RDONE WDONE G1LOW RLOFF WLOFF WDOG
 + AL0 AL1 AL2 AL3 AL4 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7
-+ PCHB RDEN WREN GEN STROBE SCRL ACT VDD VSS
++ PCHB RDEN WREN GEN STROBE SCRL ACT RST RSTB VDD VSS
 * ---- clock gate ----
 Xick  CLK  CLKB VDD VSS ctrl_inv
-* ENL: open while CLK is low (LE of this latch is CLKB)
-Xlen  EN   CLKB ENL ENLB VDD VSS ctrl_latch
+* ENL: open while CLK is low (LE of this latch is CLKB). Cleared at power-up: with CLK held
+* high through a 1 ms ramp, ENL flipped once the reset had ended, and the idle clock's edge
+* took SCREEN (doc/failures.md 46).
+Xlen  EN   CLKB RSTB ENL ENLB VDD VSS ctrl_latchr
 * idle clock for the SCREEN flip-flop: CLK & ~ENL
 Xick2 CLK  ENLB ICLKB VDD VSS ctrl_nand2
 Xick3 ICLKB ICLK VDD VSS ctrl_inv
@@ -32,9 +34,10 @@ Xld7  D7 LE DL7 DL7B VDD VSS ctrl_latch
 Xlwe  WE LE WEL WELB VDD VSS ctrl_latch
 * ---- access state ----
 * master M: SR latch, armed (M = 1) while GCLK = 0, cleared by DONE; it keeps a clock that is
-* still high after DONE from starting a second access
+* still high after DONE from starting a second access. RST (sram_por) clears it at power-up,
+* so a clock already high when the reset ends starts nothing.
 Xgck  CLK  ENL  GCLKB VDD VSS ctrl_nand2
-Xm1   DONE MB  M  VDD VSS ctrl_nor2
+Xm1   RST  DONE MB  M  VDD VSS ctrl_nor3
 Xm2   GCLKB M  MB VDD VSS ctrl_nor2
 * the rising edge: SETB = ~(CLK & ENL & M), one gate from the clock pin
 Xs1   CLK ENL M SETB VDD VSS ctrl_nand3
@@ -42,8 +45,9 @@ Xs1   CLK ENL M SETB VDD VSS ctrl_nand3
 * that drove ACT's whole fan-out never set at ss_cold. ACT0 drives its partner gate, ACT's
 * buffer, LE and the read path (0.9 ns earlier than through the buffer at ss_cold), so its
 * set gate is twice the size.
+* RSTB holds ACTR high at power-up; with M clear, SETB is high and ACT0 low.
 Xa1   SETB ACTR ACT0 VDD VSS ctrl_nand2x2
-Xa2   ACT0 DONEB ACTR VDD VSS ctrl_nand2
+Xa2   ACT0 DONEB RSTB ACTR VDD VSS ctrl_nand3
 Xa3   ACT0 ACTN VDD VSS ctrl_inv
 Xa4   ACTN ACT VDD VSS ctrl_inv4
 * ---- sequencer ----
@@ -70,8 +74,8 @@ Xd2   DONEB DONE VDD VSS ctrl_inv
 Xst0  RLOFF RLON VDD VSS ctrl_inv
 Xst1  RDONE RLON STB VDD VSS ctrl_nand2x2
 Xst2  STB STROBE VDD VSS ctrl_inv8
-* ---- SCREEN flip-flop on idle edges ----
-Xsc   SCREEN ICLK SCRL VDD VSS ctrl_dff
+* ---- SCREEN flip-flop on idle edges, cleared at power-up ----
+Xsc   SCREEN ICLK RSTB SCRL VDD VSS ctrl_dffr
 .ends sram_ctrl
 
 * ---------------- local gates ----------------
@@ -146,9 +150,23 @@ XFN2 S  LEB F2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218
 XFN1 F2 QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xi2 QB Q VDD VSS ctrl_inv
 .ends ctrl_latch
-* Rising-edge flip-flop: master open while CK = 0, slave open while CK = 1.
-.subckt ctrl_dff D CK Q VDD VSS
+* Latch as ctrl_latch with Q cleared while RB = 0: S's inverter is a NAND with RB, and the
+* clocked feedback then holds S at 0.
+.subckt ctrl_latchr D LE RB Q QB VDD VSS
+Xi0 LE LEB VDD VSS ctrl_inv
+XTN D LE  S VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP D LEB S VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xi1 S RB QB VDD VSS ctrl_nand2
+XFP1 F1 QB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFP2 S  LE F1  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFN2 S  LEB F2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFN1 F2 QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xi2 QB Q VDD VSS ctrl_inv
+.ends ctrl_latchr
+* Rising-edge flip-flop: master open while CK = 0, slave open while CK = 1. Both latches are
+* cleared while RB = 0, so Q stays 0 whichever phase the clock is in when the reset ends.
+.subckt ctrl_dffr D CK RB Q VDD VSS
 Xc CK CKB VDD VSS ctrl_inv
-Xm D  CKB M  MB VDD VSS ctrl_latch
-Xs M  CK  Q  QB VDD VSS ctrl_latch
-.ends ctrl_dff
+Xm D  CKB RB M  MB VDD VSS ctrl_latchr
+Xs M  CK  RB Q  QB VDD VSS ctrl_latchr
+.ends ctrl_dffr

@@ -234,12 +234,17 @@ CQ3 Q3 VSS {cdec}
 
 * --- well and supply of the VDDS header's control (R9) ---
 * VWELL, the higher of VDDB and VDDS, carries only wells, so the cross-coupled pair sets it.
-* Both lvt and 12 um wide: while the first of the two rails ramps, its switch is below
-* threshold and the well charges partly through the rail's p+ junction; at 4 um lvt and
-* 1 um standard that junction reached 0.305 V of forward bias at ss_cold (ramp bench, R9),
-* at 12 um 0.256 V. Off, each leaks only across the 0.1 V between the two rails.
-XMW1 VWELL VDDS VDDB VWELL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMW2 VWELL VDDB VDDS VWELL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* MW1: lvt, 24 um: while VDDB ramps first it is below threshold and the well charges partly
+* through VDDB's p+ junction; at 4 um that junction reached 0.305 V of forward bias at
+* ss_cold (ramp bench, R9), at 12 um 0.256 V, and 0.331 V at 12 um once CW loaded the well.
+XMW1 VWELL VDDS VDDB VWELL sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* MW2: standard pfet, so that it is off in normal mode, where its gate and VWELL are both
+* VDDB: as lvt it leaked 0.144 uA from VWELL into VDDS at ff_hot, which VDDS had to sink
+* (doc/failures.md 42). Its threshold (0.77 V at ss_cold) leaves the well behind a VDDS
+* that ramps first, so CW couples the well up with VDDS. CW at 6 x 6 um rather than 10 x 10: the larger cap loads the well while VDDB ramps
+* first (doc/failures.md 43).
+XMW2 VWELL VDDB VDDS VWELL sky130_fd_pr__pfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XCW  VDDS VWELL sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * VSUP feeds the clamp and the GS driver: VDDB through MW3 once VDDB is up (GW low), else VDDS
 * through MW4, so the VDDS header stays off and the clamp works before VDDB arrives. VSUP can
 * sit up to a threshold below VDDS while VDDB passes it; that only leaves the header's gate a

@@ -42,7 +42,9 @@
 Xctrl CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SCREEN
 + RDONE WDONE G1LOW RLOFF WLOFF WDOG
 + AL0 AL1 AL2 AL3 AL4 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7
-+ PCHB RDEN WREN GEN STROBE SCRL ACT VDD VSS sram_ctrl
++ PCHB RDEN WREN GEN STROBE SCRL ACT RST RSTB VDD VSS sram_ctrl
+* power-up reset of the access state and the SCREEN flip-flop, watching the periphery's VDD
+Xpor VDD RST RSTB VSS sram_por
 Xrow AL1 AL2 AL3 AL4 RDEN WREN SCRL
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -181,4 +183,6 @@ CG1LOW G1LOW VSS {c_ctl}
 CRLOFF RLOFF VSS {c_ctl}
 CWLOFF WLOFF VSS {c_ctl}
 CWDOG WDOG VSS {c_ctl}
+CRST RST VSS {c_ctl}
+CRSTB RSTB VSS {c_ctl}
 .ends sram_macro

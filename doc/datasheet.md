@@ -18,7 +18,49 @@ of an access is ended by a replica (read column, write cell, G1 line, word lines
 | VDDS | VDD + 0.2 V | word-line level in screen mode |
 | VSS | 0 V | |
 
-The macro is specified from 0 to 70 C.
+The macro is specified from 0 to 70 C. Every figure of this datasheet is measured with VDDB
+and VDDS at exactly VDD + 0.3 V and VDD + 0.2 V, each fed through 4.7 ohm of metal, so
+these offsets are the tolerance that has been verified: keep VDDB and VDDS tracking VDD
+within the set-point error of the regulator below (20 mV). Wider offsets have not been
+characterised.
+
+### Current direction
+
+VDD and VDDB only source current. VDDS sources the word lines in screen mode and draws no
+current in normal mode: in the idle macro it sources STANDBY_VDDS, so a VDDS regulator
+that can only source current holds its level. The modes bench feeds VDDS from such a
+regulator and finds VDDS within MODES_ERR of its set point through normal-mode accesses
+(row vdds_normal_mode, at most 20 mV).
+
+| rail | idle macro, tt | idle macro, ff_hot |
+|---|---|---|
+STANDBY_TABLE
+
+The table is from `signoff sim signoff/sram.toml standby` at tt and ff_hot on the
+power-up reset's commit (see the commit log); it gives each rail's current by magnitude,
+and the standby figure is their sum.
+
+### Power-up
+
+The supplies may rise in any order. A power-up reset (sram_por) watches VDD and holds the
+access state, the enable latch and the SCREEN latch clear while VDD rises, for VDD ramps
+from 100 ns to 1 ms. Keep EN at 0 while the supplies rise; idle edges (EN = 0) may come at
+any time. Start the first access no earlier than 200 ns after the last supply has reached
+its level. SCREEN comes up 0, so normal mode needs no idle edges after power-up.
+
+| check | figure | run |
+|---|---|---|
+POWERUP_TABLE
+
+The reset is not known to re-arm when VDD falls and rises again within milliseconds at the
+cold corners (pending row por_power_cycle). After such a power cycle, wait 20 us, the
+watchdog's longest release at the cold corners (design review, finding W6), and give two
+idle edges before the first access.
+
+### VDDS when screen mode is not used
+
+Connect VDDS to VDDB and hold SCREEN at 0. The well switch of the row decoder then sees
+two equal rails and the VDDS header stays off between them. VDDS_UNUSED_RUN
 
 ## Pins
 
@@ -61,7 +103,7 @@ Q     =========X== word A ======================================
 A, D, WE and EN are taken while CLK is high, so they may change 1 ns after CLK falls. The
 input latches open again only when an access has ended, so the next address reaches the
 decoder at the end of the previous access; the cycle minimums leave it its set-up. After
-power-up the access state may come up set and run one access: give two idle edges first.
+power-up, start the first access as the section Supplies says.
 
 The write pulse is the longer of a replica write cell's and a minimum-pulse timer's. Its
 shortest over the array bench's writes in the CI run of 0d89232 was 34.2 ns at ss_cold,

@@ -524,3 +524,75 @@ written again.
   met3 lay beside the power grid's VSS at the core's edge. It was not traced further.
 - Fix: CORE_MARGIN = 4 (flow/config.mk). Detailed routing ends with 0 violations.
 - Run: `signoff sim signoff/sram.toml flow` (drc_errors = 0).
+
+## Supplies and power-up
+
+### 42. VDDS sank the well switch's leakage in normal mode (W5)
+- Symptom: the standby deck at ff_hot gave 0.150 uA from VDDB and -0.144 uA from VDDS (the
+  design review's finding W5, CI of e7fe9c6). The deck added the rails' currents with their
+  signs, so the standby figure hid the current, and a VDDS regulator that can only source
+  would drift up.
+- Cause: MW2 of sram_rowdec (lvt, 12/0.35) sits between VWELL, at VDDB, and VDDS with its
+  gate at VDDB: no gate drive, 0.1 V across. The device alone at ff_hot (1.4 V gate,
+  source and well, 1.3 V drain) leaks 179 nA as lvt at L = 0.35, 3.3 nA as lvt at L = 1
+  and 0.02 pA as a standard pfet at L = 0.35.
+- Fix: MW2 a standard pfet, with a coupling cap to VDDS for the ramps (43). The standby
+  deck prints each rail's current by magnitude and its signed current, and sums the
+  magnitudes; the modes bench feeds VDDS from a regulator that can only source.
+- Run: `signoff sim signoff/sram.toml standby --corner ff_hot`; a scratch DC deck of the
+  device alone.
+
+### 43. Well bias 0.331 V at ss_cold once the well was coupled to VDDS (R9)
+- Symptom: ramp bench at ss_cold with MW2 standard and a 10 x 10 um cap from VDDS to VWELL:
+  0.331 V of forward bias in the orders where VDDB ramps before VDDS, over the 0.3 V row
+  (0.129 to 0.137 V where VDDS ramps first).
+- Cause: the cap ties VWELL to VDDS, still at 0 V while VDDB ramps, so MW1, below threshold,
+  has more well capacitance to lift and VDDB's p+ junction carries the rest.
+- Attempts, on a scratch copy of the rowdec-only ramp deck at ss_cold (worst order):
+  a second 10 x 10 um cap from VDDB, 0.405 V (VDDS first); MW2 lvt 12/1 without a cap,
+  0.261 V but 3.3 nA of leakage into VDDS at ff_hot; MW1 36 um with the 10 x 10 um cap,
+  0.283 V; MW1 24 um with a 6 x 6 um cap, 0.265 V, which is taken.
+- Run: `signoff sim signoff/sram.toml ramp --corner ss_cold` and the scratch deck.
+
+### 44. The checkerboard decks wrote word 0 at their power-up edges (W6)
+- Symptom: the array, screen and retention decks held EN at 1 from time zero, so their two
+  power-up edges at 5 and 15 ns started writes of word 0 (the design review's finding W6).
+- Cause: the generator's first pin levels were those of the first cycle.
+- Fix: the pins idle (EN = 0) through the power-up edges and take the first cycle's levels
+  1 ns after the second edge's clock falls (analysis/checkerboard.py, decks regenerated).
+- Run: none here; the array, screen and retention benches are run by CI.
+
+### 45. No power-up reset for a slow VDD ramp
+- Symptom: por bench at tt, the first sram_por (lvt pfet on RSTB): with a 1 ms ramp RST
+  never rose, and ACT and the SCREEN latch came up set. A 100 ns and a 10 us ramp were reset.
+- Cause: with N at VW and VW under 0.3 V, the lvt pfet driving RSTB, at zero gate drive,
+  leaks more than the lvt nfet draws: at tt and VW = 0.2 V the inverter gave 0.193 V with
+  its input at VW. RSTB followed VW, the hold device MP stayed off, and MD pulled N down
+  before the latch could set. A fast ramp hides it because the cap CC lifts N.
+- Fix: the pfet on RSTB a standard device, 2/0.15. Block runs (sram_por with 15 and 25 fF
+  loads) then reset at every ramp from 100 ns to 1 ms at all five corners; a 1 ms ramp
+  released at 0.39 V (sf_cold) to 0.80 V (fs_cold), a 100 ns ramp after VDD was up.
+- Run: `signoff sim signoff/sram.toml por --corner tt`; scratch block decks.
+
+### 46. SCREEN taken after the reset with CLK held high
+- Symptom: por bench at tt, 1 ms ramp, CLK and SCREEN high with EN at 0: the SCREEN latch
+  went high after the reset had ended.
+- Cause, read from the netlist and not probed: ENL, the enable latch, is closed while CLK
+  is high and was not reset, so its power-up state held; once it settled low after the
+  release, the idle clock rose and the SCREEN flip-flop took the pin.
+- Fix: ENL cleared by RSTB (ctrl_latchr), so the idle clock is already high while the
+  reset lasts.
+- Run: `signoff sim signoff/sram.toml por --corner tt`.
+
+### 47. The reset does not re-arm after a short power cycle at the cold corners
+- Symptom: por bench, VDD ramped in 10 us, down to 0 V, off for 10 us and up again in
+  10 us: no second reset at ss_cold (por bench) and sf_cold (block deck); the block deck
+  gave none after 10 ms off either.
+- Cause: when VDD falls, RSTB is left at 0.3 V by its drain junction and N at -0.2 V by
+  the gate coupling of MD; at 0 C nothing discharges them. With RSTB at 0.3 V the hold
+  device MP does not turn on until MD already holds N low.
+- Attempts, block decks at ss_cold: an lvt nfet from RSTB to VW as a diode; an lvt pfet
+  from RSTB to VSS gated by VW; a leakage detector that pulls RSTB low while VW is low;
+  without CC; off times of 0.1, 1 and 10 ms. None re-armed. The row `por_power_cycle` is
+  on the pending list.
+- Run: `signoff sim signoff/sram.toml por --corner ss_cold`; scratch block decks.
