@@ -12,7 +12,7 @@ MagazineSRAM model: control path, word lines, replica strobe and output stage of
 * needed. Q0 and Q2 fall, Q1 and Q3 rise; Q0 and Q1 into 10 fF, Q2 and Q3 into 20 fF.
 * A second transient (idle = 1) keeps EN at 0 with the standby bench's clock (10 MHz, 2 ns
 * high, WE at 1) for the periphery's idle current.
-.param tc = {vdd < 0.95 ? 25n : 12n}
+.param tc = {vdd < 0.95 ? 25n : 16n}
 .param t1 = 2n
 .param t2 = {t1 + tc}
 .param tend = {t2 + (vdd < 0.95 ? 70n : 35n)}

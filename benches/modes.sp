@@ -2,8 +2,8 @@ MagazineSRAM modes: screen entry and exit, end-of-write order and watchdog headr
 .include "$ROOT/macro/sram_macro.sp"
 .include "$ROOT/benches/pins.sp"
 
-* one cycle per access; a write at 0.9 V needs up to 50 ns
-.param tc = {vdd < 0.95 ? 60n : 30n}
+* one cycle per access, the write cycle of the supply's column
+.param tc = {vdd < 0.95 ? 60n : 40n}
 .param t0 = 10n
 .param th = 1.5n
 .param te = 0.1n
