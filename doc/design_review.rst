@@ -160,11 +160,31 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - high
      - The controller sits on VDD; its clock is 1 us, set by a transistor run of its synthesised netlist's worst paths on the kit's hd cell netlists at 0.9 V (doc/failures.md 54). The flow keeps its Liberty corners for the layout.
      - Bench ``ctrl_clock``, row ``controller_period`` (1 us) at ss_cold, sf_cold, fs_cold; the ``bist`` bench runs the controller at that period. State: the README's table of the last CI run.
+   * - W2
+     - The 1.0 and 1.1 V timing column was checked at tt and ff_hot only; at ss, 1.0 V, 0 C an edge that came while DONE was high was lost.
+     - high
+     - The column comes from ss at 1.0 V and 0 C: read cycle 16 ns and write cycle 40 ns (were 12 and 30), idle 8 ns, set-up 5.5 ns (doc/failures.md 37). Each column holds at ss, sf and fs at 0 C and its lowest supply; the read, cycles, checkerboard and model decks and the model take it.
+     - Bench ``cycles`` (reads and writes back to back at the minimum cycles, a write of ones right after a read, a read right after an idle edge with junk), rows ``cycles_errors``, ``cycles_wdog`` and ``cycles_access`` at ss_cold, sf_cold and fs_cold at 0.9 and 1.0 V. State: the README's table of the last CI run.
    * - W3
      - The model takes a read every 6.5 ns and a write every 20.2 ns, ignores VDDS and the set-up, and its periphery current comes from a window just after ``.ic``.
      - medium
      - The model is busy until the periphery is back at rest, gives X (and drops the edge, as the macro does) past the datasheet's cycles and set-up per supply column, takes the write-1 time from the wm bench's pulsed sweep against the word-line level, and the periphery current from a clocked idle run (doc/failures.md 48, 49, 52).
      - ``bist`` bench, row ``model_rules`` (26 checks, among them a 21 ns write cycle at tt that must give X); ``benches/model_cycle.sp`` recorded the macro dropping that write (doc/failures.md 52); model bench rows at every corner. State: the README's table of the last CI run.
+   * - W4
+     - The wm bench returned the footer 1 ns after the word line; the macro took 2.2 (ff_hot) to 7.2 ns (ss_cold), so a written 0 floated longer in the macro than in the bench.
+     - medium
+     - G1 returns on WLOFF through a small latch in the column control, not after DONE, ACT and GEN (doc/failures.md 38); the wm bench returns G1 3.3 ns after WWL.
+     - Rows ``g1_return`` (read bench, the macro's gap at most 3.3 ns, five corners) and ``wm_footer_gap`` (wm bench, its gap at least 3.3 ns, cold corners, 50 samples) tie the two benches to one figure; ``write_margin`` at 50 samples. State: the README's table of the last CI run.
+   * - W5
+     - In normal mode MW2 of the row decoder's well switch carried current from VDDB into VDDS, so a VDDS regulator that can only source current rose; the standby deck summed the rails' currents with their signs, so that current cancelled in the standby figure.
+     - medium
+     - MW2 is a standard pfet, off in normal mode, with the well's coupling kept so that the ramp's well bias stays met (doc/failures.md 42, 43); the standby deck prints each rail's current and ``standby_ua`` is the sum of their magnitudes; the datasheet gains a section on the supplies (tolerance, direction, power-up order, VDDS when screen mode is unused).
+     - Row ``vdds_normal_mode`` (modes bench, VDDS fed from a source-only regulator through normal-mode accesses, at most 20 mV off its set point); ``standby_current`` and ``ramp_well_bias`` at their corners. State: the README's table of the last CI run.
+   * - W6
+     - No power-up reset: the access state, the enable latch and the SCREEN latch came up either way, so the macro could run an access or sit in screen mode after power-up; the checkerboard decks' power-up edges ran with EN at 1 and started writes of word 0.
+     - high
+     - ``sram_por`` holds the access state, the enable latch and the SCREEN latch clear while VDD rises, for ramps of 100 ns to 1 ms (doc/failures.md 44 to 46); the checkerboard decks give their power-up edges with EN at 0. The reset does not re-arm after a short power cycle (doc/failures.md 47), pending row ``por_power_cycle``.
+     - Row ``ramp_access_errors`` (ramp bench: after each of the six supply orders two idle edges, a write and a read of one word; tt, ss_cold, ff_hot); rows ``por_state_errors``, ``por_release_delay`` and ``por_power_cycle`` (por bench). State: the README's table of the last CI run.
    * - W7
      - Within a March element every read expects the same word, so a dropped read (Q keeps the last word) passes.
      - high
@@ -175,4 +195,8 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - medium
      - A sleep mode that cuts the periphery's supply, on the power-up reset of W6: the next issue.
      - Pending (``sleep_mode``).
-
+   * - W9
+     - A read right after an idle edge with junk on the pins raised its word line after the strobe at sf_cold: the new row's decode starts only in the idle cycle's set-up, through a weak address-complement pull-up.
+     - high
+     - Wider address-complement (1.68 um at L 0.15) and predecode (6 um) pull-ups, so the row's word line rises with the replica's (doc/failures.md 36). The read bench now reads in every order the datasheet allows, at the minimum cycles, and simulates as the checkerboard decks do (V2, doc/failures.md 39).
+     - Read bench, a read of row 14 right after an idle edge with the address of row 1, under rows ``strobe_margin`` and ``read_errors`` at five corners; the cycles bench repeats the review's sequence. State: the README's table of the last CI run.

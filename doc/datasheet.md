@@ -27,18 +27,22 @@ characterised.
 ### Current direction
 
 VDD and VDDB only source current. VDDS sources the word lines in screen mode and draws no
-current in normal mode: in the idle macro it sources STANDBY_VDDS, so a VDDS regulator
-that can only source current holds its level. The modes bench feeds VDDS from such a
-regulator and finds VDDS within MODES_ERR of its set point through normal-mode accesses
+current in normal mode: in the idle macro it sources 0.83 nA at ff_hot, so a VDDS
+regulator that can only source current holds its level. The modes bench feeds VDDS from such a
+regulator and finds VDDS within 10.7 mV of its set point at tt (`signoff sim signoff/sram.toml modes
+--corner tt`, 2026-12-25) through normal-mode accesses
 (row vdds_normal_mode, at most 20 mV).
 
 | rail | idle macro, tt | idle macro, ff_hot |
 |---|---|---|
-STANDBY_TABLE
+| VDD, sourced | 1.277 uA | 19.379 uA |
+| VDDB, sourced | 0.22 nA | 5.46 nA |
+| VDDS, sourced | 0.23 pA | 0.83 nA |
+| sum (standby figure) | 1.277 uA | 19.385 uA |
 
-The table is from `signoff sim signoff/sram.toml standby` at tt and ff_hot on the
-power-up reset's commit (see the commit log); it gives each rail's current by magnitude,
-and the standby figure is their sum.
+The table is from `signoff sim signoff/sram.toml standby --corner tt` and `--corner
+ff_hot` on the commit that added the power-up reset. Each rail's current is taken by
+magnitude, and the standby figure is their sum.
 
 ### Power-up
 
@@ -50,17 +54,36 @@ its level. SCREEN comes up 0, so normal mode needs no idle edges after power-up.
 
 | check | figure | run |
 |---|---|---|
-POWERUP_TABLE
+| access errors after each of the six supply orders (two idle edges, a write and a read) | 0 at tt, ss_cold, ff_hot | ramp bench |
+| word lines while the supplies ramp, highest | 0.066 V (ff_hot) | ramp bench |
+| forward bias of a p+ diffusion against its well, largest | 0.266 V (ss_cold) | ramp bench |
+| VDDB or VDDS current with two supplies up, largest | 1.95 uA (ff_hot, VDDS up, VDDB not) | ramp bench |
+| reset release after VDD is within 10%, 100 ns ramp | 66.5 ns (ss_cold), 19.7 ns (tt), 0.8 ns (ff_hot) | por bench |
+| VDD at the release, 1 ms ramp | 0.49 V (ss_cold), 0.63 V (tt), 0.64 V (ff_hot) | por bench |
 
-The reset is not known to re-arm when VDD falls and rises again within milliseconds at the
-cold corners (pending row por_power_cycle). After such a power cycle, wait 20 us, the
+The ramp bench ramps each supply in 100 ns, 400 ns apart. Both benches were run with
+`signoff sim signoff/sram.toml ramp` (and `por`) at tt, ss_cold and ff_hot on the commit
+that added the power-up reset.
+
+The reset does not re-arm when VDD falls to 0 V and rises again within milliseconds: the por
+bench's power cycle (10 us off, 10 us ramps) gave no second reset at ss_cold, and one that
+ended at 0.25 V, with the access state and the SCREEN latch set, at ff_hot; it was met at tt
+(pending row por_power_cycle). After such a power cycle, wait 20 us, the
 watchdog's longest release at the cold corners (design review, finding W6), and give two
 idle edges before the first access.
 
 ### VDDS when screen mode is not used
 
-Connect VDDS to VDDB and hold SCREEN at 0. The well switch of the row decoder then sees
-two equal rails and the VDDS header stays off between them. VDDS_UNUSED_RUN
+Hold SCREEN at 0 and feed VDDS at VDD + 0.2 V as above, from any regulator that can source
+current: in normal mode VDDS draws under 1 nA (the table above), and every figure of this
+datasheet is taken so.
+
+VDDS may instead be tied to VDDB; the VDDS header then stays off with the same rail on both
+sides. That connection has been run idle only: the standby bench with VDDS at VDDB's level
+(`signoff sim signoff/sram.toml standby --corner ff_hot --at vscreen=0.3`, 2026-12-25)
+found both supplies only sourcing current into the macro, 5.1 nA from VDDB and 9.3 nA from
+VDDS, no word line above 15 nV and no watchdog pulse. Accesses with VDDS tied to VDDB have
+not been simulated.
 
 ## Pins
 

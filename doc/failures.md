@@ -329,6 +329,15 @@ written again.
   printed as unmet at 0.102 V, with the write margin kept.
 - State: see the README's table of the last CI run; the earlier rise of 0.12 V while VDDB
   ramps under a present VDD (failure 13) is gone with the CLAMPV detector.
+- Later state: the ramp bench of the power-up reset (W6, commit 54a5774) holds the whole
+  macro, its periphery and power-up reset included, where the bench above held the row
+  decoder and the array with every bitline and footer line tied to VDD itself. Its highest
+  word line is 0.046 V at ss_cold (`signoff sim signoff/sram.toml ramp --corner ss_cold`,
+  2026-12-25) and 0.066 V at ff_hot, so the row is met on the macro as built. Which of the
+  lines that the old bench tied to VDD lowered the peak (bitlines that now rise only through
+  their precharge and driver devices, or footer lines through the column control) was not
+  probed, nor what MW2's change in the same commit (42) did to it. No device was added for
+  this row; the write lines still have no native clamp.
 - Run: `signoff sim signoff/sram.toml ramp --corner tt`; scratch decks `ramp0.sp`,
   `ramp0b.sp` (bitlines at 0 V), `rampop.sp` (operating point at VDD = 0.5 V).
   Attempt 3: copies of the ramp deck at ss_cold with each clamp; one-device decks of the
@@ -645,18 +654,20 @@ written again.
   reset lasts.
 - Run: `signoff sim signoff/sram.toml por --corner tt`.
 
-### 47. The reset does not re-arm after a short power cycle at the cold corners
+### 47. The reset does not re-arm after a short power cycle
 - Symptom: por bench, VDD ramped in 10 us, down to 0 V, off for 10 us and up again in
-  10 us: no second reset at ss_cold (por bench) and sf_cold (block deck); the block deck
-  gave none after 10 ms off either.
-- Cause: when VDD falls, RSTB is left at 0.3 V by its drain junction and N at -0.2 V by
-  the gate coupling of MD; at 0 C nothing discharges them. With RSTB at 0.3 V the hold
-  device MP does not turn on until MD already holds N low.
+  10 us: no second reset at ss_cold; at ff_hot the second reset ended at 0.25 V and ACT and
+  the SCREEN latch came up set; met at tt. Block decks gave no second reset at sf_cold, nor
+  at ss_cold after 0.1, 1 or 10 ms off.
+- Cause, at ss_cold (block deck, probed): when VDD falls, RSTB is left at 0.3 V by its drain
+  junction and N at -0.2 V by the gate coupling of MD; at 0 C nothing discharges them. With
+  RSTB at 0.3 V the hold device MP does not turn on until MD already holds N low. The
+  ff_hot case was not probed.
 - Attempts, block decks at ss_cold: an lvt nfet from RSTB to VW as a diode; an lvt pfet
   from RSTB to VSS gated by VW; a leakage detector that pulls RSTB low while VW is low;
-  without CC; off times of 0.1, 1 and 10 ms. None re-armed. The row `por_power_cycle` is
-  on the pending list.
-- Run: `signoff sim signoff/sram.toml por --corner ss_cold`; scratch block decks.
+  the block without CC. None re-armed. The row `por_power_cycle` is on the pending list.
+- Run: `signoff sim signoff/sram.toml por --corner ss_cold` (and tt, ff_hot); scratch
+  block decks.
 
 ## Model and controller rules
 
