@@ -9,7 +9,7 @@ MagazineSRAM por: power-up reset release and the controller's state as VDD ramps
 .param tstart = 10n
 .param tramp = 100n
 .param toff = 0
-.param tend = {tstart + (2 + cycle)*tramp + 2u + toff}
+.param tend = {tstart + tramp + 2u + cycle*(2*tramp + toff)}
 .param cycle = 0
 
 * VDD: up, then (cycle = 1) down, off for toff, and up again
@@ -63,7 +63,10 @@ VTS nts 0 {tstart}
 VTR ntr 0 {tramp}
 VTO nto 0 {toff}
 
-.tran {tramp/2000} {tend}
+* The step is held to 20 ns at most: with 0.5 us steps in the 1 ms ramp, ngspice crossed
+* the release at fs_cold in one 0.12 us step and settled the enable latch and the access
+* state set, which a run at 10 ns steps does not show (doc/failures.md 57).
+.tran {tramp/2000} {tend} 0 {min(tramp/2000, 20n)}
 
 .control
 save v(vdd) v(half) v(rst1) v(rst0) v(act1) v(act0) v(scrl1) v(scrl0) v(nts) v(ntr) v(nto)

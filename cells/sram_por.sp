@@ -11,9 +11,13 @@
 * With CC 4 x 4 um, MD 0.42/1 and MP 0.42/4, RST reached only 0.24 V in a 100 ns ramp at
 * sf_cold (fast nfet, slow pfet). MP lvt, L = 2: it must hold N while VW is near the
 * thresholds. MD standard, L = 2, so that it wins only once VW is well above its threshold.
+* MD 1 um: at 0.42 um, at fs_cold (slow nfet, fast pfet) MD lost to MP until VW passed
+* 0.80 V (N still 0.55 V with VW at 0.79 V), and a 10 us ramp released at 0.84 V, 291 ns
+* after VW was within 10%. At 1 um a 10 us ramp releases at 0.63 to 0.73 V and a 1 ms ramp at 0.39 V
+* (sf_cold) to 0.70 V (fs_cold) (doc/failures.md 58).
 XCC VW N sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XMP N RSTB VW VW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD N VW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD N VW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RSTB: P1 is a standard pfet. An lvt pfet at zero gate drive leaks more than the lvt nfet
 * with N at VW draws while VW is under 0.3 V, so RSTB followed VW, MP stayed off and a

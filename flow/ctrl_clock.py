@@ -32,6 +32,10 @@ PATHS_EACH = {"reg_reg": 6, "reg_pin": 3, "pin_reg": 3}
 MACRO_SETUP_NS = 7.5
 MACRO_ACCESS_NS = 12.0
 Q_PERIODS = 2
+# Paths in one deck: the kit's cells take about 200 MB of ngspice's memory for each path
+# with its loads, and one deck of all 24 paths (5 GB) was killed for memory beside the
+# array benches in CI (doc/failures.md 56); decks of six run one after another.
+PATHS_PER_DECK = 4
 # Wiring of the routed controller, by estimate: per fan-out pin, and the macro pin's load
 WIRE_FF_PER_FANOUT = 1.5
 MACRO_PIN_FF = 10.0
@@ -480,10 +484,16 @@ def main():
         print(f"ctrl_clock: flop D {'rise' if direction else 'fall'}: clock to Q {clk_q * 1e9:.2f} ns, "
               f"set-up {value * 1e9:.2f} ns", flush=True)
     window = max(WINDOW_MIN_NS, WINDOW_PER_CLK_Q * max(c for c, _ in setup.values()) * 1e9)
-    print(f"ctrl_clock: {len(paths)} paths in a {window:.0f} ns window", flush=True)
-    text, _ = path_deck(paths, instances, ports, functions, header, window)
-    path_log = run_deck(run / "paths", "paths", text, "ctrl_clock")
-    delays = read_delays((path_log / "paths.log").read_text(), len(paths))
+    print(f"ctrl_clock: {len(paths)} paths in a {window:.0f} ns window, "
+          f"{PATHS_PER_DECK} to a deck", flush=True)
+    delays = {}
+    for first in range(0, len(paths), PATHS_PER_DECK):
+        group = paths[first:first + PATHS_PER_DECK]
+        text, _ = path_deck(group, instances, ports, functions, header, window)
+        name = f"paths{first // PATHS_PER_DECK}"
+        path_log = run_deck(run / name, name, text, "ctrl_clock")
+        found = read_delays((path_log / f"{name}.log").read_text(), len(group))
+        delays.update({first + k: value for k, value in found.items()})
     needs = periods(paths, delays, setup, window)
 
     # Report the worst path of each kind

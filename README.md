@@ -261,8 +261,8 @@ cells are characterised for 1.28 V and above, so the period comes from a transis
 of the synthesised netlist on the kit's hd cell netlists at 0.9 V: the bench `ctrl_clock`
 (`flow/ctrl_clock.py`) synthesises the controller, ranks its register-to-register,
 register-to-pin and Q-to-register paths with OpenSTA on the kit's slowest hd Liberty
-(ss, -40 C, 1.28 V), simulates the 24 worst with their real fan-out loads, and prints the
-period that they need. Each path starts at a flop's clock pin and ends at the next flop's
+(ss, -40 C, 1.28 V), simulates the 24 worst with their real fan-out loads, four paths to
+a deck to keep ngspice's memory near 1.5 GB, and prints the period that they need. Each path starts at a flop's clock pin and ends at the next flop's
 D, whose set-up is found by bisection on a lone flop (clock to Q pushed out by 10%), or at
 a macro pin, to which it adds the macro's 7.5 ns set-up. A Q-to-register path has two
 periods, from the controller's CLK edge through the macro's access to the compare. The row

@@ -58,17 +58,19 @@ its level. SCREEN comes up 0, so normal mode needs no idle edges after power-up.
 | word lines while the supplies ramp, highest | 0.066 V (ff_hot) | ramp bench |
 | forward bias of a p+ diffusion against its well, largest | 0.266 V (ss_cold) | ramp bench |
 | VDDB or VDDS current with two supplies up, largest | 1.95 uA (ff_hot, VDDS up, VDDB not) | ramp bench |
-| reset release after VDD is within 10%, 100 ns ramp | 66.5 ns (ss_cold), 19.7 ns (tt), 0.8 ns (ff_hot) | por bench |
-| VDD at the release, 1 ms ramp | 0.49 V (ss_cold), 0.63 V (tt), 0.64 V (ff_hot) | por bench |
+| reset release after VDD is within 10%, 100 ns ramp | 27.3 ns (ss_cold), 17.2 ns (sf_cold), 18.4 ns (fs_cold), 4.3 ns (tt), 11.0 ns before it (ff_hot) | por bench |
+| VDD at the release, 10 us ramp | 0.66 V (ss_cold), 0.63 V (sf_cold), 0.73 V (fs_cold), 0.62 V (tt), 0.59 V (ff_hot) | por bench |
+| VDD at the release, 1 ms ramp | 0.45 V (ss_cold), 0.39 V (sf_cold), 0.70 V (fs_cold), 0.56 V (tt), 0.56 V (ff_hot) | por bench |
 
-The ramp bench ramps each supply in 100 ns, 400 ns apart. Both benches were run with
-`signoff sim signoff/sram.toml ramp` (and `por`) at tt, ss_cold and ff_hot on the commit
-that added the power-up reset.
+The ramp bench ramps each supply in 100 ns, 400 ns apart; it was run with `signoff sim
+signoff/sram.toml ramp` at tt, ss_cold and ff_hot on the commit that added the power-up
+reset. The por bench was run with `signoff sim signoff/sram.toml por` at all five corners
+on the commit that widened the reset's pull-down (doc/failures.md 58).
 
-The reset does not re-arm when VDD falls to 0 V and rises again within milliseconds: the por
-bench's power cycle (10 us off, 10 us ramps) gave no second reset at ss_cold, and one that
-ended at 0.25 V, with the access state and the SCREEN latch set, at ff_hot; it was met at tt
-(pending row por_power_cycle). After such a power cycle, wait 20 us, the
+The reset does not re-arm when VDD falls to 0 V and rises again within milliseconds: in the
+por bench's power cycle (10 us off, 10 us ramps) the second reset was missing or ended too
+early, leaving the access state or the SCREEN latch set, at ss_cold, sf_cold, fs_cold and
+ff_hot; it was met at tt (same runs; pending row por_power_cycle). After such a power cycle, wait 20 us, the
 watchdog's longest release at the cold corners (design review, finding W6), and give two
 idle edges before the first access.
 

@@ -668,6 +668,9 @@ written again.
   the block without CC. None re-armed. The row `por_power_cycle` is on the pending list.
 - Run: `signoff sim signoff/sram.toml por --corner ss_cold` (and tt, ff_hot); scratch
   block decks.
+- Later state: with MD 1/2 (58) and the por deck's 20 ns step (57), `por_power_cycle`
+  counts 0 at tt, 2 at ss_cold, 2 at sf_cold, 4 at fs_cold and 3 at ff_hot (por bench at
+  each corner); the row stays on the pending list.
 
 ## Model and controller rules
 
@@ -768,3 +771,47 @@ written again.
 - Fix: the deck saves only VDD, the clock and launch nodes that it measures and each
   path's end. The rerun at sf_cold took 272 s.
 - Run: `signoff sim signoff/sram.toml ctrl_clock --corner sf_cold`, 2026-12-25.
+
+### 56. The paths deck was killed for memory again in CI
+- Symptom: the clean-clone CI run of 5dbe7c4 (2026-12-25) could not judge
+  `controller_period` at fs_cold: the kernel killed the `ctrl_clock` paths deck at 4.9 GB
+  while the array decks ran beside it.
+- Cause: not the saved vectors (the fix of 55 was in place) but the circuit: with the kit's
+  continuous models ngspice holds about 0.7 MB for each transistor (a deck of 400 hd
+  inverters peaked at 565 MB), and the 24 paths with their real fan-out loads are about
+  1,100 cells. The single deck peaked at 5.06 GB before its first time step.
+- Fix: the paths run in decks of four, one after another: the largest peaked at 1.37 GB,
+  and the worst paths needed 63.79 ns at fs_cold (63.60 in the single deck) and 668.31 ns
+  at sf_cold (668 before). A trial with six to a deck peaked at 2.05 GB.
+- Run: `signoff sim signoff/sram.toml ctrl_clock --corner fs_cold` (and sf_cold), ngspice's
+  resident size read with `ps` every 5 to 10 s; the inverter decks in a scratch folder.
+
+## Power-up reset at the skewed corners
+
+### 57. The por bench set ACT after the reset at fs_cold, in one long time step
+- Symptom: the clean-clone CI run of 5dbe7c4: `por_state_errors` 1 at fs_cold, the 1 ms
+  ramp with EN at 0: the enable latch, M and ACT came up set once the reset ended, and
+  the SCREEN latch sat at 0.41 V.
+- Cause: the deck's time step. With 0.5 us allowed in the 1 ms ramp, ngspice crossed the
+  release in one 0.12 us step, and every node of the latch loop switched inside it; the
+  steps after it rang by 10 mV from one to the next. The same ramp with the step held to
+  10 ns released cleanly: ENL, ACT and SCRL stayed at 0 (run 2 alone, probed, in a
+  scratch deck with signoff's ngspice settings).
+- Fix: the por deck holds its step to 20 ns at most and ends 2 us after the last ramp
+  (not a further ramp's time later). `por_state_errors` was then 0 at fs_cold on the
+  circuit of 5dbe7c4.
+- Run: `signoff sim signoff/sram.toml por --corner fs_cold`; the scratch decks of run 2.
+
+### 58. The reset released 291 ns after VDD was up at fs_cold
+- Symptom: the clean-clone CI run of 5dbe7c4: `por_release_delay` 291 ns at fs_cold (at
+  most 150): the 10 us ramp released at 0.84 V of 0.90 V, the 100 ns ramp 89 ns after VDD
+  was within 10%. The 1 ms ramp released at 0.80 V.
+- Cause, probed in the 1 ms ramp: at fs_cold (slow nfet, fast pfet) the pull-down MD, a
+  standard nfet of 0.42/2, lost to the hold device MP until VDD passed 0.8 V; N was still
+  0.55 V with VDD at 0.79 V, and P1 lifts RSTB only once N is well below VDD.
+- Fix: MD 1/2. Por bench at every corner: releases 4.3 (tt), 27.3 (ss_cold), 17.2
+  (sf_cold), 18.4 (fs_cold) and -11.0 ns (ff_hot) after VDD is within 10% for the 100 ns
+  ramp; a 10 us ramp releases at 0.59 to 0.73 V and a 1 ms ramp at 0.39 (sf_cold) to
+  0.70 V (fs_cold); `por_state_errors` 0 at all five.
+- Run: `signoff sim signoff/sram.toml por --corner C` for the five corners, on a copy of
+  the project with the new MD.
