@@ -183,7 +183,7 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
    * - W6
      - No power-up reset: the access state, the enable latch and the SCREEN latch came up either way, so the macro could run an access or sit in screen mode after power-up; the checkerboard decks' power-up edges ran with EN at 1 and started writes of word 0.
      - high
-     - ``sram_por`` holds the access state, the enable latch and the SCREEN latch clear while VDD rises, for ramps of 100 ns to 1 ms (doc/failures.md 44 to 46); the checkerboard decks give their power-up edges with EN at 0. The reset does not re-arm after a short power cycle (doc/failures.md 47), pending row ``por_power_cycle``.
+     - ``sram_por`` holds the access state, the enable latch and the SCREEN latch clear while VDD rises, for ramps of 100 ns to 1 ms (doc/failures.md 44 to 46), and releases within 30 ns of VDD's arrival at every corner (doc/failures.md 57, 58); the checkerboard decks give their power-up edges with EN at 0. The reset does not re-arm after a short power cycle (doc/failures.md 47), pending row ``por_power_cycle``.
      - Row ``ramp_access_errors`` (ramp bench: after each of the six supply orders two idle edges, a write and a read of one word; tt, ss_cold, ff_hot); rows ``por_state_errors``, ``por_release_delay`` and ``por_power_cycle`` (por bench). State: the README's table of the last CI run.
    * - W7
      - Within a March element every read expects the same word, so a dropped read (Q keeps the last word) passes.
