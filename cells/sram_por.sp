@@ -18,6 +18,12 @@
 XCC VW N sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XMP N RSTB VW VW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD N VW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* N is 0 V in every DC state (MD on with VW up, all at 0 V with VW down). With MD 1/2 the
+* whole macro's DC solution at tt, in the HSPICE-compatible mode that the decks run in,
+* failed dynamic and true gmin and source stepping, and the array bench sat in ngspice's
+* transient op for over 70 minutes (doc/failures.md 59); this initial guess gives the same
+* solution (N 47 nV, RSTB at VDD) by the first gmin stepping.
+.nodeset v(N)=0
 
 * RSTB: P1 is a standard pfet. An lvt pfet at zero gate drive leaks more than the lvt nfet
 * with N at VW draws while VW is under 0.3 V, so RSTB followed VW, MP stayed off and a

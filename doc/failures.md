@@ -815,3 +815,22 @@ written again.
   0.70 V (fs_cold); `por_state_errors` 0 at all five.
 - Run: `signoff sim signoff/sram.toml por --corner C` for the five corners, on a copy of
   the project with the new MD.
+
+### 59. The array and retention benches at tt found no DC solution with MD 1/2
+- Symptom: the clean-clone CI run of 5a3bf0b (2026-12-25): at tt the array and retention
+  decks failed dynamic gmin, true gmin and source stepping and went on into ngspice's
+  transient op; the array deck was still in it after 71 minutes, where the other corners'
+  whole runs took 31 to 34. The run was stopped there.
+- Cause: the DC solution's path, not the circuit's solution. The same retention deck at
+  tt, as an operating point alone in ngspice's HSPICE-compatible mode (the decks' own
+  setting), failed the same way with MD 1/2 and converged by dynamic gmin stepping with
+  MD 0.42/2 as before failure 58, or with MD 1/2 and a node set of N at 0 V; without the
+  compatibility mode it converged either way. Both converged solutions hold N at 47 nV,
+  RSTB at VDD and RST at 22 nV.
+- Fix: `sram_por` sets N to 0 V as its initial guess (`.nodeset`), a value N takes in every
+  DC state. Operating points alone of every deck of the CI run that holds the reset (array,
+  cycles, modes, power, read, standby, retention, ramp, por, and the screen and model path
+  decks, each at its corners, 43 decks) then converged, all by dynamic gmin stepping but
+  standby at fs_cold (true gmin stepping), in 2 to 38 s each.
+- Run: scratch operating-point decks made from that CI run's decks, with the project's
+  ngspice settings.
