@@ -413,16 +413,26 @@ def main():
         # The macro's read access on the extracted array
         start = time.monotonic()
         folder = simulate(run, "read", deck("read", header, netlist))
-        transistor = macro_access(read_table(folder / "read.txt", READ))
+        table = read_table(folder / "read.txt", READ)
         print(f"model_bench: macro read took {time.monotonic() - start:.1f} s", flush=True)
+        try:
+            transistor = macro_access(table)
+        except (BenchError, WaveformError) as exc:
+            # The deck ran, and the macro read a word wrongly or not within its cycle: a
+            # figure of the macro, not a failed simulation. The model's own figures stand;
+            # the two that compare it with the macro are left out, so their rows fail.
+            print(f"model_bench: macro read: {exc}; read_error_pct and transistor_access_ns "
+                  "not printed", file=sys.stderr)
+            transistor = None
     except (BenchError, WaveformError) as exc:
         print(f"model_bench: {exc}", file=sys.stderr)
         return 1
 
     model = figures["model_access_ns"]
-    print(f"read_error_pct = {error_pct(model, transistor):.3f}")
+    if transistor is not None:
+        print(f"read_error_pct = {error_pct(model, transistor):.3f}")
+        print(f"transistor_access_ns = {transistor:.4f}")
     print(f"model_access_ns = {model:.4f}")
-    print(f"transistor_access_ns = {transistor:.4f}")
     print(f"model_write_time_ns = {figures['model_write_time_ns']:.4f}")
     print(f"model_write_time_screen_ns = {figures['model_write_time_screen_ns']:.4f}")
     print(f"model_write_margin_mv = {figures['model_write_margin_mv']:.1f}")

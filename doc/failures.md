@@ -834,3 +834,20 @@ written again.
   standby at fs_cold (true gmin stepping), in 2 to 38 s each.
 - Run: scratch operating-point decks made from that CI run's decks, with the project's
   ngspice settings.
+
+### 60. The sense pull-up fault went uncaught: the model bench gave no figures
+- Symptom: the clean-clone CI run of 926254e (2026-12-25): signoff's fault check failed
+  on `tests/faults/model_sense_pullup.patch`: at ss_cold the model bench exited with 1
+  ("no rising crossing of 0.45 between 240.5 and 265 ns"), so `model_access_slow` had no
+  value to go from pass to fail.
+- Cause: since the model bench's macro deck reads at the timing table's cycles (commit
+  9214a05), the faulted macro's Q no longer rises within its read cycle at ss_cold. The
+  bench treated that wrong read of the macro as a failed simulation and printed nothing,
+  the model's own figures among them.
+- Fix: a wrong or late read of the macro deck leaves out only the two figures that compare
+  the model with the macro (`read_error_pct`, `transistor_access_ns`), whose rows then
+  fail for want of a value; a deck that does not run still ends the bench with 1. With the
+  patch on a copy, the model bench at ss_cold printed `model_access_ns` 12.89 (at most 12:
+  caught) and no `read_error_pct`; without it, 10.28 ns and 2.18%.
+- Run: `signoff sim signoff/sram.toml model --corner ss_cold`, on the project and on a
+  patched copy.
