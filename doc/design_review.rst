@@ -54,7 +54,7 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - A brown-out of VDD under a live VDDB turns word lines on.
      - high
      - VDD-absent clamp on VSUP and a VWL-low clamp on VDD (sram_rowdec), failures 13, 24, 25; native clamps (gate at VSS) on the read word lines (failure 24, attempt 3).
-     - Ramp bench, six orders, rows ``ramp_word_lines`` (0.1 V) and ``ramp_rail_current`` (10 uA) at tt, ss_cold, ff_hot. Last CI run: rail current met (1.08 uA); word lines 0.102 V at ss_cold while VDD ramps first (on the write lines, the read lines clamped): unmet, out of reach by analysis after four attempts (failure 24): a native clamp on the write lines that meets it costs the write margin at ss_cold.
+     - Ramp bench, six orders, rows ``ramp_word_lines`` (0.1 V) and ``ramp_rail_current`` (10 uA) at tt, ss_cold, ff_hot. Since the ramp bench holds the whole macro, power-up reset included (W6), both are met: in the CI run of 2eae1e4, word lines 0.067 V at most (ff_hot; 0.046 V at ss_cold, where the bench of the row decoder and array alone gave 0.102 V, failure 24 and its later state) and rail current 1.95 uA (ff_hot). The write lines still have no native clamp.
    * - R8
      - Switching the word-line rail during an access leaves it floating.
      - high
@@ -144,7 +144,7 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - CI does not fit a small machine.
      - medium
      - Cycle per supply class, fewer saved nodes, the kit's ngspice settings (``ngbehavior=hsa``: netlist expansion 27 s in place of 303 s, figures within 0.3% at tt), idle edges after two reads of ones a pattern, the strobe deck's operating point by source stepping (20.8 s to 4.0 s a sample at fs_cold); device bypass, a longer step cap, looser tolerances and other operating-point methods were measured and not taken (over 1%, failure 31).
-     - CI log's bench times and their sum (``analysis/bench_times.py``). State: pending (``ci_time``); the array bench alone needs about 210 to 240 core-minutes at five corners (failure 31, analysis), so the budget is out of reach with ngspice on this macro.
+     - CI log's bench times and their sum (``analysis/bench_times.py``). State: pending (``ci_time``); the array bench alone took 171.1 core-minutes at five corners in the CI run of 2eae1e4 (60 minutes whole on 8 cores, 425.2 core-minutes), so the budget of 150 core-minutes and 30 minutes is out of reach with ngspice on this macro (failure 31, analysis).
    * - V8
      - The idle macro draws 17.9 uA at ff_hot.
      - low

@@ -26,19 +26,20 @@ Supplies: VDD 0.9 to 1.1 V, VDDB = VDD + 0.3 V, VDDS = VDD + 0.2 V, 0 to 70 C.
 
 ## Results
 
-The last CI run (`.ci/run` on a clean clone of commit 0d89232, 2026-12-25, 8 cores,
-97 minutes) ended **SIGNOFF OPEN** for `signoff/sram.toml` (38 of its 39 rows met; the one
-missed, the word lines during the supply ramps, is on `signoff/pending` with its figure;
-the three planted faults, footer sharing, the sense pull-up and the controller's down
-elements, were caught) and **SIGNOFF PASS** for `signoff/array.toml`; its exit status was
-0. Its benches add up to 638.6 core-minutes by the run folders' wall times (array 306.6,
-57.7 to 66.7 minutes a corner; standby 58.7; screen 49.8; read 42.0; wm 39.4; model 27.4;
-modes 27.0; retention 26.5; disturb 20.6; ramp 14.6; strobe 10.8; power 7.8; flow 4.3;
-leak 3.2; bist 0.1). A recorded `make screen-macro` run and a block-level study shared the
-machine with that run, one to two processes beside its eight, so these times are longer
-than those of the run of ecba038 (70 minutes, 488.7 core-minutes, array 44.4 to 52.4
-minutes a corner) on the same circuit. Both are over the 30 minutes and 150 core-minutes of
-the budget, which the array bench alone exceeds (pending `ci_time`, doc/failures.md 31).
+The last CI run (`.ci/run` on a clean clone of commit 2eae1e4, 2026-12-25, 8 cores, with the
+machine otherwise idle, 60 minutes) ended **SIGNOFF OPEN** for `signoff/sram.toml` (signoff
+passed 50 of its 51 rows; the one it failed, the power-up reset after a short power cycle,
+is on `signoff/pending` with its figures; the idle current's stretch row is missed and
+reported, gates nothing, and is on that list too; the four planted faults, footer sharing,
+the sense pull-up, the controller's down elements and the model's dropped reads, were
+caught) and **SIGNOFF PASS** for `signoff/array.toml`; its exit status was 0. Its benches
+add up to 425.2 core-minutes by the run folders' wall times (array 171.1, 32.8 to 36.3
+minutes a corner; screen 32.5; standby 29.6; por 26.8; ramp 26.3; wm 21.0; model 19.0; modes
+17.7; retention 16.7; read 15.1; cycles 14.2; disturb 10.3; ctrl_clock 8.7; strobe 6.6;
+power 4.0; flow 2.4; leak 1.9; bist 1.0). That is inside the 90 minutes that CI may take on
+8 cores, and over the specification's 30 minutes and 150 core-minutes, which the array bench
+alone exceeds (pending `ci_time`, doc/failures.md 31). The commit after 2eae1e4 changes only
+documents, plots and the reasons on the pending list.
 
 Figures of that run, worst over the corners named. Every bench of `signoff/sram.toml` that
 holds the array simulates it as drawn and extracted ("extracted"); the wm and strobe
@@ -46,43 +47,61 @@ benches and the model's block decks simulate the schematic cell or column ("sche
 the periphery is schematic everywhere. The model's figures come from the real-number
 model in Icarus ("model").
 
+The specification's rows:
+
 | row (limit) | figure | corners | source | state |
 |---|---|---|---|---|
 | checkerboard errors (0) | 0 | all five | extracted | met |
 | checkerboard bits (512) | 512 | all five | extracted | met |
-| read access, ns (12) | 10.49 worst | ss_cold | extracted | met |
-| array bench worst clock-to-Q, ns | 10.65 | ss_cold | extracted | printed |
-| write margin, mean - 3 sigma, mV (100) | 109.8 worst | ss_cold | schematic cell | met |
-| shortest WWL pulse, ns (18, cold corners) | 20.85 | fs_cold (34.2 ss_cold) | extracted | met |
+| read access, ns (12) | 10.67 worst | ss_cold | extracted | met |
+| array bench worst clock-to-Q, ns | 10.67 | ss_cold | extracted | printed |
+| write margin, mean - 3 sigma, mV (100) | 113.2 worst | ss_cold (114.6 fs_cold, 132.2 sf_cold) | schematic cell | met |
 | excursion, % of VDD (25), 37 ns write | 18.2 | fs_cold | extracted | met |
 | array hold leakage, uA (1.5) | 0.802 | ff_hot | extracted | met |
 | hold leakage at tt, stretch (0.15 uA) | 0.0094 | tt | extracted | met |
-| active power, uW (40) | 19.1 | tt | extracted | met |
-| screen-mode margin drop, mV (80) | 99.4 | tt | schematic cell, macro pulses | met |
+| active power, uW (40) | 18.3 | tt | extracted | met |
+| screen-mode margin drop, mV (80) | 97.8 | tt | schematic cell, macro pulses | met |
 | screen checkerboard errors (0) | 0 | tt | extracted | met |
-| model read access against the transistors, % (15) | 2.93 worst | ff_hot (2.26 tt, 2.05 ss_cold) | model, extracted | met |
-| model read access, ns (12, project row) | 10.27 | ss_cold | model | met |
+| model read access against the transistors, % (15) | 2.97 worst | ff_hot (2.13 tt, 2.18 ss_cold) | model, extracted | met |
 | March C- bench failures (0) | 0 | tt | model, RTL | met |
 | controller outputs unknown after reset (0) | 0 | tt | RTL | met |
 | flow: violations (0) | 0 | tt | routed controller | met |
-| flow: setup / hold slack, ns (0) | 0.584 / 0.096 | slow / fast Liberty | routed controller | met |
+| flow: setup / hold slack, ns (0) | 0.535 / 0.093 | slow / fast Liberty | routed controller | met |
 | flow: derate, % (5) | 5 | both Liberty corners | routed controller | met |
-| ramp: word lines, V (0.1) | 0.102 | ss_cold (0.088 tt, 0.076 ff_hot) | extracted | missed, out of reach (failure 24) |
-| ramp: rail current, uA (10) | 1.08 | ff_hot | extracted | met |
-| ramp: forward bias, V (0.3) | 0.256 | ss_cold | extracted | met |
+| retention at 0.7 V, stretch (0 errors) | 0 | tt | extracted | met |
+
+The project's own rows, from the design reviews (`doc/design_review.rst`):
+
+| row (limit) | figure | corners | source | state |
+|---|---|---|---|---|
+| shortest WWL pulse, ns (18, cold corners) | 21.0 | fs_cold (23.5 sf_cold, 34.3 ss_cold) | extracted | met |
+| model read access, ns (12) | 10.28 | ss_cold | model | met |
+| model timing rules, failed checks (0) | 0 | tt | model, RTL | met |
+| controller clock period its worst paths need, ns (1000) | 668.3 | sf_cold (569.0 ss_cold, 63.8 fs_cold) | synthesised controller on the hd cells' transistors | met |
+| ramp: word lines, V (0.1) | 0.067 | ff_hot (0.047 tt, 0.046 ss_cold) | extracted | met |
+| ramp: rail current, uA (10) | 1.95 | ff_hot | extracted | met |
+| ramp: forward bias, V (0.3) | 0.266 | ss_cold | extracted | met |
+| ramp: a write and a read after each supply order, errors (0) | 0 | tt, ss_cold, ff_hot | extracted | met |
+| power-up reset: releases missed, or state set after release (0) | 0 | all five | schematic | met |
+| power-up reset: release after VDD is within 10%, 100 ns ramp, ns (150) | 27.3 | ss_cold (-11.0 ff_hot) | schematic | met |
+| power-up reset after a 10 us power cycle, errors (0) | 4 | fs_cold (3 ff_hot, 2 ss_cold, 2 sf_cold, 0 tt) | schematic | missed, pending `por_power_cycle` (failure 47) |
 | modes: read errors, watchdog pulses (0) | 0, 0 | all five | extracted | met |
-| end-of-write gap, ns (0.2) | 2.18 | ff_hot | extracted | met |
+| VDDS in normal mode, off its set point, mV (20) | 13.4 | ss_cold | extracted | met |
+| end-of-write gap, ns (0.2) | 0.74 | ff_hot | extracted | met |
 | G1 lead, both modes, ns (0.2) | 1.16 | ff_hot | extracted | met |
-| rail settled after screen entry/exit, mV (20) | 4.6 | ff_hot | extracted | met |
-| watchdog node peak, % of VDD (35) | 2.5 | ff_hot | extracted | met |
+| rail settled after screen entry/exit, mV (20) | 3.8 | ss_cold | extracted | met |
+| watchdog node peak, % of VDD (35) | 2.4 | ff_hot | extracted | met |
 | strobe margin, mismatch, mean - 3 sigma, ns (0) | 0.370 | fs_cold | schematic | met |
 | read bench: errors, glitches, keeper trips, watchdog (0) | 0 | all five | extracted | met |
-| strobe margin, ns (0.2) | 0.49 | ff_hot | extracted | met |
+| strobe margin, ns (0.2) | 0.50 | ff_hot | extracted | met |
 | PCHB before RWL, ns (0.05) | 0.45 | ff_hot | extracted | met |
-| G1 lead / lag, ns (0.05) | 1.16 / 2.22 | ff_hot | extracted | met |
+| G1 lead / lag, ns (0.05) | 1.18 / 0.75 | ff_hot | extracted | met |
+| macro's footer return, WWL off to G1 on, ns (at most 3.3) | 2.79 | ss_cold | extracted | met |
+| wm bench's footer return, ns (at least 3.3) | 3.70 | fs_cold, 50 samples | schematic cell | met |
 | power bench read errors (0) | 0 | tt | extracted | met |
-| retention at 0.7 V, stretch (0 errors) | 0 | tt | extracted | met |
-| standby, stretch (1.5 uA) | 19.4 | ff_hot (1.28 tt) | extracted | missed, reported |
+| cycles bench: errors, watchdog pulses (0) | 0, 0 | ss_cold, sf_cold, fs_cold at 0.9 and 1.0 V | extracted | met |
+| cycles bench: CLK to Q, ns (12) | 10.66 | ss_cold at 0.9 V (6.45 at 1.0 V) | extracted | met |
+| standby, stretch (1.5 uA) | 19.96 | ff_hot (1.28 tt) | extracted | missed, reported |
 
 The datasheet (`doc/datasheet.md`) gives these figures by corner, with plots.
 
@@ -114,8 +133,8 @@ latch while VDD rises; the first access comes 200 ns after the last supply is up
 bench). The checkerboard decks start from an operating point, which skips the reset, so the
 array bench still waits 70 ns (two idle edges) before its first access. The write pulse is the longer of the
 replica write cell's and a minimum-pulse timer's (sram_timing). Its shortest over the
-array bench's writes in the CI run of 0d89232 was 34.2 ns at ss_cold, 23.4 ns at sf_cold,
-20.8 ns at fs_cold, 13.0 ns at tt and 7.8 ns at ff_hot.
+array bench's writes in the CI run of 2eae1e4 was 34.3 ns at ss_cold, 23.5 ns at sf_cold,
+21.0 ns at fs_cold, 13.0 ns at tt and 7.6 ns at ff_hot.
 
 Blocks, one a file under `cells/`: `sram_bitcell`, `sram_array` (16 x 16, generated by
 `cells/gen_array.py`, drawn by `layout/draw_array.py`), `sram_rowdec`, `sram_colctrl`,
@@ -231,7 +250,9 @@ path deck's second transient keeps EN at 0 with the standby bench's 10 MHz clock
 the periphery's idle current over 200 to 300 ns, after the second idle edge: 1.275 uA at
 tt, against 1.28 uA for the whole macro in the standby bench. The bench runs the model
 with these parameters (`model/tb_model_read.sv`) at the corner's cycles and compares its
-read access with the macro's on the extracted array (`benches/model_read.sp`). The model's
+read access with the macro's on the extracted array (`benches/model_read.sp`); where the
+macro reads a word wrongly or not within its cycle, the bench prints the model's figures
+without the two that compare it with the macro, whose rows then fail. The model's
 rules at its default figures are checked by `model/tb_model_rules.sv` in the `bist` bench
 (`model_rule_failures`, 26 checks, among them a 21 ns write cycle at tt that must give X and
 reads and writes at the datasheet's cycles that must give none).

@@ -29,20 +29,18 @@ characterised.
 VDD and VDDB only source current. VDDS sources the word lines in screen mode and draws no
 current in normal mode: in the idle macro it sources 0.83 nA at ff_hot, so a VDDS
 regulator that can only source current holds its level. The modes bench feeds VDDS from such a
-regulator and finds VDDS within 10.7 mV of its set point at tt (`signoff sim signoff/sram.toml modes
---corner tt`, 2026-12-25) through normal-mode accesses
-(row vdds_normal_mode, at most 20 mV).
+regulator through normal-mode accesses and finds VDDS within 13.4 mV of its set point at
+ss_cold and 10.7 mV at tt (row vdds_normal_mode, at most 20 mV; CI run of 2eae1e4).
 
 | rail | idle macro, tt | idle macro, ff_hot |
 |---|---|---|
-| VDD, sourced | 1.277 uA | 19.379 uA |
+| VDD, sourced | 1.283 uA | 19.956 uA |
 | VDDB, sourced | 0.22 nA | 5.46 nA |
 | VDDS, sourced | 0.23 pA | 0.83 nA |
-| sum (standby figure) | 1.277 uA | 19.385 uA |
+| sum (standby figure) | 1.283 uA | 19.962 uA |
 
-The table is from `signoff sim signoff/sram.toml standby --corner tt` and `--corner
-ff_hot` on the commit that added the power-up reset. Each rail's current is taken by
-magnitude, and the standby figure is their sum.
+The table is from the standby bench at tt and ff_hot in the CI run of 2eae1e4. Each rail's
+current is taken by magnitude, and the standby figure is their sum.
 
 ### Power-up
 
@@ -55,22 +53,20 @@ its level. SCREEN comes up 0, so normal mode needs no idle edges after power-up.
 | check | figure | run |
 |---|---|---|
 | access errors after each of the six supply orders (two idle edges, a write and a read) | 0 at tt, ss_cold, ff_hot | ramp bench |
-| word lines while the supplies ramp, highest | 0.066 V (ff_hot) | ramp bench |
+| word lines while the supplies ramp, highest | 0.067 V (ff_hot) | ramp bench |
 | forward bias of a p+ diffusion against its well, largest | 0.266 V (ss_cold) | ramp bench |
 | VDDB or VDDS current with two supplies up, largest | 1.95 uA (ff_hot, VDDS up, VDDB not) | ramp bench |
 | reset release after VDD is within 10%, 100 ns ramp | 27.3 ns (ss_cold), 17.2 ns (sf_cold), 18.4 ns (fs_cold), 4.3 ns (tt), 11.0 ns before it (ff_hot) | por bench |
 | VDD at the release, 10 us ramp | 0.66 V (ss_cold), 0.63 V (sf_cold), 0.73 V (fs_cold), 0.62 V (tt), 0.59 V (ff_hot) | por bench |
 | VDD at the release, 1 ms ramp | 0.45 V (ss_cold), 0.39 V (sf_cold), 0.70 V (fs_cold), 0.56 V (tt), 0.56 V (ff_hot) | por bench |
 
-The ramp bench ramps each supply in 100 ns, 400 ns apart; it was run with `signoff sim
-signoff/sram.toml ramp` at tt, ss_cold and ff_hot on the commit that added the power-up
-reset. The por bench was run with `signoff sim signoff/sram.toml por` at all five corners
-on the commit that widened the reset's pull-down (doc/failures.md 58).
+The ramp bench ramps each supply in 100 ns, 400 ns apart, at tt, ss_cold and ff_hot; the
+por bench runs at all five corners. The figures of both are from the CI run of 2eae1e4.
 
 The reset does not re-arm when VDD falls to 0 V and rises again within milliseconds: in the
 por bench's power cycle (10 us off, 10 us ramps) the second reset was missing or ended too
 early, leaving the access state or the SCREEN latch set, at ss_cold, sf_cold, fs_cold and
-ff_hot; it was met at tt (same runs; pending row por_power_cycle). After such a power cycle, wait 20 us, the
+ff_hot; it was met at tt (same run; pending row por_power_cycle). After such a power cycle, wait 20 us, the
 watchdog's longest release at the cold corners (design review, finding W6), and give two
 idle edges before the first access.
 
@@ -133,8 +129,8 @@ decoder at the end of the previous access; the cycle minimums leave it its set-u
 power-up, start the first access as the section Supplies says.
 
 The write pulse is the longer of a replica write cell's and a minimum-pulse timer's. Its
-shortest over the array bench's writes in the CI run of 0d89232 was 34.2 ns at ss_cold,
-23.4 ns at sf_cold, 20.8 ns at fs_cold, 13.0 ns at tt and 7.8 ns at ff_hot.
+shortest over the array bench's writes in the CI run of 2eae1e4 was 34.3 ns at ss_cold,
+23.5 ns at sf_cold, 21.0 ns at fs_cold, 13.0 ns at tt and 7.6 ns at ff_hot.
 
 ## Screen mode
 
@@ -153,23 +149,23 @@ ports. `make screen` runs it against the real-number model (`model/sram_model.sv
 
 ## Electrical characteristics
 
-From the CI run of commit 0d89232 (2026-12-25), `signoff run
+From the CI run of commit 2eae1e4 (2026-12-25), `signoff run
 signoff/sram.toml`, worst over the bits and accesses of each bench. Benches that hold the
 array simulate it as drawn and extracted; the periphery is schematic. The table is printed
 by `python3 analysis/datasheet_plots.py build/signoff/sram/spec/values.csv`.
 
 | figure | unit | tt (1.0 V, 27 C) | ss_cold (0.9 V, 0 C) | sf_cold (0.9 V, 0 C) | fs_cold (0.9 V, 0 C) | ff_hot (1.1 V, 70 C) |
 |---|---|---|---|---|---|---|
-| Read access, CLK to Q into 10 fF | ns | 4.49 | 10.49 | 8.10 | 7.89 | 2.89 |
-| Strobe after the slowest sense output | ns | 0.78 | 2.21 | 1.50 | 1.73 | 0.49 |
-| Shortest write word-line pulse | ns | - | 34.2 | 23.4 | 20.8 | - |
-| Word line off to footer back on | ns | 3.43 | 7.19 | 4.93 | 5.76 | 2.18 |
-| Unselected-cell excursion, 37 ns write | % of VDD | 10.8 | 13.6 | 9.0 | 18.2 | 9.6 |
+| Read access, CLK to Q into 10 fF | ns | 4.61 | 10.67 | 8.36 | 8.05 | 2.89 |
+| Strobe after the slowest sense output | ns | 0.77 | 2.29 | 1.49 | 1.71 | 0.50 |
+| Shortest write word-line pulse | ns | - | 34.3 | 23.5 | 21.0 | - |
+| Word line off to footer back on | ns | 1.30 | 2.74 | 2.31 | 1.90 | 0.74 |
+| Unselected-cell excursion, 37 ns write | % of VDD | 10.8 | 13.5 | 8.4 | 18.2 | 9.6 |
 | Array hold leakage, worst pattern | uA | 0.0094 | 0.0012 | 0.0017 | 0.0128 | 0.8021 |
-| Idle macro, clock running | uA | 1.28 | 0.84 | 0.77 | 3.88 | 19.38 |
-| Active power, read and write at 10 MHz | uW | 19.1 | - | - | - | - |
-| Write margin lost in screen mode | mV | 99.4 | - | - | - | - |
-| Write margin, mean - 3 sigma of 50 samples | mV | - | 109.8 | 127.2 | 111.5 | - |
+| Idle macro, clock running | uA | 1.28 | 0.71 | 0.87 | 4.20 | 19.96 |
+| Active power, read and write at 10 MHz | uW | 18.3 | - | - | - | - |
+| Write margin lost in screen mode | mV | 97.8 | - | - | - | - |
+| Write margin, mean - 3 sigma of 50 samples | mV | - | 113.2 | 132.2 | 114.6 | - |
 
 The active power is taken at 1.0 V, typical, 27 C only, with reads and writes alternating at
 10 MHz. The idle current is a stretch target of 1.5 uA at ff_hot that the macro misses: the

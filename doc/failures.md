@@ -817,7 +817,7 @@ written again.
   the project with the new MD.
 
 ### 59. The array and retention benches at tt found no DC solution with MD 1/2
-- Symptom: the clean-clone CI run of 5a3bf0b (2026-12-25): at tt the array and retention
+- Symptom: the clean-clone CI run of a2e4dab (2026-12-25): at tt the array and retention
   decks failed dynamic gmin, true gmin and source stepping and went on into ngspice's
   transient op; the array deck was still in it after 71 minutes, where the other corners'
   whole runs took 31 to 34. The run was stopped there.
