@@ -38,7 +38,7 @@ minutes a corner; screen 32.5; standby 29.6; por 26.8; ramp 26.3; wm 21.0; model
 17.7; retention 16.7; read 15.1; cycles 14.2; disturb 10.3; ctrl_clock 8.7; strobe 6.6;
 power 4.0; flow 2.4; leak 1.9; bist 1.0). That is inside the 90 minutes that CI may take on
 8 cores, and over the specification's 30 minutes and 150 core-minutes, which the array bench
-alone exceeds (pending `ci_time`, doc/failures.md 31). The commit after 2eae1e4 changes only
+alone exceeds (pending `ci_time`, doc/failures.md 31). The commits after 2eae1e4 change only
 documents, plots and the reasons on the pending list.
 
 Figures of that run, worst over the corners named. Every bench of `signoff/sram.toml` that
