@@ -3,7 +3,7 @@
 #   make margins CORNER=ss VDD=0.9 TEMP=0   write margin and hold SNM, fixed-seed mismatch run
 #   make layout                             draw the bitcell array, then extract it with Magic
 #   make test                               pytest, then the whole sign-off runs
-#   make generate                           rewrite the generated netlists and decks
+#   make generate                           rewrite the generated netlists and decks (array, checkerboards, sleep)
 #   make screen                             March C- in screen mode on the model (Icarus)
 #   make screen-macro WORDS=2 SCREEN_ONLY=1  March C- controller against the transistor macro at tt
 # CORNER is a process: tt ss ff sf fs. VDD is 0.9 to 1.1 V.
@@ -26,6 +26,7 @@ LAYOUT_GDS := build/gds/sram_array.gds
 generate:
 	$(PYTHON) cells/gen_array.py
 	$(PYTHON) analysis/checkerboard.py
+	$(PYTHON) analysis/sleep_deck.py
 
 check-args:
 	@$(PYTHON) analysis/run_array.py --check --process "$(CORNER)" --vdd "$(VDD)"

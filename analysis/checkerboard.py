@@ -208,9 +208,10 @@ def deck(kind="array"):
     lines += ["", "* pin drivers"]
     for p in ["clk"] + PINS + ["scr"]:
         lines.append(f"XD{p.upper()} {p}_in {p} vdd 0 pin_drv")
+    lines += ["* SLEEP held low: the macro stays awake", "XDSLP 0 slp vdd 0 pin_drv"]
     lines += ["",
               "X1 vdd 0 vddb vdds clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr",
-              "+ q0 q1 q2 q3 q4 q5 q6 q7 sram_macro"]
+              "+ slp q0 q1 q2 q3 q4 q5 q6 q7 sram_macro"]
     lines += [f"CQ{b} q{b} 0 10f" for b in range(8)]
     vectors = ("v(clk) " + " ".join(f"v(q{b})" for b in range(8)) + " v(x1.wdog) v(vdd) "
                + " ".join(f"v(x1.wwl{r})" for r in range(16)))

@@ -68,7 +68,10 @@ TABLE_ROWS = [
     ("end_of_write_gap", "Word line off to footer back on", "ns", 2),
     ("disturb", "Unselected-cell excursion, 37 ns write", "% of VDD", 1),
     ("hold_leakage", "Array hold leakage, worst pattern", "uA", 4),
-    ("standby_current", "Idle macro, clock running", "uA", 2),
+    ("standby_current", "Idle macro awake, clock running", "uA", 2),
+    ("sleep_current", "Macro in sleep", "uA", 3),
+    ("wake_time", "Wake-up, SLEEP low to VDDP at 95%", "ns", 1),
+    ("wake_droop", "VDD droop at wake-up, 4.7 ohm feed", "mV", 1),
     ("active_power", "Active power, read and write at 10 MHz", "uW", 1),
     ("screen_margin_drop", "Write margin lost in screen mode", "mV", 1),
 ]
@@ -93,6 +96,16 @@ def corner_table(rows, known):
     return "\n".join(lines)
 
 
+def save(fig, ax, out_dir, name, legend_size=8, **legend):
+    """Lay out, write and close one plot."""
+    import matplotlib.pyplot as plt
+    ax.legend(fontsize=legend_size, **legend)
+    fig.tight_layout()
+    fig.savefig(out_dir / name)
+    plt.close(fig)
+    print(f"datasheet_plots: wrote {out_dir / name}", flush=True)
+
+
 def plot_all(values_path, out_dir, run_name):
     import matplotlib
     matplotlib.use("Agg")
@@ -111,12 +124,8 @@ def plot_all(values_path, out_dir, run_name):
     ax.axhline(12, color="#b03a2e", linestyle="--", label="limit 12 ns")
     ax.set_ylabel("read access (ns)")
     ax.set_title(f"Read access, CLK to Q into 10 fF ({run_name})", fontsize=9)
-    ax.legend(fontsize=8)
     ax.tick_params(axis="x", labelsize=7)
-    fig.tight_layout()
-    fig.savefig(out_dir / "read_access.png")
-    plt.close(fig)
-    print(f"datasheet_plots: wrote {out_dir / 'read_access.png'}", flush=True)
+    save(fig, ax, out_dir, "read_access.png", legend_size=8)
 
     # hold leakage against temperature
     leak = by_corner(rows, "hold_leakage", known)
@@ -131,11 +140,7 @@ def plot_all(values_path, out_dir, run_name):
     ax.set_ylabel("array hold leakage (uA)")
     ax.set_xlim(-10, 85)
     ax.set_title(f"Hold leakage of the extracted array ({run_name})", fontsize=9)
-    ax.legend(fontsize=8, loc="lower right")
-    fig.tight_layout()
-    fig.savefig(out_dir / "hold_leakage.png")
-    plt.close(fig)
-    print(f"datasheet_plots: wrote {out_dir / 'hold_leakage.png'}", flush=True)
+    save(fig, ax, out_dir, "hold_leakage.png", legend_size=8, loc="lower right")
 
     # write margin over mismatch
     bands = sample_bands(rows, "write_margin")
@@ -151,11 +156,25 @@ def plot_all(values_path, out_dir, run_name):
     ax.set_xlim(-0.6, len(names) - 0.4)
     ax.set_ylabel("write margin (mV)")
     ax.set_title(f"Write margin, mean -/+ 3 sigma of 50 samples ({run_name})", fontsize=9)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out_dir / "write_margin.png")
-    plt.close(fig)
-    print(f"datasheet_plots: wrote {out_dir / 'write_margin.png'}", flush=True)
+    save(fig, ax, out_dir, "write_margin.png", legend_size=8)
+
+    # sleep and awake idle current by corner
+    sleep = by_corner(rows, "sleep_current", known)
+    awake = by_corner(rows, "standby_current", known)
+    order = sorted(sleep, key=lambda c: sleep[c])
+    labels = [f"{c}\n{known[c][1]:.1f} V, {known[c][2]} C" for c in order]
+    fig, ax = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    xs = range(len(order))
+    ax.bar([x - 0.2 for x in xs], [awake.get(c, float("nan")) for c in order], width=0.4,
+           color="#b0b0b0", label="awake, idle, clock running")
+    ax.bar([x + 0.2 for x in xs], [sleep[c] for c in order], width=0.4, color="#4a7ab0",
+           label="sleep")
+    ax.set_yscale("log")
+    ax.axhline(1.5, color="#b03a2e", linestyle="--", label="sleep limit 1.5 uA")
+    ax.set_xticks(list(xs), labels, fontsize=7)
+    ax.set_ylabel("VDD + VDDB + VDDS (uA)")
+    ax.set_title(f"Macro current, awake idle and in sleep ({run_name})", fontsize=9)
+    save(fig, ax, out_dir, "sleep_current.png", legend_size=7)
 
     # per-corner table for the datasheet
     print(corner_table(rows, known))

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # The sign-off netlist holds the drawn array as extracted, flat, so the bitcell (the replica
 # column's cells and the wm bench's cell) comes from its schematic like the other blocks.
 BLOCKS = ["sram_bitcell", "sram_ctrl", "sram_rowdec", "sram_colctrl", "sram_wbldrv", "sram_rdcol",
-          "sram_readpath", "sram_timing", "sram_por"]
+          "sram_readpath", "sram_timing", "sram_por", "sram_sleep"]
 
 # Pulse sequence: two idle edges, four writes in normal mode, two idle edges that take
 # SCREEN, four writes in screen mode. Each write pair writes 0x00 and then 0xFF to a word.
@@ -162,8 +162,9 @@ def pulse_deck(header, netlist):
     for p, pts in pins.items():
         lines.append(f"V{p.upper()}I {p}i 0 pwl({_pwl(pts)})")
         lines.append(f"XP{p.upper()} {p}i {p} vdd 0 pin_drv")
+    lines += ["* SLEEP held low: the macro stays awake", "XPSL 0 slp vdd 0 pin_drv"]
     lines.append("X1 vdd 0 vddb vdds clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr "
-                 "q0 q1 q2 q3 q4 q5 q6 q7 sram_macro")
+                 "slp q0 q1 q2 q3 q4 q5 q6 q7 sram_macro")
     lines += [f"CQ{b} q{b} 0 10f" for b in range(8)]
     rows = sorted(set(WORD_ROWS.values()))
     saved = " ".join([f"v(x1.wwl{r})" for r in rows] + ["v(x1.xrow.vwl)", "v(x1.wdog)"])

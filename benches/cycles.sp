@@ -94,9 +94,11 @@ XPD5 dai d5 vdd 0 pin_drv
 XPD6 dci d6 vdd 0 pin_drv
 XPD7 dci d7 vdd 0 pin_drv
 XPSC scri scr vdd 0 pin_drv
+* SLEEP held low: the macro stays awake
+XPSL 0 slp vdd 0 pin_drv
 
 X1 vdd 0 vddb vdds clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr
-+ q0 q1 q2 q3 q4 q5 q6 q7 sram_macro
++ slp q0 q1 q2 q3 q4 q5 q6 q7 sram_macro
 CQ0 q0 0 10f
 CQ1 q1 0 10f
 CQ2 q2 0 10f

@@ -58,6 +58,7 @@ XPD7 hii d7 vddp 0 pin_drv
 XPSC loi scr vddp 0 pin_drv
 
 * ---- the periphery, connected as in sram_macro ----
+* awake: VDDP is VDD itself (no header), HB at VDD and SLP at 0
 Xctrl clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr
 + rdone wdone g1low rloff wloff wdog
 + al0 al1 al2 al3 al4 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
@@ -66,18 +67,18 @@ Xpor vdd rst rstb 0 sram_por
 Xrow al1 al2 al3 al4 rden wren scrl
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwlr wwlr vdd vddb vdds 0 sram_rowdec cdec={c_dec}
++ rwlr wwlr vdd vdd vdd vddb vdds 0 sram_rowdec cdec={c_dec}
 Xcol al0 gen wloff
 + g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 g1_8 g1_9 g1_10 g1_11 g1_12 g1_13 g1_14 g1_15
 + wen0 wen1 wen2 wen3 wen4 wen5 wen6 wen7 wen8 wen9 wen10 wen11 wen12 wen13 wen14 wen15
-+ g1r vdd 0 sram_colctrl cpre={c_per}
++ g1r vdd vdd 0 0 sram_colctrl cpre={c_per}
 Xwbl dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
 + wen0 wen1 wen2 wen3 wen4 wen5 wen6 wen7 wen8 wen9 wen10 wen11 wen12 wen13 wen14 wen15
 + g1_0 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 g1_8 g1_9 g1_10 g1_11 g1_12 g1_13 g1_14 g1_15
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + gen vdd 0 sram_wbldrv
 Xrd rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ pchb al0 strobe q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 sram_readpath cper={c_per}
++ pchb al0 strobe q0 q1 q2 q3 q4 q5 q6 q7 vdd vdd 0 0 sram_readpath cper={c_per}
 Xtim rwlr wwlr g1r pchb gen act rdone wdone g1low rloff wloff wdog vdd 0 sram_timing
 + crbl={c_col}
 .ic v(xctrl.act0)=0 v(xctrl.actr)={vdd} v(xctrl.scrl)=0 v(xctrl.xsc.xs.s)=0

@@ -70,6 +70,8 @@ XPCK clki clkm vddp 0 pin_drv
 XPEN eni en vddp 0 pin_drv
 XPWE wei we vddp 0 pin_drv
 XPSC scri scr vddp 0 pin_drv
+* SLEEP held low: the macro stays awake
+XPSL 0 slp vddp 0 pin_drv
 XPA0 a0i a0 vddp 0 pin_drv
 XPA1 a1i a1 vddp 0 pin_drv
 XPA2 a2i a2 vddp 0 pin_drv
@@ -84,7 +86,7 @@ XPD5 doi d5 vddp 0 pin_drv
 XPD6 dei d6 vddp 0 pin_drv
 XPD7 doi d7 vddp 0 pin_drv
 X1 vdd 0 vddb vdds clkm en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr
-+ q0 q1 q2 q3 q4 q5 q6 q7 sram_macro
++ slp q0 q1 q2 q3 q4 q5 q6 q7 sram_macro
 * 10 fF on each output, as in the read access row
 CQ0 q0 0 10f
 CQ1 q1 0 10f

@@ -49,6 +49,8 @@ XDCK clk_in clk vdd 0 pin_drv
 XDEN en_in en vdd 0 pin_drv
 XDWE we_in we vdd 0 pin_drv
 XDSC lo scr vdd 0 pin_drv
+* SLEEP held low: the macro stays awake
+XPSL 0 slp vdd 0 pin_drv
 XDA0 hi a0 vdd 0 pin_drv
 XDA1 lo a1 vdd 0 pin_drv
 XDA2 hi a2 vdd 0 pin_drv
@@ -64,7 +66,7 @@ XDD6 d_zero d6 vdd 0 pin_drv
 XDD7 d_one d7 vdd 0 pin_drv
 
 X1 vdd 0 vddb vdds clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr
-+ q0 q1 q2 q3 q4 q5 q6 q7 sram_macro
++ slp q0 q1 q2 q3 q4 q5 q6 q7 sram_macro
 CQ0 q0 0 10f
 CQ1 q1 0 10f
 CQ2 q2 0 10f

@@ -4,12 +4,34 @@
 + RDONE WDONE G1LOW RLOFF WLOFF WDOG
 + AL0 AL1 AL2 AL3 AL4 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7
 + PCHB RDEN WREN GEN STROBE SCRL ACT RST RSTB VDD VSS
+* ---- input buffers ----
+* Every pin that reaches a transmission gate is buffered, so that a pin drives gates only: in
+* sleep VDDP is grounded, and a pin held high drove the gate's pfet into the unpowered latch
+* and on into VDDP (sleep deck at ff_hot, VDDP held at 0.15 V by the discharge device). lvt
+* for A, WE and EN, whose set-up after an idle edge is short (W9); standard pfets for D and
+* SCREEN (3 nA off at ff_hot in place of 61 nA), whose set-up is longer.
+Xiba0 A0 A0I VDD VSS ctrl_ibuf
+Xiba1 A1 A1I VDD VSS ctrl_ibuf
+Xiba2 A2 A2I VDD VSS ctrl_ibuf
+Xiba3 A3 A3I VDD VSS ctrl_ibuf
+Xiba4 A4 A4I VDD VSS ctrl_ibuf
+Xibwe WE WEI VDD VSS ctrl_ibuf
+Xiben EN ENI VDD VSS ctrl_ibuf
+Xibd0 D0 D0I VDD VSS ctrl_ibufs
+Xibd1 D1 D1I VDD VSS ctrl_ibufs
+Xibd2 D2 D2I VDD VSS ctrl_ibufs
+Xibd3 D3 D3I VDD VSS ctrl_ibufs
+Xibd4 D4 D4I VDD VSS ctrl_ibufs
+Xibd5 D5 D5I VDD VSS ctrl_ibufs
+Xibd6 D6 D6I VDD VSS ctrl_ibufs
+Xibd7 D7 D7I VDD VSS ctrl_ibufs
+Xibscreen SCREEN SCREENI VDD VSS ctrl_ibufs
 * ---- clock gate ----
 Xick  CLK  CLKB VDD VSS ctrl_inv
 * ENL: open while CLK is low (LE of this latch is CLKB). Cleared at power-up: with CLK held
 * high through a 1 ms ramp, ENL flipped once the reset had ended, and the idle clock's edge
 * took SCREEN (doc/failures.md 46).
-Xlen  EN   CLKB RSTB ENL ENLB VDD VSS ctrl_latchr
+Xlen  ENI  CLKB RSTB ENL ENLB VDD VSS ctrl_latchr
 * idle clock for the SCREEN flip-flop: CLK & ~ENL
 Xick2 CLK  ENLB ICLKB VDD VSS ctrl_nand2
 Xick3 ICLKB ICLK VDD VSS ctrl_inv
@@ -18,20 +40,20 @@ Xick3 ICLKB ICLK VDD VSS ctrl_inv
 * sequencer ends the access whatever CLK does. LE is taken from ACT0, before ACT's buffer:
 * with ACT, a clock high for less than CLK to ACT (1.47 ns at ss_cold) reopened them.
 Xle   CLK  ACT0 LE VDD VSS ctrl_nor2
-Xla0  A0 LE AL0 AL0B VDD VSS ctrl_latch
-Xla1  A1 LE AL1 AL1B VDD VSS ctrl_latch
-Xla2  A2 LE AL2 AL2B VDD VSS ctrl_latch
-Xla3  A3 LE AL3 AL3B VDD VSS ctrl_latch
-Xla4  A4 LE AL4 AL4B VDD VSS ctrl_latch
-Xld0  D0 LE DL0 DL0B VDD VSS ctrl_latch
-Xld1  D1 LE DL1 DL1B VDD VSS ctrl_latch
-Xld2  D2 LE DL2 DL2B VDD VSS ctrl_latch
-Xld3  D3 LE DL3 DL3B VDD VSS ctrl_latch
-Xld4  D4 LE DL4 DL4B VDD VSS ctrl_latch
-Xld5  D5 LE DL5 DL5B VDD VSS ctrl_latch
-Xld6  D6 LE DL6 DL6B VDD VSS ctrl_latch
-Xld7  D7 LE DL7 DL7B VDD VSS ctrl_latch
-Xlwe  WE LE WEL WELB VDD VSS ctrl_latch
+Xla0  A0I LE AL0 AL0B VDD VSS ctrl_latch
+Xla1  A1I LE AL1 AL1B VDD VSS ctrl_latch
+Xla2  A2I LE AL2 AL2B VDD VSS ctrl_latch
+Xla3  A3I LE AL3 AL3B VDD VSS ctrl_latch
+Xla4  A4I LE AL4 AL4B VDD VSS ctrl_latch
+Xld0  D0I LE DL0 DL0B VDD VSS ctrl_latch
+Xld1  D1I LE DL1 DL1B VDD VSS ctrl_latch
+Xld2  D2I LE DL2 DL2B VDD VSS ctrl_latch
+Xld3  D3I LE DL3 DL3B VDD VSS ctrl_latch
+Xld4  D4I LE DL4 DL4B VDD VSS ctrl_latch
+Xld5  D5I LE DL5 DL5B VDD VSS ctrl_latch
+Xld6  D6I LE DL6 DL6B VDD VSS ctrl_latch
+Xld7  D7I LE DL7 DL7B VDD VSS ctrl_latch
+Xlwe  WEI LE WEL WELB VDD VSS ctrl_latch
 * ---- access state ----
 * master M: SR latch, armed (M = 1) while GCLK = 0, cleared by DONE; it keeps a clock that is
 * still high after DONE from starting a second access. RST (sram_por) clears it at power-up,
@@ -75,7 +97,7 @@ Xst0  RLOFF RLON VDD VSS ctrl_inv
 Xst1  RDONE RLON STB VDD VSS ctrl_nand2x2
 Xst2  STB STROBE VDD VSS ctrl_inv8
 * ---- SCREEN flip-flop on idle edges, cleared at power-up ----
-Xsc   SCREEN ICLK RSTB SCRL VDD VSS ctrl_dffr
+Xsc   SCREENI ICLK RSTB SCRL VDD VSS ctrl_dffr
 .ends sram_ctrl
 
 * ---------------- local gates ----------------
@@ -99,6 +121,17 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 .ends ctrl_inv8
+* input buffers: a small first stage for the pin's load
+.subckt ctrl_ibuf A Y VDD VSS
+Xi1 A M VDD VSS ctrl_inv
+Xi2 M Y VDD VSS ctrl_inv
+.ends ctrl_ibuf
+.subckt ctrl_ibufs A Y VDD VSS
+XP1 M A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 M A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 Y M VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2 Y M VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ctrl_ibufs
 * NAND2/NAND3: series nfets widened by the stack height
 .subckt ctrl_nand2 A B Y VDD VSS
 XPA Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

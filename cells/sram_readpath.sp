@@ -8,7 +8,16 @@
 
 * Bit b reads column 2b while A0 = 0 and 2b+1 while A0 = 1. A stored 0 pulls RBL, so SO = 1,
 * M = 0 and Q = 0. Q changes only while STROBE = 1 (R5).
-.subckt sram_readpath RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 PCHB A0 STROBE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS cper=0
+.subckt sram_readpath RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 PCHB A0 STROBE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VDDP SLP VSS cper=0
+* Supplies: the read columns (precharge, keeper, sense) are on the periphery's VDDP; the
+* mux, the output latches and the Q drivers on VDD, always on, so that Q holds its value in
+* sleep. The mux is on VDD so that M stays high there: with M at 0 V the latch's clocked
+* pull-up MPT1 would be on and the off MPT2 alone would leak about 146 nA a bit at ff_hot.
+* In sleep SLP grounds every line that comes from VDDP into a VDD-domain gate (SO, A0,
+* STROBE): a line left at a leakage level of 0.2 V would raise the lvt pull-downs' leakage
+* some 300 times. Standard nfets, 0.42 um: pA when off; each adds about 0.5 fF to its line.
+XKS STROBE SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKA A0 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * STB = not STROBE for the latches' clocked pfets (MPT2, MPE: sixteen 2 um lvt gates) and
 * the periphery-long wire; it falls through an 8 um lvt pull-down. Its pfet is on in idle
 * (STROBE = 0), so a standard pfet costs no idle leakage.
@@ -25,7 +34,7 @@ XMNAN A0N A0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMPAP A0P A0N VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNAP A0P A0N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Per bit b:
-*  XC: the two columns.
+*  XC: the two columns, on VDDP; XKS: their SO clamps for sleep.
 *  MNA..MND/MPA..MPD: AOI22 mux, M = not(SO(2b) and not A0, or SO(2b+1) and A0). SO,
 *   the late input, sits next to M. lvt 0.84 um nfets: M falls within about 0.1 ns of SO
 *   at ss_cold; in idle every SO = 0, so both nfet branches are off and M = 1, with the
@@ -42,8 +51,10 @@ XMNAP A0P A0N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 *   still leaks about 57 nA at ff_hot when Q = 0 (open item). MPQ: minimum hvt pfet that
 *   holds Q = 1 while MPE is off. MNO: 1 um lvt pull-down, about 0.2 ns into 10 fF.
 * --- bit 0: columns 0 (A0 = 0) and 1 (A0 = 1) ---
-XC0 RBL0 PCHB SO0 VDD VSS sram_rdcol
-XC1 RBL1 PCHB SO1 VDD VSS sram_rdcol
+XC0 RBL0 PCHB SO0 VDDP VSS sram_rdcol
+XKS0 SO0 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1 RBL1 PCHB SO1 VDDP VSS sram_rdcol
+XKS1 SO1 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNA0 M0 SO0 NA0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNB0 NA0 A0N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNC0 M0 SO1 NC0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -67,8 +78,10 @@ XMPO0 Q0 LN0 QP0 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 XMPQ0 Q0 LN0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO0 Q0 LN0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- bit 1: columns 2 (A0 = 0) and 3 (A0 = 1) ---
-XC2 RBL2 PCHB SO2 VDD VSS sram_rdcol
-XC3 RBL3 PCHB SO3 VDD VSS sram_rdcol
+XC2 RBL2 PCHB SO2 VDDP VSS sram_rdcol
+XKS2 SO2 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3 RBL3 PCHB SO3 VDDP VSS sram_rdcol
+XKS3 SO3 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNA1 M1 SO2 NA1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNB1 NA1 A0N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNC1 M1 SO3 NC1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -92,8 +105,10 @@ XMPO1 Q1 LN1 QP1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 XMPQ1 Q1 LN1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO1 Q1 LN1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- bit 2: columns 4 (A0 = 0) and 5 (A0 = 1) ---
-XC4 RBL4 PCHB SO4 VDD VSS sram_rdcol
-XC5 RBL5 PCHB SO5 VDD VSS sram_rdcol
+XC4 RBL4 PCHB SO4 VDDP VSS sram_rdcol
+XKS4 SO4 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC5 RBL5 PCHB SO5 VDDP VSS sram_rdcol
+XKS5 SO5 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNA2 M2 SO4 NA2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNB2 NA2 A0N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNC2 M2 SO5 NC2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -117,8 +132,10 @@ XMPO2 Q2 LN2 QP2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 XMPQ2 Q2 LN2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO2 Q2 LN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- bit 3: columns 6 (A0 = 0) and 7 (A0 = 1) ---
-XC6 RBL6 PCHB SO6 VDD VSS sram_rdcol
-XC7 RBL7 PCHB SO7 VDD VSS sram_rdcol
+XC6 RBL6 PCHB SO6 VDDP VSS sram_rdcol
+XKS6 SO6 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC7 RBL7 PCHB SO7 VDDP VSS sram_rdcol
+XKS7 SO7 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNA3 M3 SO6 NA3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNB3 NA3 A0N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNC3 M3 SO7 NC3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -142,8 +159,10 @@ XMPO3 Q3 LN3 QP3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 XMPQ3 Q3 LN3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO3 Q3 LN3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- bit 4: columns 8 (A0 = 0) and 9 (A0 = 1) ---
-XC8 RBL8 PCHB SO8 VDD VSS sram_rdcol
-XC9 RBL9 PCHB SO9 VDD VSS sram_rdcol
+XC8 RBL8 PCHB SO8 VDDP VSS sram_rdcol
+XKS8 SO8 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC9 RBL9 PCHB SO9 VDDP VSS sram_rdcol
+XKS9 SO9 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNA4 M4 SO8 NA4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNB4 NA4 A0N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNC4 M4 SO9 NC4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -167,8 +186,10 @@ XMPO4 Q4 LN4 QP4 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 XMPQ4 Q4 LN4 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO4 Q4 LN4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- bit 5: columns 10 (A0 = 0) and 11 (A0 = 1) ---
-XC10 RBL10 PCHB SO10 VDD VSS sram_rdcol
-XC11 RBL11 PCHB SO11 VDD VSS sram_rdcol
+XC10 RBL10 PCHB SO10 VDDP VSS sram_rdcol
+XKS10 SO10 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC11 RBL11 PCHB SO11 VDDP VSS sram_rdcol
+XKS11 SO11 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNA5 M5 SO10 NA5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNB5 NA5 A0N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNC5 M5 SO11 NC5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -192,8 +213,10 @@ XMPO5 Q5 LN5 QP5 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 XMPQ5 Q5 LN5 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO5 Q5 LN5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- bit 6: columns 12 (A0 = 0) and 13 (A0 = 1) ---
-XC12 RBL12 PCHB SO12 VDD VSS sram_rdcol
-XC13 RBL13 PCHB SO13 VDD VSS sram_rdcol
+XC12 RBL12 PCHB SO12 VDDP VSS sram_rdcol
+XKS12 SO12 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC13 RBL13 PCHB SO13 VDDP VSS sram_rdcol
+XKS13 SO13 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNA6 M6 SO12 NA6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNB6 NA6 A0N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNC6 M6 SO13 NC6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -217,8 +240,10 @@ XMPO6 Q6 LN6 QP6 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 XMPQ6 Q6 LN6 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNO6 Q6 LN6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- bit 7: columns 14 (A0 = 0) and 15 (A0 = 1) ---
-XC14 RBL14 PCHB SO14 VDD VSS sram_rdcol
-XC15 RBL15 PCHB SO15 VDD VSS sram_rdcol
+XC14 RBL14 PCHB SO14 VDDP VSS sram_rdcol
+XKS14 SO14 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC15 RBL15 PCHB SO15 VDDP VSS sram_rdcol
+XKS15 SO15 SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNA7 M7 SO14 NA7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNB7 NA7 A0N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNC7 M7 SO15 NC7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -90,7 +90,12 @@ XMND  WL X VSS VSS  sky130_fd_pr__nfet_01v8_lvt w={wnd} l=0.15 ad={wnd*0.29} as=
 .subckt sram_rowdec A1 A2 A3 A4 RDEN WREN SCREEN
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RWLR WWLR VDD VDDB VDDS VSS cdec=0
++ RWLR WWLR VDD VDDP HB VDDB VDDS VSS cdec=0
+* Supplies: VDDP, the periphery's (switched off in sleep), feeds the predecode, the enable
+* buffers and the select side of each line; VDD, always on, feeds the VWL-low detector and
+* the clamps' control; VDDB and VDDS the word lines through the rail switches. HB (from
+* sram_sleep) is 0 from sleep entry until the power-up reset has released after wake-up:
+* it clamps every word line and opens both rail switches, as while VDD is absent (R7).
 
 * --- address complements and predecode (static during an access) ---
 * After an idle edge the next address has only the set-up time to reach SELB, and the
@@ -98,10 +103,10 @@ XMND  WL X VSS VSS  sky130_fd_pr__nfet_01v8_lvt w={wnd} l=0.15 ad={wnd*0.29} as=
 * here and 4 um on P, a read right after an idle edge at sf_cold raised its word line 7.3 ns
 * after CLK, after the strobe: A2B rose late and P1 followed 8.9 ns after the latches. At
 * 1.68 um, L 0.15 SELB falls 1.1 ns before RENI rises, and with 6 um on P 2.1 ns.
-XIA1 A1 A1B VDD VSS rd_inv wp=1.68 lp=0.15
-XIA2 A2 A2B VDD VSS rd_inv wp=1.68 lp=0.15
-XIA3 A3 A3B VDD VSS rd_inv wp=1.68 lp=0.15
-XIA4 A4 A4B VDD VSS rd_inv wp=1.68 lp=0.15
+XIA1 A1 A1B VDDP VSS rd_inv wp=1.68 lp=0.15
+XIA2 A2 A2B VDDP VSS rd_inv wp=1.68 lp=0.15
+XIA3 A3 A3B VDDP VSS rd_inv wp=1.68 lp=0.15
+XIA4 A4 A4B VDDP VSS rd_inv wp=1.68 lp=0.15
 * P0..P3 = A2A1 = 00, 01, 10, 11; Q0..Q3 = A4A3 likewise. Each drives 4 row NAND2 inputs
 * and the decoder-long wire: a 6 um standard pull-up at L 0.15 (23 uA at ss_cold, 31 nA off
 * at ff_hot). With 1.26 um at L 0.18 and the wire, a new row took over 10 ns at ss_cold, so
@@ -109,39 +114,39 @@ XIA4 A4 A4B VDD VSS rd_inv wp=1.68 lp=0.15
 * pulse was cut short.
 * The inverters pull P down through a 1 um lvt nfet: the old row's P falls in 1.5 ns
 * (block run, ss_cold; 3.7 ns with 0.42 um).
-XPN0 A2B A1B PB0 VDD VSS rd_nand2
-XPN1 A2B A1  PB1 VDD VSS rd_nand2
-XPN2 A2  A1B PB2 VDD VSS rd_nand2
-XPN3 A2  A1  PB3 VDD VSS rd_nand2
-XQN0 A4B A3B QB0 VDD VSS rd_nand2
-XQN1 A4B A3  QB1 VDD VSS rd_nand2
-XQN2 A4  A3B QB2 VDD VSS rd_nand2
-XQN3 A4  A3  QB3 VDD VSS rd_nand2
-XPI0 PB0 P0 VDD VSS rd_inv wp=6 lp=0.15 wn=1
-XPI1 PB1 P1 VDD VSS rd_inv wp=6 lp=0.15 wn=1
-XPI2 PB2 P2 VDD VSS rd_inv wp=6 lp=0.15 wn=1
-XPI3 PB3 P3 VDD VSS rd_inv wp=6 lp=0.15 wn=1
-XQI0 QB0 Q0 VDD VSS rd_inv wp=6 lp=0.15 wn=1
-XQI1 QB1 Q1 VDD VSS rd_inv wp=6 lp=0.15 wn=1
-XQI2 QB2 Q2 VDD VSS rd_inv wp=6 lp=0.15 wn=1
-XQI3 QB3 Q3 VDD VSS rd_inv wp=6 lp=0.15 wn=1
+XPN0 A2B A1B PB0 VDDP VSS rd_nand2
+XPN1 A2B A1  PB1 VDDP VSS rd_nand2
+XPN2 A2  A1B PB2 VDDP VSS rd_nand2
+XPN3 A2  A1  PB3 VDDP VSS rd_nand2
+XQN0 A4B A3B QB0 VDDP VSS rd_nand2
+XQN1 A4B A3  QB1 VDDP VSS rd_nand2
+XQN2 A4  A3B QB2 VDDP VSS rd_nand2
+XQN3 A4  A3  QB3 VDDP VSS rd_nand2
+XPI0 PB0 P0 VDDP VSS rd_inv wp=6 lp=0.15 wn=1
+XPI1 PB1 P1 VDDP VSS rd_inv wp=6 lp=0.15 wn=1
+XPI2 PB2 P2 VDDP VSS rd_inv wp=6 lp=0.15 wn=1
+XPI3 PB3 P3 VDDP VSS rd_inv wp=6 lp=0.15 wn=1
+XQI0 QB0 Q0 VDDP VSS rd_inv wp=6 lp=0.15 wn=1
+XQI1 QB1 Q1 VDDP VSS rd_inv wp=6 lp=0.15 wn=1
+XQI2 QB2 Q2 VDDP VSS rd_inv wp=6 lp=0.15 wn=1
+XQI3 QB3 Q3 VDDP VSS rd_inv wp=6 lp=0.15 wn=1
 * row r = 4 A4A3 + A2A1: SELB[r] = NAND(P[r mod 4], Q[r div 4])
-XSEL0 P0 Q0 SELB0 VDD VSS rd_nand2
-XSEL1 P1 Q0 SELB1 VDD VSS rd_nand2
-XSEL2 P2 Q0 SELB2 VDD VSS rd_nand2
-XSEL3 P3 Q0 SELB3 VDD VSS rd_nand2
-XSEL4 P0 Q1 SELB4 VDD VSS rd_nand2
-XSEL5 P1 Q1 SELB5 VDD VSS rd_nand2
-XSEL6 P2 Q1 SELB6 VDD VSS rd_nand2
-XSEL7 P3 Q1 SELB7 VDD VSS rd_nand2
-XSEL8 P0 Q2 SELB8 VDD VSS rd_nand2
-XSEL9 P1 Q2 SELB9 VDD VSS rd_nand2
-XSEL10 P2 Q2 SELB10 VDD VSS rd_nand2
-XSEL11 P3 Q2 SELB11 VDD VSS rd_nand2
-XSEL12 P0 Q3 SELB12 VDD VSS rd_nand2
-XSEL13 P1 Q3 SELB13 VDD VSS rd_nand2
-XSEL14 P2 Q3 SELB14 VDD VSS rd_nand2
-XSEL15 P3 Q3 SELB15 VDD VSS rd_nand2
+XSEL0 P0 Q0 SELB0 VDDP VSS rd_nand2
+XSEL1 P1 Q0 SELB1 VDDP VSS rd_nand2
+XSEL2 P2 Q0 SELB2 VDDP VSS rd_nand2
+XSEL3 P3 Q0 SELB3 VDDP VSS rd_nand2
+XSEL4 P0 Q1 SELB4 VDDP VSS rd_nand2
+XSEL5 P1 Q1 SELB5 VDDP VSS rd_nand2
+XSEL6 P2 Q1 SELB6 VDDP VSS rd_nand2
+XSEL7 P3 Q1 SELB7 VDDP VSS rd_nand2
+XSEL8 P0 Q2 SELB8 VDDP VSS rd_nand2
+XSEL9 P1 Q2 SELB9 VDDP VSS rd_nand2
+XSEL10 P2 Q2 SELB10 VDDP VSS rd_nand2
+XSEL11 P3 Q2 SELB11 VDDP VSS rd_nand2
+XSEL12 P0 Q3 SELB12 VDDP VSS rd_nand2
+XSEL13 P1 Q3 SELB13 VDDP VSS rd_nand2
+XSEL14 P2 Q3 SELB14 VDDP VSS rd_nand2
+XSEL15 P3 Q3 SELB15 VDDP VSS rd_nand2
 
 * --- enable buffers ---
 * RENB, WENB: gates of 17 MNS2 and 17 MN2B and the decoder-long wire. RENB's rise ends the
@@ -156,30 +161,30 @@ XSEL15 P3 Q3 SELB15 VDD VSS rd_nand2
 * pfet, widened to 12 um for the wire: WWL falls as before within 0.4 ns at every corner
 * (block runs; 6 um with the wire took 8.4 ns at ss_cold, the lvt buffer 2.2 ns, which
 * would shorten the write pulse by 3.4 ns).
-XRB RDEN RENB VDD VSS rd_invl wp=6 lp=0.35 wn=3
-XRI RENB RENI VDD VSS rd_invl wp=12 lp=0.5 wn=2
-XWB WREN WENB VDD VSS rd_inv wp=12 lp=0.15 wn=3
-XWI WENB WENI VDD VSS rd_invl wp=12 lp=0.5 wn=2
+XRB RDEN RENB VDDP VSS rd_invl wp=6 lp=0.35 wn=3
+XRI RENB RENI VDDP VSS rd_invl wp=12 lp=0.5 wn=2
+XWB WREN WENB VDDP VSS rd_inv wp=12 lp=0.15 wn=3
+XWI WENB WENI VDDP VSS rd_invl wp=12 lp=0.5 wn=2
 
 * --- word lines (read drivers for 16 RWL gates + 15 fF, write drivers for 16 WWL gates + 15 fF) ---
-XR0 SELB0 RENI RENB CLAMP CLAMPV RWL0 VDD VWL VSS rd_line wpd=3 wnd=1
-XR1 SELB1 RENI RENB CLAMP CLAMPV RWL1 VDD VWL VSS rd_line wpd=3 wnd=1
-XR2 SELB2 RENI RENB CLAMP CLAMPV RWL2 VDD VWL VSS rd_line wpd=3 wnd=1
-XR3 SELB3 RENI RENB CLAMP CLAMPV RWL3 VDD VWL VSS rd_line wpd=3 wnd=1
-XR4 SELB4 RENI RENB CLAMP CLAMPV RWL4 VDD VWL VSS rd_line wpd=3 wnd=1
-XR5 SELB5 RENI RENB CLAMP CLAMPV RWL5 VDD VWL VSS rd_line wpd=3 wnd=1
-XR6 SELB6 RENI RENB CLAMP CLAMPV RWL6 VDD VWL VSS rd_line wpd=3 wnd=1
-XR7 SELB7 RENI RENB CLAMP CLAMPV RWL7 VDD VWL VSS rd_line wpd=3 wnd=1
-XR8 SELB8 RENI RENB CLAMP CLAMPV RWL8 VDD VWL VSS rd_line wpd=3 wnd=1
-XR9 SELB9 RENI RENB CLAMP CLAMPV RWL9 VDD VWL VSS rd_line wpd=3 wnd=1
-XR10 SELB10 RENI RENB CLAMP CLAMPV RWL10 VDD VWL VSS rd_line wpd=3 wnd=1
-XR11 SELB11 RENI RENB CLAMP CLAMPV RWL11 VDD VWL VSS rd_line wpd=3 wnd=1
-XR12 SELB12 RENI RENB CLAMP CLAMPV RWL12 VDD VWL VSS rd_line wpd=3 wnd=1
-XR13 SELB13 RENI RENB CLAMP CLAMPV RWL13 VDD VWL VSS rd_line wpd=3 wnd=1
-XR14 SELB14 RENI RENB CLAMP CLAMPV RWL14 VDD VWL VSS rd_line wpd=3 wnd=1
-XR15 SELB15 RENI RENB CLAMP CLAMPV RWL15 VDD VWL VSS rd_line wpd=3 wnd=1
+XR0 SELB0 RENI RENB CLAMP CLAMPV RWL0 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR1 SELB1 RENI RENB CLAMP CLAMPV RWL1 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR2 SELB2 RENI RENB CLAMP CLAMPV RWL2 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR3 SELB3 RENI RENB CLAMP CLAMPV RWL3 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR4 SELB4 RENI RENB CLAMP CLAMPV RWL4 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR5 SELB5 RENI RENB CLAMP CLAMPV RWL5 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR6 SELB6 RENI RENB CLAMP CLAMPV RWL6 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR7 SELB7 RENI RENB CLAMP CLAMPV RWL7 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR8 SELB8 RENI RENB CLAMP CLAMPV RWL8 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR9 SELB9 RENI RENB CLAMP CLAMPV RWL9 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR10 SELB10 RENI RENB CLAMP CLAMPV RWL10 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR11 SELB11 RENI RENB CLAMP CLAMPV RWL11 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR12 SELB12 RENI RENB CLAMP CLAMPV RWL12 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR13 SELB13 RENI RENB CLAMP CLAMPV RWL13 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR14 SELB14 RENI RENB CLAMP CLAMPV RWL14 VDDP VWL VSS rd_line wpd=3 wnd=1
+XR15 SELB15 RENI RENB CLAMP CLAMPV RWL15 VDDP VWL VSS rd_line wpd=3 wnd=1
 * replica read line: SELB tied low (always selected), otherwise identical to XR0..XR15
-XRR VSS RENI RENB CLAMP CLAMPV RWLR VDD VWL VSS rd_line wpd=3 wnd=1
+XRR VSS RENI RENB CLAMP CLAMPV RWLR VDDP VWL VSS rd_line wpd=3 wnd=1
 * Native clamps on the read word lines (R7), gate at VSS, on before any supply is: while VDD
 * ramps first, the bitlines follow it and couple the floating read lines up through their 16
 * read stacks (0.170 V at ss_cold with the lvt clamps of rd_line alone). 2/0.7: the lines stay
@@ -204,24 +209,24 @@ XNR13 RWL13 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd
 XNR14 RWL14 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNR15 RWL15 VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNRR RWLR VSS VSS VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XW0 SELB0 WENI WENB CLAMP CLAMPV WWL0 VDD VWL VSS rd_line wpd=6 wnd=2
-XW1 SELB1 WENI WENB CLAMP CLAMPV WWL1 VDD VWL VSS rd_line wpd=6 wnd=2
-XW2 SELB2 WENI WENB CLAMP CLAMPV WWL2 VDD VWL VSS rd_line wpd=6 wnd=2
-XW3 SELB3 WENI WENB CLAMP CLAMPV WWL3 VDD VWL VSS rd_line wpd=6 wnd=2
-XW4 SELB4 WENI WENB CLAMP CLAMPV WWL4 VDD VWL VSS rd_line wpd=6 wnd=2
-XW5 SELB5 WENI WENB CLAMP CLAMPV WWL5 VDD VWL VSS rd_line wpd=6 wnd=2
-XW6 SELB6 WENI WENB CLAMP CLAMPV WWL6 VDD VWL VSS rd_line wpd=6 wnd=2
-XW7 SELB7 WENI WENB CLAMP CLAMPV WWL7 VDD VWL VSS rd_line wpd=6 wnd=2
-XW8 SELB8 WENI WENB CLAMP CLAMPV WWL8 VDD VWL VSS rd_line wpd=6 wnd=2
-XW9 SELB9 WENI WENB CLAMP CLAMPV WWL9 VDD VWL VSS rd_line wpd=6 wnd=2
-XW10 SELB10 WENI WENB CLAMP CLAMPV WWL10 VDD VWL VSS rd_line wpd=6 wnd=2
-XW11 SELB11 WENI WENB CLAMP CLAMPV WWL11 VDD VWL VSS rd_line wpd=6 wnd=2
-XW12 SELB12 WENI WENB CLAMP CLAMPV WWL12 VDD VWL VSS rd_line wpd=6 wnd=2
-XW13 SELB13 WENI WENB CLAMP CLAMPV WWL13 VDD VWL VSS rd_line wpd=6 wnd=2
-XW14 SELB14 WENI WENB CLAMP CLAMPV WWL14 VDD VWL VSS rd_line wpd=6 wnd=2
-XW15 SELB15 WENI WENB CLAMP CLAMPV WWL15 VDD VWL VSS rd_line wpd=6 wnd=2
+XW0 SELB0 WENI WENB CLAMP CLAMPV WWL0 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW1 SELB1 WENI WENB CLAMP CLAMPV WWL1 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW2 SELB2 WENI WENB CLAMP CLAMPV WWL2 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW3 SELB3 WENI WENB CLAMP CLAMPV WWL3 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW4 SELB4 WENI WENB CLAMP CLAMPV WWL4 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW5 SELB5 WENI WENB CLAMP CLAMPV WWL5 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW6 SELB6 WENI WENB CLAMP CLAMPV WWL6 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW7 SELB7 WENI WENB CLAMP CLAMPV WWL7 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW8 SELB8 WENI WENB CLAMP CLAMPV WWL8 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW9 SELB9 WENI WENB CLAMP CLAMPV WWL9 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW10 SELB10 WENI WENB CLAMP CLAMPV WWL10 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW11 SELB11 WENI WENB CLAMP CLAMPV WWL11 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW12 SELB12 WENI WENB CLAMP CLAMPV WWL12 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW13 SELB13 WENI WENB CLAMP CLAMPV WWL13 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW14 SELB14 WENI WENB CLAMP CLAMPV WWL14 VDDP VWL VSS rd_line wpd=6 wnd=2
+XW15 SELB15 WENI WENB CLAMP CLAMPV WWL15 VDDP VWL VSS rd_line wpd=6 wnd=2
 * replica write line
-XWR VSS WENI WENB CLAMP CLAMPV WWLR VDD VWL VSS rd_line wpd=6 wnd=2
+XWR VSS WENI WENB CLAMP CLAMPV WWLR VDDP VWL VSS rd_line wpd=6 wnd=2
 
 * wire loads of the lines that run along the decoder (cdec, from sram_macro)
 CRENI RENI VSS {cdec}
@@ -260,12 +265,14 @@ XMW3 VSUP GW   VDDB VWELL sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XMW4 VSUP VDDB VDDS VWELL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- VDD-absent detector (R7), on VSUP ---
+* Its gates are HB, which follows VDD while awake and is 0 in sleep and until the reset
+* has released, so DET also reports the periphery absent.
 * MDP: hvt, L = 1: with VDD present its |Vgs| is only 0.3 V (a few pA at ff_hot). No pull-up
 * that leaks so little can follow a 100 ns ramp, so CD couples DET up with VSUP and MDP only
-* holds it there. MDN: standard nfet, which sets the trip: DET falls once VDD is above about
-* 0.6 V.
-XMDP DET VDD VSUP VSUP sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDN DET VDD VSS  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holds it there; in sleep HB = 0 turns it on (|Vgs| = VSUP). MDN: standard nfet, which
+* sets the trip: DET falls once HB is above about 0.6 V.
+XMDP DET HB VSUP VSUP sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDN DET HB VSS  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCD  VSUP DET sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * CLAMPB low turns both headers off; CLAMP drives 34 line clamps, MSK and MVG (about 30 fF).
 XDI1 DET    CLAMPB VSUP VSS rd_invb
@@ -278,13 +285,17 @@ XMVG VWL CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * CLAMPV follows VDD until VWL passes about 0.6 V, and holds every word line low meanwhile:
 * with VDD present and VDDB still ramping, the drivers have no rail to hold them with. CV
 * couples CLAMPV up with a VDD ramp, which MVP alone cannot follow below 0.5 V. MVP is off by
-* 0.2 V or more whenever VWL is up.
+* 0.2 V or more whenever VWL is up. MVH and MVS make it NAND(VWL, HB): HB = 0 raises CLAMPV
+* at sleep entry, before the rail switches open and VDDP falls, and holds it until the
+* reset has released after wake-up. MVS 1 um, so that CLAMPV still falls through MVN.
 XMVP CLAMPV VWL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVN CLAMPV VWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVH CLAMPV HB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVN CLAMPV VWL MVS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMVS MVS HB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCV  VDD CLAMPV sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * --- SCREEN level shift and break-before-make header control, on VDDB ---
-XSCI SCREEN SCRB VDD VSS rd_inv
+XSCI SCREEN SCRB VDDP VSS rd_inv
 * shifter: SCREEN = 1 -> XSH = 0, YSH = VDDB. Loads hvt minimum, pulls lvt 0.84.
 XMSA XSH SCREEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMSB YSH SCRB   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

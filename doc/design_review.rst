@@ -178,7 +178,7 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
    * - W5
      - In normal mode MW2 of the row decoder's well switch carried current from VDDB into VDDS, so a VDDS regulator that can only source current rose; the standby deck summed the rails' currents with their signs, so that current cancelled in the standby figure.
      - medium
-     - MW2 is a standard pfet, off in normal mode, with the well's coupling kept so that the ramp's well bias stays met (doc/failures.md 42, 43); the standby deck prints each rail's current and ``standby_ua`` is the sum of their magnitudes; the datasheet gains a section on the supplies (tolerance, direction, power-up order, VDDS when screen mode is unused).
+     - MW2 is a standard pfet, off in normal mode, with the well's coupling kept so that the ramp's well bias stays met (doc/failures.md 42, 43); the standby deck, whose awake window the sleep deck now holds, prints each rail's current and ``standby_ua`` is the sum of their magnitudes; the datasheet gains a section on the supplies (tolerance, direction, power-up order, VDDS when screen mode is unused).
      - Row ``vdds_normal_mode`` (modes bench, VDDS fed from a source-only regulator through normal-mode accesses, at most 20 mV off its set point); ``standby_current`` and ``ramp_well_bias`` at their corners. State: the README's table of the last CI run.
    * - W6
      - No power-up reset: the access state, the enable latch and the SCREEN latch came up either way, so the macro could run an access or sit in screen mode after power-up; the checkerboard decks' power-up edges ran with EN at 1 and started writes of word 0.
@@ -193,8 +193,8 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
    * - W8
      - The idle periphery draws 1.28 uA at tt and 19.4 uA at ff_hot, with no way to turn it off.
      - medium
-     - A sleep mode that cuts the periphery's supply, on the power-up reset of W6: the next issue.
-     - Pending (``sleep_mode``).
+     - A SLEEP pin (``sram_sleep``): a boosted-gate lvt header from VDD to the periphery's VDDP, a trickle header for the wake-up inrush, VDDP grounded in sleep, the VWL rail switches open and every word line clamped from entry until the power-up reset of W6, which VDDP's rise fires, has released; the G1 drivers, the output latches and the Q drivers on VDD; every pin that reaches a latch buffered, so the pins drive gates only (doc/failures.md 61).
+     - Sleep deck (``benches/sleep.sp``), all five corners: rows ``sleep_current``, ``sleep_current_typical``, ``sleep_errors``, ``sleep_word_lines``, ``sleep_footers``, ``sleep_q_hold``, ``sleep_wdog``, ``wake_time`` and ``wake_droop``; planted faults ``tests/faults/sleep_g1_holders_off.patch`` (fails ``sleep_footers``) and ``tests/faults/sleep_header_unboosted.patch`` (fails ``sleep_current_typical``). State: the README's table of the last CI run.
    * - W9
      - A read right after an idle edge with junk on the pins raised its word line after the strobe at sf_cold: the new row's decode starts only in the idle cycle's set-up, through a weak address-complement pull-up.
      - high

@@ -37,27 +37,34 @@
 .param c_ctl = {wire_fpu*len_ctl}
 
 .subckt sram_macro VDD VSS VDDB VDDS CLK EN WE A0 A1 A2 A3 A4
-+ D0 D1 D2 D3 D4 D5 D6 D7 SCREEN
++ D0 D1 D2 D3 D4 D5 D6 D7 SCREEN SLEEP
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
+* Supply domains (architecture, "Supplies and the sleep mode"): VDD, always on, feeds the
+* array, the G1 drivers, the word-line clamps' control, the sleep control and the output
+* latches and Q drivers; VDDP, VDD through the header of sram_sleep, feeds the clock gate,
+* input latches, sequencer, predecode, timing replicas, read columns, WBL drivers and column
+* control; VWL (VDDB or VDDS through the rail switches of sram_rowdec) the word lines.
+Xslp SLEEP RSTB SLP HB VDDP VDD VDDB VSS sram_sleep
 Xctrl CLK EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SCREEN
 + RDONE WDONE G1LOW RLOFF WLOFF WDOG
 + AL0 AL1 AL2 AL3 AL4 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7
-+ PCHB RDEN WREN GEN STROBE SCRL ACT RST RSTB VDD VSS sram_ctrl
-* power-up reset of the access state and the SCREEN flip-flop, watching the periphery's VDD
-Xpor VDD RST RSTB VSS sram_por
++ PCHB RDEN WREN GEN STROBE SCRL ACT RST RSTB VDDP VSS sram_ctrl
+* power-up reset of the access state and the SCREEN flip-flop, watching the periphery's
+* supply VDDP: it fires when VDD ramps and when VDDP rises at wake-up
+Xpor VDDP RST RSTB VSS sram_por
 Xrow AL1 AL2 AL3 AL4 RDEN WREN SCRL
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RWLR WWLR VDD VDDB VDDS VSS sram_rowdec cdec={c_dec}
++ RWLR WWLR VDD VDDP HB VDDB VDDS VSS sram_rowdec cdec={c_dec}
 Xcol AL0 GEN WLOFF
 + G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G1_8 G1_9 G1_10 G1_11 G1_12 G1_13 G1_14 G1_15
 + WEN0 WEN1 WEN2 WEN3 WEN4 WEN5 WEN6 WEN7 WEN8 WEN9 WEN10 WEN11 WEN12 WEN13 WEN14 WEN15
-+ G1R VDD VSS sram_colctrl cpre={c_per}
++ G1R VDD VDDP SLP VSS sram_colctrl cpre={c_per}
 Xwbl DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7
 + WEN0 WEN1 WEN2 WEN3 WEN4 WEN5 WEN6 WEN7 WEN8 WEN9 WEN10 WEN11 WEN12 WEN13 WEN14 WEN15
 + G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G1_8 G1_9 G1_10 G1_11 G1_12 G1_13 G1_14 G1_15
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
-+ GEN VDD VSS sram_wbldrv
++ GEN VDDP VSS sram_wbldrv
 Xarr WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G1_8 G1_9 G1_10 G1_11 G1_12 G1_13 G1_14 G1_15
@@ -65,8 +72,8 @@ Xarr WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 W
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
 + VDD VSS sram_array
 Xrd RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
-+ PCHB AL0 STROBE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS sram_readpath cper={c_per}
-Xtim RWLR WWLR G1R PCHB GEN ACT RDONE WDONE G1LOW RLOFF WLOFF WDOG VDD VSS sram_timing
++ PCHB AL0 STROBE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VDDP SLP VSS sram_readpath cper={c_per}
+Xtim RWLR WWLR G1R PCHB GEN ACT RDONE WDONE G1LOW RLOFF WLOFF WDOG VDDP VSS sram_timing
 + crbl={c_col}
 * stubs of the array lines into the decoder and the column periphery
 CWWL0 WWL0 VSS {c_stub_row}

@@ -55,6 +55,9 @@ module sram_model #(
   parameter real I_CELL0_PA = 12.34,
   parameter real I_CELL1_PA = 37.65,
   parameter real I_PERIPHERY_UA = 1.275,
+  // whole macro in sleep, every rail by magnitude: the sleep deck at tt
+  // (signoff sim signoff/sram.toml sleep --corner tt, 2026-12-25)
+  parameter real I_SLEEP_UA = 0.0461,
 
   // timing rules of the datasheet: the 0.9 V column, and the 1.0 and 1.1 V column
   parameter real T_READ_CYCLE_0V9_NS = 25.0,
@@ -66,7 +69,9 @@ module sram_model #(
   parameter real T_IDLE_CYCLE_1V0_NS = 8.0,
   parameter real T_SETUP_1V0_NS = 5.5,
   parameter real T_CLK_HIGH_MIN_NS = 1.5,
-  parameter int IDLE_EDGES_SCREEN = 2
+  parameter int IDLE_EDGES_SCREEN = 2,
+  // SLEEP low to the first access edge, the reset's release and the word-line rails included
+  parameter real T_WAKE_NS = 200.0
 ) (
   input real VDD,
   input real VSS,
@@ -78,6 +83,7 @@ module sram_model #(
   input wire A0, A1, A2, A3, A4,
   input wire D0, D1, D2, D3, D4, D5, D6, D7,
   input wire SCREEN,
+  input wire SLEEP,
   output logic Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7
 );
 
@@ -141,6 +147,11 @@ module sram_model #(
   logic running_write = 1'b0;
   int access_id = 0;
   logic [31:0] spoiled = '0;      // accesses whose result must be X
+  logic [31:0] cut = '0;          // accesses that SLEEP cut off
+  realtime access_edge_at = -1.0e9;
+  real access_cycle_ns = 0.0;
+  logic sleeping = 1'b0;
+  realtime wake_at = -1.0e9;
 
   initial begin
     q = 'x;
@@ -193,7 +204,7 @@ module sram_model #(
   endfunction
 
   function automatic void update_leakage();
-    hold_leakage_ua = leakage_ua();
+    hold_leakage_ua = sleeping ? I_SLEEP_UA : leakage_ua();
   endfunction
 
   task automatic spoil(input string why);
@@ -212,13 +223,59 @@ module sram_model #(
     update_leakage();
   endtask
 
+  // A rise of SLEEP inside the last access's cycle cuts that access off: Q is X, and so is a
+  // write's word. Sleep then clears the access state as power-up does.
+  task automatic fall_asleep();
+    if (busy || $realtime - access_edge_at < access_cycle_ns) begin
+      spoil($sformatf("SLEEP rose %.3f ns after an access's edge, inside its %.1f ns cycle",
+                      $realtime - access_edge_at, access_cycle_ns));
+      spoiled[access_id % 32] = 1'b1;
+      cut[access_id % 32] = 1'b1;
+      if (running_write) spoil_words(last_address, last_address);
+      // a read's Q changes already under way land within the output delay; X follows them
+      q <= #(T_QFALL_NS > T_QRISE_NS ? T_QFALL_NS : T_QRISE_NS) 'x;
+    end
+    sleeping = 1'b1;
+    busy = 1'b0;
+    access_at_rise = 1'b0;
+    running_write = 1'b0;
+    last_address = 'x;
+    idle_edges = 0;
+    edge_at = -1.0e9;
+    cycle_ns = 0.0;
+    update_leakage();
+  endtask
+
+  // The periphery's reset sets the SCREEN latch to normal mode; the idle edges count from here
+  task automatic wake_up();
+    sleeping = 1'b0;
+    wake_at = $realtime;
+    screen_mode = 1'b0;
+    idle_edges = 0;
+    update_leakage();
+  endtask
+
+  // sleep, entered and left on known levels of SLEEP
+  always begin
+    if (SLEEP === 1'b1 && !sleeping) fall_asleep();
+    else if (SLEEP === 1'b0 && sleeping) wake_up();
+    @(SLEEP);
+  end
+
   // clock edge: an access, an idle edge, or a violation
   always @(posedge CLK) begin
     real since;
     since = $realtime - edge_at;
     rise_at = $realtime;
     access_at_rise = 1'b0;
-    if (enl === 1'b0) begin
+    if (SLEEP !== 1'b0) begin
+      // In sleep an idle edge does nothing, and an access gives X on Q and in a write's word
+      if (enl !== 1'b0) begin
+        spoil(SLEEP === 1'b1 ? "access in sleep" : "access with SLEEP unknown");
+        if (wel !== 1'b0) spoil_words(al, al);
+      end
+      since = -1.0;
+    end else if (enl === 1'b0) begin
       // idle edge: SCREEN is taken here; the mode needs IDLE_EDGES_SCREEN of them
       if (since < cycle_ns || busy) begin
         $display("sram_model: %0t: idle edge %.3f ns after the last edge, under its %.1f ns cycle; not counted",
@@ -255,8 +312,13 @@ module sram_model #(
         spoiled[access_id % 32] = 1'b1;
       end
       if (idle_edges < IDLE_EDGES_SCREEN) begin
-        spoil($sformatf("access after %0d idle edges, %0d needed (power-up or SCREEN change)",
+        spoil($sformatf("access after %0d idle edges, %0d needed (power-up, wake-up or SCREEN change)",
                         idle_edges, IDLE_EDGES_SCREEN));
+        spoiled[access_id % 32] = 1'b1;
+      end
+      if ($realtime - wake_at < T_WAKE_NS) begin
+        spoil($sformatf("access %.3f ns after SLEEP fell, under the %.1f ns wake-up",
+                        $realtime - wake_at, T_WAKE_NS));
         spoiled[access_id % 32] = 1'b1;
       end
       if (^al === 1'bx || (wel !== 1'b0 && wel !== 1'b1)) begin
@@ -281,6 +343,8 @@ module sram_model #(
       else run_read(access_id, al);
       last_address = al;
       cycle_ns = running_write ? T_WRITE_CYCLE_NS : T_READ_CYCLE_NS;
+      access_edge_at = $realtime;
+      access_cycle_ns = cycle_ns;
     end
 
     // a dropped edge starts no cycle
@@ -314,9 +378,12 @@ module sram_model #(
         for (int b = 0; b < 8; b++)
           if (word[b] !== q[b])
             q[b] <= #(word[b] === 1'b1 ? T_QRISE_NS : T_QFALL_NS) word[b];
+        // Sleep frees the periphery of an access it cuts off, and a later access may run by the
+        // time this one would have ended
         #(T_READ_BUSY_NS - T_OPEN_NS);
-        busy = 1'b0;
+        if (id == access_id) busy = 1'b0;
         spoiled[id % 32] = 1'b0;
+        cut[id % 32] = 1'b0;
       end
     join_none
   endtask
@@ -330,7 +397,10 @@ module sram_model #(
         logic [7:0] word;
         real level, need;
         #(T_WRITE_LEAD_NS + T_WRITE_PULSE_NS);
-        if (spoiled[id % 32]) begin
+        // a write that SLEEP cut off has left X in its word already
+        if (cut[id % 32]) begin
+          $display("sram_model: %0t: write of word %0d cut off by SLEEP", $realtime, addr);
+        end else if (spoiled[id % 32]) begin
           spoil_words(addr, previous);
         end else begin
           // the word line stands at VDDS in screen mode, at VDDB otherwise
@@ -353,8 +423,9 @@ module sram_model #(
           update_leakage();
         end
         #(T_WRITE_BUSY_NS - T_WRITE_LEAD_NS - T_WRITE_PULSE_NS);
-        busy = 1'b0;
+        if (id == access_id) busy = 1'b0;
         spoiled[id % 32] = 1'b0;
+        cut[id % 32] = 1'b0;
       end
     join_none
   endtask

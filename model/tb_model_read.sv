@@ -19,7 +19,7 @@ module tb_model_read;
     .VDD(vdd), .VSS(vss), .VDDB(vddb), .VDDS(vdds), .CLK(clk), .EN(en), .WE(we),
     .A0(a[0]), .A1(a[1]), .A2(a[2]), .A3(a[3]), .A4(a[4]),
     .D0(d[0]), .D1(d[1]), .D2(d[2]), .D3(d[3]), .D4(d[4]), .D5(d[5]), .D6(d[6]), .D7(d[7]),
-    .SCREEN(scr),
+    .SCREEN(scr), .SLEEP(1'b0),
     .Q0(q[0]), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]), .Q4(q[4]), .Q5(q[5]), .Q6(q[6]), .Q7(q[7]));
 
   realtime last_change [0:7];

@@ -31,7 +31,7 @@ module march_tb;
       .A0(sram_a[0]), .A1(sram_a[1]), .A2(sram_a[2]), .A3(sram_a[3]), .A4(sram_a[4]),
       .D0(sram_d[0]), .D1(sram_d[1]), .D2(sram_d[2]), .D3(sram_d[3]),
       .D4(sram_d[4]), .D5(sram_d[5]), .D6(sram_d[6]), .D7(sram_d[7]),
-      .SCREEN(sram_screen),
+      .SCREEN(sram_screen), .SLEEP(1'b0),
       .Q0(sram_q[0]), .Q1(sram_q[1]), .Q2(sram_q[2]), .Q3(sram_q[3]),
       .Q4(sram_q[4]), .Q5(sram_q[5]), .Q6(sram_q[6]), .Q7(sram_q[7])
   );

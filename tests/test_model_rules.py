@@ -18,8 +18,10 @@ def test_model_rules(tmp_path):
     print(out)
     assert "model_rule_failures = 0" in out
     assert "FAIL" not in out
-    assert out.count("tb_model_rules: pass") == 26
+    assert out.count("tb_model_rules: pass") == 42
     for message in ("2 needed", "under the minimum", "while that access still runs; dropped",
                     "under its 40.0 ns cycle", "under the 5.5 ns set-up",
-                    "changed while CLK was high", "after 1 idle edges", "at 1.200 V"):
+                    "changed while CLK was high", "after 1 idle edges", "at 1.200 V",
+                    "access in sleep", "under the 200.0 ns wake-up", "SLEEP rose 5.000 ns",
+                    "cut off by SLEEP"):
         assert message in out, message

@@ -851,3 +851,24 @@ written again.
   caught) and no `read_error_pct`; without it, 10.28 ns and 2.18%.
 - Run: `signoff sim signoff/sram.toml model --corner ss_cold`, on the project and on a
   patched copy.
+
+## Sleep mode
+
+### 61. In sleep the input pins fed the unpowered periphery through the input latches
+- Symptom: sleep deck at ff_hot, first cut of the sleep mode (the header of sram_sleep open,
+  VDDP grounded by its discharge device): VDDP stood at 0.153 V through the sleep window,
+  where the 2 um discharge nfet, fully on, holds it at 0 V unless some 100 uA flow in. The
+  macro's rails drew only 1.10 uA, so the current came from the pin drivers' supply.
+- Cause: every pin but CLK entered sram_ctrl at a transmission gate (the A, D, WE and EN
+  latches, the enable latch and the SCREEN flip-flop). With VDDP at 0 V the gate's lvt
+  pfet (gate LEB near 0 V) and the latch's clocked feedback pfets are on, and a pin held
+  high drove through them, and through the pfets' drain junctions in wells on VDDP, into
+  VDDP.
+- Fix: each of these pins passes through a two-inverter buffer on VDDP before its latch, so
+  a pin drives gates only (lvt for A, WE and EN, whose set-up after an idle edge is short,
+  W9; standard pfets for D and SCREEN). VDDP then sits at 18 uV (tt) to 58 uV (ff_hot) in
+  sleep. The read bench at ss_cold and sf_cold, which reads right after an idle edge with
+  junk on the pins, gave 10.69 ns of read access at ss_cold (10.67 ns in the CI run of
+  2eae1e4) and a strobe margin of 1.43 ns at sf_cold (1.49 ns).
+- Run: `signoff sim signoff/sram.toml sleep --corner ff_hot` before and after (the sleep
+  deck's `vddp_sleep_v`); `signoff sim signoff/sram.toml read --corner ss_cold,sf_cold`.
