@@ -36,6 +36,11 @@ VREF vdds_ref 0 {vdd+vscreen}
 BAMP vdds_gate 0 V = max(0, min(2.5, 100*(v(vdds_ref) - v(vdds_src))))
 XREG vreg vdds_gate vdds_src 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15
 CREG vdds_src 0 1p
+* initial guess of the regulator at its set point: it can only source, and the idle macro
+* draws next to nothing from VDDS, so its output is a high-impedance node on which the
+* operating point at ss_cold wandered to 2.98 V and failed every stepping method (CI run of
+* dc8da1f, doc/failures.md 62); the guess leaves the solution as it is
+.nodeset v(vdds_src)={vdd+vscreen} v(vdds)={vdd+vscreen} v(vdds_gate)={vdd+vscreen+0.4}
 XFS vdds_src vdds supply_feed
 
 * Sequence, edge k at t0 + k tc (word 31 = row 15, odd columns; word 30 = row 15, even):

@@ -194,7 +194,7 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - The idle periphery draws 1.28 uA at tt and 19.4 uA at ff_hot, with no way to turn it off.
      - medium
      - A SLEEP pin (``sram_sleep``): a boosted-gate lvt header from VDD to the periphery's VDDP, a trickle header for the wake-up inrush, VDDP grounded in sleep, the VWL rail switches open and every word line clamped from entry until the power-up reset of W6, which VDDP's rise fires, has released; the G1 drivers, the output latches and the Q drivers on VDD; every pin that reaches a latch buffered, so the pins drive gates only (doc/failures.md 61).
-     - Sleep deck (``benches/sleep.sp``), all five corners: rows ``sleep_current``, ``sleep_current_typical``, ``sleep_errors``, ``sleep_word_lines``, ``sleep_footers``, ``sleep_q_hold``, ``sleep_wdog``, ``wake_time`` and ``wake_droop``; planted faults ``tests/faults/sleep_g1_holders_off.patch`` (fails ``sleep_footers``) and ``tests/faults/sleep_header_unboosted.patch`` (fails ``sleep_current_typical``). State: the README's table of the last CI run.
+     - Sleep deck (``benches/sleep.sp``), all five corners: rows ``sleep_current``, ``sleep_current_typical``, ``sleep_errors``, ``sleep_word_lines``, ``sleep_footers``, ``sleep_q_hold``, ``sleep_wdog``, ``wake_time`` and ``wake_droop``; planted fault ``tests/faults/sleep_header_unboosted.patch`` (fails ``sleep_current_typical``). The G1 drivers put on VDDP, run once on a patched copy, gave ``g1_min_pct`` 3.84 at tt (doc/failures.md 63); it is not a planted fault of CI, whose faults run one after another. State: the README's table of the last CI run.
    * - W9
      - A read right after an idle edge with junk on the pins raised its word line after the strobe at sf_cold: the new row's decode starts only in the idle cycle's set-up, through a weak address-complement pull-up.
      - high

@@ -872,3 +872,35 @@ written again.
   2eae1e4) and a strobe margin of 1.43 ns at sf_cold (1.49 ns).
 - Run: `signoff sim signoff/sram.toml sleep --corner ff_hot` before and after (the sleep
   deck's `vddp_sleep_v`); `signoff sim signoff/sram.toml read --corner ss_cold,sf_cold`.
+
+### 62. The modes bench found no operating point at ss_cold
+- Symptom: clean-clone CI run of dc8da1f (2026-12-25): the modes deck at ss_cold failed
+  dynamic and true gmin stepping and source stepping ("Transient op failed, timestep too
+  small"), so its seven rows had no value there. A `signoff sim` of the same deck before
+  the sleep cell's sizes were written out as numbers had converged.
+- Cause: the deck feeds VDDS from a regulator that can only source current, and the idle
+  macro draws next to nothing from VDDS, so the regulator's output is a high-impedance node.
+  The solver's last iterate had VDDS at 2.8 V and the regulator's output at 2.98 V, far
+  above VDDB. Whether a stepping method found its way back depended on small changes
+  elsewhere in the netlist.
+- Fix: `.nodeset` of the regulator's gate, output and VDDS at the set point. A copy of the CI
+  run's deck with that line converged by true gmin stepping, with VDDS at 1.088 V. The
+  guess does not change the solution, so the row vdds_normal_mode still judges a regulator
+  that can only source current.
+- Run: the CI run's `modes/ss_cold/run.sp`, and copies of it with the line.
+
+### 63. Two planted faults on the sleep deck took CI past its 90 minutes
+- Symptom: in the CI run of dc8da1f the planted faults ran one after another after the
+  benches, and the fault that puts the G1 drivers on VDDP ran the sleep deck at its five
+  corners. It was still in the operating point at ss_cold 23 minutes into the fault check,
+  83 minutes into the run (the run was stopped there, since the modes bench had already
+  failed, 62).
+- Cause: the sleep deck starts its array from `.ic`, and its operating point takes 2 to 18
+  minutes a corner, the longest at the cold corners (the standby deck had the same cost,
+  doc/failures.md 31).
+- Fix: CI plants only the fault aimed at a one-corner row, the unboosted header gate
+  (`tests/faults/sleep_header_unboosted.patch`, row sleep_current_typical at tt; 0.713 uA
+  on a patched copy, against 0.046 uA). The G1 case was run once on a patched copy: the
+  sleep deck at tt gave g1_min_pct 3.84 (at least 90), with no read wrong and no cell
+  changed over its 650 ns of sleep.
+- Run: `signoff sim signoff/sram.toml sleep --corner tt` on the two patched copies.
