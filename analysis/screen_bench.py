@@ -50,9 +50,15 @@ def pulses(ts, wl, rail, share=0.5):
     start = None
     for k in range(1, len(ts)):
         if start is None:
-            th = share * rail[k]
-            if wl[k - 1] < th <= wl[k]:
-                start = _cross(ts, wl, k, th)
+            # Compare the line with the threshold at each sample: a rail that droops as the
+            # line rises moves the threshold, and a sample between the two thresholds hid a
+            # rise from a test against the new one alone (doc/failures.md 64)
+            below = wl[k - 1] - share * rail[k - 1]
+            above = wl[k] - share * rail[k]
+            if below < 0 <= above:
+                frac = -below / (above - below)
+                start = ts[k - 1] + (ts[k] - ts[k - 1]) * frac
+                th = share * (rail[k - 1] + (rail[k] - rail[k - 1]) * frac)
         elif wl[k - 1] >= th > wl[k]:
             end = _cross(ts, wl, k, th)
             out.append((start, end, _at(ts, wl, 0.5 * (start + end))))

@@ -56,6 +56,18 @@ def test_pulse_threshold_follows_the_rail():
     assert len(found) == 1 and found[0][1] - found[0][0] > 3 * NS
 
 
+def test_rise_under_a_drooping_rail_is_found():
+    # the sample at 2 ns lies above half of the rail at 3 ns but below half of the rail at 2 ns
+    ts = [0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9]
+    rail = [1.2, 1.2, 1.1864, 1.1825, 1.19, 1.2, 1.2]
+    wl = [0.0, 0.19, 0.593, 0.9586, 1.19, 1.2, 0.0]
+    found = screen_bench.pulses(ts, wl, rail)
+    assert len(found) == 1
+    start, end, _ = found[0]
+    assert 2e-9 < start < 3e-9
+    assert 5e-9 < end < 6e-9
+
+
 def test_level_is_mid_pulse_not_overshoot():
     ts = grid(12 * NS)
     wl = [trapezoid(t, 1 * NS, 0.5 * NS, 8 * NS, 0.5 * NS, 1.2) for t in ts]

@@ -904,3 +904,18 @@ written again.
   sleep deck at tt gave g1_min_pct 3.84 (at least 90), with no read wrong and no cell
   changed over its 650 ns of sleep.
 - Run: `signoff sim signoff/sram.toml sleep --corner tt` on the two patched copies.
+
+### 64. The screen bench missed a word-line pulse under a drooping rail
+- Symptom: clean-clone CI run of a9b1852 (2026-12-25): the screen bench stopped with "3
+  word-line pulses between 220 and 380 ns, not 4", so screen_margin_drop and
+  screen_checkerboard had no value. The pulse run's data show all four screen-mode writes:
+  the last one, on WWL15, is high from 346.4 to 359.7 ns.
+- Cause: the script's rise test compared both samples with half of the rail at the later
+  sample. VWL drooped from 1.1864 to 1.1825 V as the line rose, and the sample at 0.593 V
+  lay above half of the later rail and below half of the earlier one, so neither step saw
+  a crossing. The circuit's word line was right; the measurement was not.
+- Fix: the rise is taken where the line minus half of the rail changes sign, each sample
+  against its own rail. On the CI run's own pulse data it finds all eight pulses, 12.994 ns
+  in normal mode and 13.136 ns in screen mode. A pytest case holds the drooping rail.
+- Run: `analysis/screen_bench.py`'s measurement on the CI run's `screen/tt/pulses`;
+  `signoff sim signoff/sram.toml screen --corner tt`.
