@@ -23,24 +23,32 @@ Supplies: VDD 0.9 to 1.1 V, VDDB = VDD + 0.3 V, VDDS = VDD + 0.2 V, 0 to 70 C.
  A[0] ---> column control --> G1[15:0], WEN[15:0] ---------------+
  D[7:0] --> WBL drivers --> WBL[15:0] --------------> 16 x 16 bitcell array (8T, own footer)
  Q[7:0] <-- strobed output latch <-- 2:1 mux <-- skewed-inverter sense <-- precharge + keeper <-- RBL[15:0]
+ SLEEP --> sleep control --> header VDD -> VDDP (periphery); clamps and rail switches held until the reset releases
 ```
 
 ## Results
 
-The last CI run (`.ci/run` on a clean clone of commit 2eae1e4, 2026-12-25, 8 cores, with the
-machine otherwise idle, 60 minutes) ended **SIGNOFF OPEN** for `signoff/sram.toml` (signoff
-passed 50 of its 51 rows; the one it failed, the power-up reset after a short power cycle,
-is on `signoff/pending` with its figures; the idle current's stretch row is missed and
-reported, gates nothing, and is on that list too; the four planted faults, footer sharing,
-the sense pull-up, the controller's down elements and the model's dropped reads, were
-caught) and **SIGNOFF PASS** for `signoff/array.toml`; its exit status was 0. Its benches
-add up to 425.2 core-minutes by the run folders' wall times (array 171.1, 32.8 to 36.3
-minutes a corner; screen 32.5; standby 29.6; por 26.8; ramp 26.3; wm 21.0; model 19.0; modes
-17.7; retention 16.7; read 15.1; cycles 14.2; disturb 10.3; ctrl_clock 8.7; strobe 6.6;
-power 4.0; flow 2.4; leak 1.9; bist 1.0). That is inside the 90 minutes that CI may take on
-8 cores, and over the specification's 30 minutes and 150 core-minutes, which the array bench
-alone exceeds (pending `ci_time`, doc/failures.md 31). The commits after 2eae1e4 change only
-documents, plots and the reasons on the pending list.
+The last CI run (`.ci/run` on a clean clone of commit a9b1852, 2026-12-25, 8 cores, with the
+machine otherwise idle, 66 minutes) ended **SIGNOFF FAIL** for `signoff/sram.toml` and
+**SIGNOFF PASS** for `signoff/array.toml`. Of its 60 rows signoff passed 57. The screen
+bench stopped before it measured anything: its script missed one of the eight word-line
+pulses, whose rise came under a drooping rail (doc/failures.md 64), so the two screen rows
+had no value. The script is fixed in the commit after a9b1852, and on that run's own pulse
+data it finds every pulse; the screen rows below come from `signoff sim signoff/sram.toml
+screen --corner tt` with the fix (2026-12-25, 99.8 mV and no error). The row it failed besides, the power-up reset
+after a short power cycle, is on `signoff/pending` with its figures, as is the awake idle
+current's stretch row, which gates nothing. The five planted faults (footer sharing, the
+sense pull-up, the controller's down elements, the model's dropped reads and the sleep
+header's unboosted gate) were caught, in 650 s. Its benches add up to 424.2 core-minutes by
+the run folders' wall times (array 164.4, 31.6 to 34.9 minutes a corner; sleep 62.8, of it
+25.8 at ss_cold and 18.2 at sf_cold; por 29.6; ramp 25.3; model 19.4; wm 19.9; read 17.6;
+modes 17.3; cycles 16.8; retention 16.1; disturb 9.6; ctrl_clock 7.6; strobe 5.8; power
+3.8; screen 3.3, stopped early; flow 2.1; leak 1.8; bist 1.0). A whole screen bench took
+32.5 core-minutes in the run of 2eae1e4 (60 minutes), on one core beside the array bench.
+That is inside the 90 minutes that CI may take on 8 cores, and over the specification's 30
+minutes and 150 core-minutes, which the array bench alone exceeds (pending `ci_time`,
+doc/failures.md 31). No clean-clone CI run of the commit with the fixed screen script has
+been made yet.
 
 Figures of that run, worst over the corners named. Every bench of `signoff/sram.toml` that
 holds the array simulates it as drawn and extracted ("extracted"); the wm and strobe
@@ -54,16 +62,16 @@ The specification's rows:
 |---|---|---|---|---|
 | checkerboard errors (0) | 0 | all five | extracted | met |
 | checkerboard bits (512) | 512 | all five | extracted | met |
-| read access, ns (12) | 10.67 worst | ss_cold | extracted | met |
-| array bench worst clock-to-Q, ns | 10.67 | ss_cold | extracted | printed |
+| read access, ns (12) | 10.70 worst | ss_cold | extracted | met |
+| array bench worst clock-to-Q, ns | 10.79 | ss_cold | extracted | printed |
 | write margin, mean - 3 sigma, mV (100) | 113.2 worst | ss_cold (114.6 fs_cold, 132.2 sf_cold) | schematic cell | met |
 | excursion, % of VDD (25), 37 ns write | 18.2 | fs_cold | extracted | met |
 | array hold leakage, uA (1.5) | 0.802 | ff_hot | extracted | met |
 | hold leakage at tt, stretch (0.15 uA) | 0.0094 | tt | extracted | met |
-| active power, uW (40) | 18.3 | tt | extracted | met |
-| screen-mode margin drop, mV (80) | 97.8 | tt | schematic cell, macro pulses | met |
-| screen checkerboard errors (0) | 0 | tt | extracted | met |
-| model read access against the transistors, % (15) | 2.97 worst | ff_hot (2.13 tt, 2.18 ss_cold) | model, extracted | met |
+| active power, uW (40) | 18.6 | tt | extracted | met |
+| screen-mode margin drop, mV (80) | 99.8 | tt | schematic cell, macro pulses | met, after the fix (signoff sim) |
+| screen checkerboard errors (0) | 0 | tt | extracted | met, after the fix (signoff sim) |
+| model read access against the transistors, % (15) | 2.87 worst | tt (2.82 ff_hot, 2.35 ss_cold) | model, extracted | met |
 | March C- bench failures (0) | 0 | tt | model, RTL | met |
 | controller outputs unknown after reset (0) | 0 | tt | RTL | met |
 | flow: violations (0) | 0 | tt | routed controller | met |
@@ -75,34 +83,42 @@ The project's own rows, from the design reviews (`doc/design_review.rst`):
 
 | row (limit) | figure | corners | source | state |
 |---|---|---|---|---|
-| shortest WWL pulse, ns (18, cold corners) | 21.0 | fs_cold (23.5 sf_cold, 34.3 ss_cold) | extracted | met |
-| model read access, ns (12) | 10.28 | ss_cold | model | met |
+| shortest WWL pulse, ns (18, cold corners) | 20.9 | fs_cold (23.6 sf_cold, 34.2 ss_cold) | extracted | met |
+| model read access, ns (12) | 10.29 | ss_cold | model | met |
 | model timing rules, failed checks (0) | 0 | tt | model, RTL | met |
 | controller clock period its worst paths need, ns (1000) | 668.3 | sf_cold (569.0 ss_cold, 63.8 fs_cold) | synthesised controller on the hd cells' transistors | met |
-| ramp: word lines, V (0.1) | 0.067 | ff_hot (0.047 tt, 0.046 ss_cold) | extracted | met |
-| ramp: rail current, uA (10) | 1.95 | ff_hot | extracted | met |
+| ramp: word lines, V (0.1) | 0.056 | ff_hot (0.042 tt, 0.030 ss_cold) | extracted | met |
+| ramp: rail current, uA (10) | 3.02 | ff_hot | extracted | met |
 | ramp: forward bias, V (0.3) | 0.266 | ss_cold | extracted | met |
 | ramp: a write and a read after each supply order, errors (0) | 0 | tt, ss_cold, ff_hot | extracted | met |
 | power-up reset: releases missed, or state set after release (0) | 0 | all five | schematic | met |
 | power-up reset: release after VDD is within 10%, 100 ns ramp, ns (150) | 27.3 | ss_cold (-11.0 ff_hot) | schematic | met |
 | power-up reset after a 10 us power cycle, errors (0) | 4 | fs_cold (3 ff_hot, 2 ss_cold, 2 sf_cold, 0 tt) | schematic | missed, pending `por_power_cycle` (failure 47) |
 | modes: read errors, watchdog pulses (0) | 0, 0 | all five | extracted | met |
-| VDDS in normal mode, off its set point, mV (20) | 13.4 | ss_cold | extracted | met |
-| end-of-write gap, ns (0.2) | 0.74 | ff_hot | extracted | met |
-| G1 lead, both modes, ns (0.2) | 1.16 | ff_hot | extracted | met |
-| rail settled after screen entry/exit, mV (20) | 3.8 | ss_cold | extracted | met |
-| watchdog node peak, % of VDD (35) | 2.4 | ff_hot | extracted | met |
+| VDDS in normal mode, off its set point, mV (20) | 12.9 | ff_hot (12.6 ss_cold) | extracted | met |
+| end-of-write gap, ns (0.2) | 0.80 | ff_hot | extracted | met |
+| G1 lead, both modes, ns (0.2) | 1.17 | ff_hot | extracted | met |
+| rail settled after screen entry/exit, mV (20) | 4.6 | ss_cold | extracted | met |
+| watchdog node peak, % of VDD (35) | 2.7 | ff_hot | extracted | met |
 | strobe margin, mismatch, mean - 3 sigma, ns (0) | 0.370 | fs_cold | schematic | met |
 | read bench: errors, glitches, keeper trips, watchdog (0) | 0 | all five | extracted | met |
-| strobe margin, ns (0.2) | 0.50 | ff_hot | extracted | met |
+| strobe margin, ns (0.2) | 0.48 | ff_hot | extracted | met |
 | PCHB before RWL, ns (0.05) | 0.45 | ff_hot | extracted | met |
-| G1 lead / lag, ns (0.05) | 1.18 / 0.75 | ff_hot | extracted | met |
-| macro's footer return, WWL off to G1 on, ns (at most 3.3) | 2.79 | ss_cold | extracted | met |
+| G1 lead / lag, ns (0.05) | 1.16 / 0.71 | ff_hot | extracted | met |
+| macro's footer return, WWL off to G1 on, ns (at most 3.3) | 2.65 | ss_cold | extracted | met |
 | wm bench's footer return, ns (at least 3.3) | 3.70 | fs_cold, 50 samples | schematic cell | met |
 | power bench read errors (0) | 0 | tt | extracted | met |
 | cycles bench: errors, watchdog pulses (0) | 0, 0 | ss_cold, sf_cold, fs_cold at 0.9 and 1.0 V | extracted | met |
-| cycles bench: CLK to Q, ns (12) | 10.66 | ss_cold at 0.9 V (6.45 at 1.0 V) | extracted | met |
-| standby, stretch (1.5 uA) | 19.96 | ff_hot (1.28 tt) | extracted | missed, reported |
+| cycles bench: CLK to Q, ns (12) | 10.70 | ss_cold at 0.9 V (6.57 at 1.0 V) | extracted | met |
+| sleep current, uA (1.5) | 1.115 | ff_hot (0.082 fs_cold) | extracted | met |
+| sleep current at tt, uA (0.15) | 0.046 | tt | extracted | met |
+| sleep: read errors plus cells changed (0) | 0 | all five | extracted | met |
+| sleep: highest word line, entry to first access, V (0.1) | 0.020 | fs_cold | extracted | met |
+| sleep: lowest G1, % of VDD (90) | 99.6 | sf_cold | extracted | met |
+| sleep: Q bits that left their value, watchdog pulses (0) | 0, 0 | all five | extracted | met |
+| wake-up, SLEEP low to VDDP at 95%, ns (100) | 10.1 | ss_cold | extracted | met |
+| VDD droop at wake-up through 4.7 ohm, mV (50) | 13.3 | ff_hot | extracted | met |
+| idle macro awake, stretch (1.5 uA) | 21.07 | ff_hot (1.32 tt) | extracted | missed, reported |
 
 The datasheet (`doc/datasheet.md`) gives these figures by corner, with plots.
 
@@ -136,8 +152,8 @@ latch while VDD rises; the first access comes 200 ns after the last supply is up
 bench). The checkerboard decks start from an operating point, which skips the reset, so the
 array bench still waits 70 ns (two idle edges) before its first access. The write pulse is the longer of the
 replica write cell's and a minimum-pulse timer's (sram_timing). Its shortest over the
-array bench's writes in the CI run of 2eae1e4 was 34.3 ns at ss_cold, 23.5 ns at sf_cold,
-21.0 ns at fs_cold, 13.0 ns at tt and 7.6 ns at ff_hot.
+array bench's writes in the CI run of a9b1852 was 34.2 ns at ss_cold, 23.6 ns at sf_cold,
+20.9 ns at fs_cold, 13.0 ns at tt and 7.5 ns at ff_hot.
 
 Blocks, one a file under `cells/`: `sram_bitcell`, `sram_array` (16 x 16, generated by
 `cells/gen_array.py`, drawn by `layout/draw_array.py`), `sram_rowdec`, `sram_colctrl`,
@@ -258,9 +274,9 @@ Every other parameter is a real in ns, fF, V, uA or pA, with the tt figures as d
 `model` bench (`analysis/model_bench.py`) takes them at each corner from block decks on
 transistors (`benches/model_sense.sp`, `model_column.sp`, `model_cell.sp`, `model_path.sp`),
 and from the write-1 sweep of `benches/wm.sp` at the macro's pulse and at half of it. The
-path deck's second transient keeps EN at 0 with the standby bench's 10 MHz clock and takes
-the periphery's idle current over 200 to 300 ns, after the second idle edge: 1.275 uA at
-tt, against 1.28 uA for the whole macro in the standby bench. The bench runs the model
+path deck's second transient keeps EN at 0 with a 10 MHz clock and takes the periphery's
+idle current over 200 to 300 ns, after the second idle edge: 1.275 uA at tt, against 1.28 uA
+for the whole idle macro in the standby bench before the sleep mode (CI run of 2eae1e4). The bench runs the model
 with these parameters (`model/tb_model_read.sv`) at the corner's cycles and compares its
 read access with the macro's on the extracted array (`benches/model_read.sp`); where the
 macro reads a word wrongly or not within its cycle, the bench prints the model's figures
