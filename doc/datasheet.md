@@ -73,8 +73,9 @@ por bench's power cycle (10 us off, 10 us ramps) the second reset was missing or
 early, leaving the access state or the SCREEN latch set, at ss_cold, sf_cold, fs_cold and
 ff_hot; it was met at tt (same run; pending row por_power_cycle). After such a power cycle, wait 20 us, the
 watchdog's longest release at the cold corners (design review, finding W6), and give two
-idle edges before the first access. A sleep of at least 650 ns also clears that state: the
-reset fires when VDDP rises at wake-up (see Sleep mode).
+idle edges before the first access. A sleep of at least 650 ns fires the reset again when
+VDDP rises at wake-up (the sleep deck at every corner, see Sleep mode), which clears that
+state; a sleep right after such a power cycle has not been simulated.
 
 ### VDDS when screen mode is not used
 
