@@ -8,7 +8,11 @@ settled, lowers SLEEP with VDD fed through 4.7 ohm, waits the wake-up time and t
 edges, reads the four words back, and compares every storage node of the array with its
 value before sleep (architecture, "Supplies and the sleep mode").
 """
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from checkerboard import _level as level, word_value  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -32,11 +36,6 @@ T_END = 1900
 JUNK = (22, 0x37)                              # idle pins: WE = 1, A = 22, D = 0x37 (R3)
 
 
-def stored(word):
-    row, a0 = divmod(word, 2)
-    return 0xFF if (row + a0) % 2 else 0x00
-
-
 def cycles():
     """(edge, en, we, address, data) for every clock edge"""
     out = [(e, 1, 1, a, d) for e, a, d in WRITES]
@@ -44,10 +43,6 @@ def cycles():
     out += [(e, 0, 1) + JUNK for e in IDLE]
     out += [(e, 1, 0, a, 0) for e, a in READS_AFTER]
     return out
-
-
-def level(v):
-    return "{vdd}" if v else "0"
 
 
 def pin_pwl(cyc, levels):
@@ -234,7 +229,7 @@ def deck():
     L += ["let read_errors = 0"]
     ends = [e for e, _ in READS_AFTER[1:]] + [T_END]
     for (e, word), t_end in zip(READS_AFTER, ends):
-        want = {w: d for _, w, d in WRITES}.get(word, stored(word))
+        want = {w: d for _, w, d in WRITES}.get(word, word_value(word, False))
         for b in range(8):
             bit = (want >> b) & 1
             L += [f"let qv = -1e9",

@@ -48,8 +48,8 @@ XMPB HG0 HGB VDDB VDDB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.
 XB1 HG0 HGX VDDB VSS slp_invb wp=1 wn=0.84
 XB2 HGX HG  VDDB VSS slp_invb wp=4 wn=4
 * HGM: the main header's gate. MSP raises it with HG at entry; MSS, 1 um standard, lowers it
-* over some 10 ns (ff_hot, sleep deck), so the main header turns on after the trickle header
-* has charged most of VDDP (wake-up inrush, hazard 4).
+* over some 10 ns at ff_hot (waveforms of a copy of the sleep deck's first run), so the main
+* header turns on after the trickle header has charged most of VDDP (wake-up inrush, hazard 4).
 XB3 HG  HGY VDDB VSS slp_invb wp=1 wn=1
 XMSP HGM HGY VDDB VDDB sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSS HGM HGY VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,8 +58,8 @@ XMSS HGM HGY VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * lvt pfets at L 0.35: 5 times the standard pfet's conductance at ss_cold, and with the gate
 * at VDDB in sleep a 1060 um header leaks about 0.1 uA at ff_hot.
 * MHT, trickle, 60 um: charges VDDP at wake-up within 3.1 (ff_hot) to 10.1 ns (ss_cold),
-* drawing up to 2.9 mA, so VDD fed through 4.7 ohm droops by 13.3 mV at ff_hot (sleep deck;
-* budget 50 mV).
+* so VDD fed through 4.7 ohm droops by 13.3 mV at ff_hot (sleep deck, CI run of a9b1852;
+* budget 50 mV); it drew up to 2.9 mA in the waveforms of the deck's first run at ff_hot.
 XMHT VDDP HG  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * MHM, main, 1000 um: about 15 ohm at ss_cold. The read bench at ss_cold, which reads right
 * after an idle edge, gave 10.69 ns of read access with it, 10.67 ns without (CI run of

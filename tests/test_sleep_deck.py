@@ -16,7 +16,7 @@ def test_generated_deck_is_current():
 
 def test_writes_store_the_inverse_of_the_checkerboard():
     for _, word, data in sd.WRITES:
-        assert data == sd.stored(word) ^ 0xFF
+        assert data == sd.word_value(word, False) ^ 0xFF
 
 
 def test_corner_words_get_both_values():
