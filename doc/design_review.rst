@@ -4,7 +4,7 @@ Design review of MagazineSRAM
 The plan was reviewed three times: once before design work (findings R1 to R14), once more
 by a second reading of the plan (cases S1 to S4), and once on the first landed macro
 (findings V1 to V9). The whole landed design, with its model, controller, flow and drawn
-array, was reviewed after that (findings W1 to W9). This table holds every finding with its failing case, its severity,
+array, was reviewed after that (findings W1 to W10). This table holds every finding with its failing case, its severity,
 the fix (or the reason for none) and the test or run that covers it. Figures name the run
 that made them; "CI" is the last whole ``.ci/run``, whose table is in the README.
 
@@ -200,3 +200,8 @@ Severity: *high* means a wrong read or write, a lost cell or a missed binding ro
      - high
      - Wider address-complement (1.68 um at L 0.15) and predecode (6 um) pull-ups, so the row's word line rises with the replica's (doc/failures.md 36). The read bench now reads in every order the datasheet allows, at the minimum cycles, and simulates as the checkerboard decks do (V2, doc/failures.md 39).
      - Read bench, a read of row 14 right after an idle edge with the address of row 1, under rows ``strobe_margin`` and ``read_errors`` at five corners; the cycles bench repeats the review's sequence. State: the README's table of the last CI run.
+   * - W10
+     - Screen mode at ss, 0.9 V, 0 C: reads at the table's 25 ns cycle fail, and access exceeds 12 ns.
+     - high
+     - Documents: the table holds in normal mode; at 0.9 V screen mode takes 60 ns cycles.
+     - Modes bench, 60 ns cycles.

@@ -133,8 +133,8 @@ before the next access (the datasheet's section Sleep mode).
 
 Timing, as the benches drive the pins (every pin through a kit-transistor buffer with 0.3 to
 0.6 ns edges, `benches/pins.sp`; VDDB and VDDS through 4.7 ohm). Each column holds at ss,
-sf and fs at 0 C and its lowest supply, 0.9 V or 1.0 V (`benches/cycles.sp` runs them back
-to back at both):
+sf and fs at 0 C and its lowest supply, 0.9 V or 1.0 V, in normal mode (see the datasheet's
+section Screen mode; `benches/cycles.sp` runs them back to back at both):
 
 | parameter | 0.9 V | 1.0 and 1.1 V |
 |---|---|---|
@@ -324,8 +324,8 @@ stated period keeps a third of itself in hand.
 The testbenches take the period from one line, `MARCH_PERIOD_NS` in `tb/march_clock.svh`
 (1000 ns, so a read cycle is 3 us, a write 6 us and a passing run 11.5 ms); the fault
 bench, the reset test and `make screen-macro` all read it. Any period of at least 10 ns, a
-sixth of the 0.9 V write cycle, keeps the macro's timing; the controller's logic needs the
-1 us.
+sixth of the 0.9 V write cycle, keeps the macro's normal-mode timing; the controller's logic
+needs the 1 us.
 
 | port | direction | function |
 |---|---|---|

@@ -109,7 +109,7 @@ VDDB have not been simulated.
 The figures below hold with every input driven through a kit-transistor buffer with 0.3 to
 0.6 ns edges, and VDDB and VDDS fed through 4.7 ohm, as the benches drive them. Each column
 holds at the slow and skewed processes (ss, sf, fs) at 0 C and the lowest supply of the
-column, 0.9 V or 1.0 V, where the macro is slowest.
+column, 0.9 V or 1.0 V, where the macro is slowest, in normal mode (see Screen mode).
 
 | parameter | 0.9 V | 1.0 and 1.1 V |
 |---|---|---|
@@ -146,7 +146,11 @@ shortest over the array bench's writes in the CI run of a9b1852 was 34.2 ns at s
 A production tester asserts SCREEN to lower the word-line level from VDDB to VDDS, which
 takes about 100 mV of write margin away (the screen-margin row below), so that weak cells
 fail the test. SCREEN is taken only at an edge with EN = 0, and two idle edges must follow a
-change of SCREEN before the next access. Reads and writes otherwise work as in normal mode.
+change of SCREEN before the next access. Reads and writes otherwise work as in normal mode
+but more slowly, and the timing table does not hold in screen mode at 0.9 V: at ss, 0 C,
+reads at its 25 ns read cycle fail, and the read access is longer than 12 ns. At 0.9 V, run
+screen mode with cycles of 60 ns, as the modes bench does at its three 0.9 V corners, or
+through the self-test controller at its 1 MHz clock.
 
 ## Sleep mode
 
