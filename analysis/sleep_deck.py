@@ -33,6 +33,11 @@ T_SLEEP_FALL = 1400
 # the idle edges at 1600 and 1700 are the two idle edges, and each read changes every Q.
 READS_AFTER = [(1800, 1), (1825, 31), (1850, 30), (1875, 0)]
 T_END = 1900
+# The pins start idle (EN = 0, WE = 0) and take the first write's levels at T_START, 10 ns
+# before its edge, more than the 0.9 V column's 7.5 ns set-up. With EN and WE at 1 from
+# t = 0 and both storage nodes of every cell held, the operating point took 45 minutes at
+# ss_cold in the CI run of b93aaaa (doc/failures.md 65).
+T_START = 10
 JUNK = (22, 0x37)                              # idle pins: WE = 1, A = 22, D = 0x37 (R3)
 
 
@@ -45,9 +50,13 @@ def cycles():
     return out
 
 
-def pin_pwl(cyc, levels):
-    """a pin's level for each cycle; it changes TCHG after the edge of the cycle before"""
-    pts = [(0, levels[0])]
+def pin_pwl(cyc, levels, start=None):
+    """a pin's level for each cycle; it changes TCHG after the edge of the cycle before.
+    A start level, where given, holds until T_START, when the pin takes the first cycle's."""
+    if start is None or start == levels[0]:
+        pts = [(0, levels[0])]
+    else:
+        pts = [(0, start), (T_START, start), (T_START + TE, levels[0])]
     for i in range(1, len(cyc)):
         if levels[i] != levels[i - 1]:
             t = cyc[i - 1][0] + TCHG
@@ -77,7 +86,8 @@ def deck():
          "* at 260; idle edges every 100 ns from 300 to 1700 (EN = 0, WE = 1, A = 22, D = 0x37);",
          f"* SLEEP rises at {T_SLEEP_RISE} and falls at {T_SLEEP_FALL}; reads of words 1, 31, 30 "
          "and 0 at 1800, 1825,",
-         "* 1850 and 1875. VDD comes through 4.7 ohm (supply_feed), as do VDDB and VDDS; the pin",
+         f"* 1850 and 1875. EN and WE start at 0 and take the first write's levels at {T_START} ns.",
+         "* VDD comes through 4.7 ohm (supply_feed), as do VDDB and VDDS; the pin",
          "* drivers sit on their own supply VPIN, so the macro's current is its rails' alone.",
          "* Figures:",
          "*   vdd_ua, vddb_ua, vdds_ua, standby_ua: awake idle current of each rail by magnitude and",
@@ -98,6 +108,8 @@ def deck():
          "*   q_hold_errors: Q bits that left the value of the read before sleep, from SLEEP's rise",
          "*     to the first read after it.",
          "*   wdog_pulses: rising edges of WDOG over the run.",
+         "*   start_cells_off: cells whose Q against QB at t = 0 is not the checkerboard's; any",
+         "*     such cell prints an error line, which voids the run.",
          "",
          ".include $ROOT/macro/sram_macro.sp",
          ".include $ROOT/benches/pins.sp",
@@ -116,8 +128,8 @@ def deck():
         e = c[0]
         clk += [(e, 0), (e + TE, 1), (e + TH, 1), (e + TH + TE, 0)]
     L += wrap("VCLK clki 0 pwl(", " ".join(f"{t:g}n {level(v)}" for t, v in clk) + ")")
-    L += wrap("VEN eni 0 pwl(", pin_pwl(cyc, [c[1] for c in cyc]) + ")")
-    L += wrap("VWE wei 0 pwl(", pin_pwl(cyc, [c[2] for c in cyc]) + ")")
+    L += wrap("VEN eni 0 pwl(", pin_pwl(cyc, [c[1] for c in cyc], start=0) + ")")
+    L += wrap("VWE wei 0 pwl(", pin_pwl(cyc, [c[2] for c in cyc], start=0) + ")")
     for b in range(5):
         L += wrap(f"VA{b} a{b}i 0 pwl(", pin_pwl(cyc, [(c[3] >> b) & 1 for c in cyc]) + ")")
     for b in range(8):
@@ -132,15 +144,11 @@ def deck():
           "X1 vdd 0 vddb vdds clk en we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 scr",
           "+ slp q0 q1 q2 q3 q4 q5 q6 q7 sram_macro"]
     L += [f"CQ{b} q{b} 0 10f" for b in range(8)]
-    L += ["", "* the checkerboard: cell (r, c) holds Q = (r + c) mod 2"]
+    L += ["", "* the checkerboard: cell (r, c) holds Q = (r + c) mod 2. Only Q is held; the cell's",
+          "* own inverter sets QB, and the run checks every cell's start (start_cells_off)."]
     for r in range(16):
-        for h in (0, 1):
-            items = []
-            for c in range(8 * h, 8 * h + 8):
-                one = (r + c) % 2
-                items.append(f"v(x1.xarr.xc{r}_{c}_q)={'{vdd}' if one else 0} "
-                             f"v(x1.xarr.xc{r}_{c}_qb)={0 if one else '{vdd}'}")
-            L.append(".ic " + " ".join(items))
+        items = [f"v(x1.xarr.xc{r}_{c}_q)={'{vdd}' if (r + c) % 2 else 0}" for c in range(16)]
+        L.append(".ic " + " ".join(items))
     wl = " ".join(f"v(x1.wwl{r}) v(x1.rwl{r})" for r in range(16))
     g1 = " ".join(f"v(x1.g1_{c})" for c in range(16))
     cells = [f"v(x1.xarr.xc{r}_{c}_q) v(x1.xarr.xc{r}_{c}_qb)" for r in range(16) for c in range(16)]
@@ -242,18 +250,27 @@ def deck():
                   f"  end",
                   f"end"]
     L += ["echo \"read_errors = $&read_errors\""]
-    # every storage node: Q against QB, before sleep and at the end
+    # every storage node: Q against QB at the start, before sleep and at the end
     L += [f"let before = time lt {T_SLEEP_RISE - 5}e-9",
           "let ib = mean(before)*length(before) - 1",
           "let ie = length(time) - 1",
-          "let cells_changed = 0"]
+          "let cells_changed = 0",
+          "let start_off = 0"]
     for r in range(16):
         for c in range(16):
             L += [f"let dq = v(x1.xarr.xc{r}_{c}_q) - v(x1.xarr.xc{r}_{c}_qb)",
+                  f"if (dq[0] > 0) ne {(r + c) % 2}",
+                  "  let start_off = start_off + 1",
+                  "end",
                   "if (dq[ib] > 0) ne (dq[ie] > 0)",
                   "  let cells_changed = cells_changed + 1",
                   "end"]
-    L += ["echo \"cells_changed = $&cells_changed\"",
+    L += ["echo \"start_cells_off = $&start_off\"",
+          "* a cell that did not start from the checkerboard voids the run",
+          "if start_off > 0",
+          "  echo \"Error: $&start_off cells of the array do not hold the checkerboard at t = 0\"",
+          "end",
+          "echo \"cells_changed = $&cells_changed\"",
           "let sleep_errors = read_errors + cells_changed",
           "echo \"sleep_errors = $&sleep_errors\"",
           "* WDOG: rising edges through VDD/2 over the whole run",

@@ -47,7 +47,18 @@ def test_two_idle_edges_follow_the_wake_up_time():
 def test_pins_change_only_after_clk_falls():
     cyc = sd.cycles()
     for levels in ([c[1] for c in cyc], [c[2] for c in cyc]):
-        text = sd.pin_pwl(cyc, levels)
+        text = sd.pin_pwl(cyc, levels, start=0)
         times = [float(tok[:-1]) for tok in text.split()[0::2]]
         for t in times[1:]:
-            assert any(abs(t - (e + sd.TCHG)) < 0.2 for e, *_ in cyc)
+            before_first_edge = t in (sd.T_START, sd.T_START + sd.TE)
+            assert before_first_edge or any(abs(t - (e + sd.TCHG)) < 0.2 for e, *_ in cyc)
+
+
+def test_en_and_we_start_idle_and_keep_the_set_up_of_the_first_edge():
+    cyc = sd.cycles()
+    assert cyc[0][1] == 1 and cyc[0][2] == 1
+    for levels in ([c[1] for c in cyc], [c[2] for c in cyc]):
+        pts = sd.pin_pwl(cyc, levels, start=0).split()
+        assert pts[:2] == ["0n", "0"]
+    # the 0.9 V column's set-up, 7.5 ns, from the change to the first edge
+    assert cyc[0][0] - (sd.T_START + sd.TE) >= 7.5

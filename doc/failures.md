@@ -919,3 +919,38 @@ written again.
   in normal mode and 13.136 ns in screen mode. A pytest case holds the drooping rail.
 - Run: `analysis/screen_bench.py`'s measurement on the CI run's `screen/tt/pulses`;
   `signoff sim signoff/sram.toml screen --corner tt`.
+
+### 65. The sleep deck's operating point took 45 minutes at ss_cold, and CI 117 minutes
+- Symptom: clean-clone CI run of b93aaaa (2026-12-26, 8 cores, the machine otherwise idle):
+  SIGNOFF OPEN for `signoff/sram.toml` (por_power_cycle, pending) and PASS for
+  `signoff/array.toml`, but in 117 minutes. The sleep deck took 59.2 minutes at ss_cold,
+  against the bench's 60-minute limit, and 48.9 at sf_cold (25.8 and 18.2 in the run of
+  a9b1852). At ss_cold ngspice's dynamic gmin stepping ran for about 45 minutes before it
+  failed, and true gmin stepping then converged. The other benches took 1.1 to 1.7 times
+  their minutes of the run of a9b1852 (the array 215.1 core-minutes against 164.4), so the
+  machine was slower too.
+- Cause: the deck held both storage nodes of all 256 cells with `.ic` and began with EN and
+  WE at 1 (the first write's levels). The operating point of the whole macro under those
+  512 constraints takes a long path through gmin stepping, and which path depends on small
+  numerical differences. Copies of the CI run's deck with the transient cut to 3 ns, one
+  core each (2026-12-26), timed the operating point: as it was, no solution after 19
+  minutes at ss_cold, 400 s at tt; EN and WE at 0 at the start: 268 s at ss_cold, no
+  solution after 11 minutes at sf_cold; Q alone held: 95 s at tt, 170 s at fs_cold, 172 s at
+  ff_hot, no solution after 11 minutes at ss_cold and sf_cold; both together: 151 s at
+  ss_cold, 581 s at sf_cold, 248 s at fs_cold. Not taken: `.nodeset` in place of `.ic`
+  (about 4.5 minutes, but 128 cells came up flipped at four corners of five),
+  `gminsteps=10` or `20` (no solution at three corners of five), ngspice's transient
+  operating point (failed with "timestep too small"), device bypass off (no faster).
+- Fix: the deck holds only Q of each cell, the cell's own inverter setting QB, and EN and WE
+  start at 0 and take the first write's levels 10 ns before its edge (more than the 0.9 V
+  set-up of 7.5 ns). The deck compares every cell's Q against QB at t = 0 with the
+  checkerboard and prints `start_cells_off`; a cell off the checkerboard prints an error
+  line, which voids the run.
+- Run: the CI run of b93aaaa; the copies of its sleep decks above; `signoff sim
+  signoff/sram.toml sleep --corner tt,ss_cold,sf_cold,fs_cold,ff_hot` after the fix
+  (2026-12-26, five corners side by side: 8.4 minutes at ff_hot, 9.7 at ss_cold, 11.1 at
+  fs_cold, 12.3 at tt, 21.1 at sf_cold; start_cells_off 0 at each). Each sleep row's worst
+  figure is the CI run's: sleep current 1.1149 uA at ff_hot, 0.0461 uA at tt, wake-up
+  10.145 ns at ss_cold, droop 13.319 mV at ff_hot, highest word line 0.0200 V at fs_cold,
+  lowest G1 99.637% at sf_cold, no error. Figures off the worst corner moved by up to 5.4%
+  (sleep current at ss_cold, 0.00285 uA against 0.00301).
